@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------
+# Makefile   builds, tests and signs off eg_nearvt_carrycells
+# ------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+
+CELLS    := eg_inv_1 eg_nand3_1
+PCELLS   := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
+CONFIG   := signoff/eg_nearvt_carrycells.toml
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+
+export PDK_ROOT
+
+.PHONY: all cells views test unit pins diagonal signoff clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells: $(GDS) $(LEF)
+
+# ------------------------------------------------------------------------
+# Layout, GDS and LEF
+# ------------------------------------------------------------------------
+
+# A failed cell script leaves no GDS, so the check below stops make.
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(PCELLS)
+	@mkdir -p build/log
+	rm -f build/gds/$*.gds build/lef/$*.lef
+	EG_ROOT=$(CURDIR) EG_CELL=$* timeout 300 $(MAGIC) pcells/build_cell.tcl \
+		</dev/null >build/log/$*.log 2>&1 || true
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef \
+		|| { tail -20 build/log/$*.log; echo "make: Magic wrote no views for $*"; exit 1; }
+	@sed -i '1i # $*.lef, written by Magic lef write through make cells from cells/$*/$*.tcl' build/lef/$*.lef
+	@grep '^build_cell:' build/log/$*.log
+
+# Copies the rebuilt LEF over the committed one
+views: $(LEF)
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# ------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------
+
+test: unit pins diagonal signoff
+
+unit: cells
+	bash tests/run_magic_test.sh tests/test_fet.tcl
+	bash tests/test_diagonal_abutment.sh
+	bash tests/test_pin_grid.sh
+
+pins:
+	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+
+# Stands in where signoff's abutment places no diagonal neighbours
+diagonal: cells
+	$(PYTHON) tests/diagonal_abutment.py $(CELLS)
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

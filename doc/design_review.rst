@@ -1,0 +1,136 @@
+Design review table
+===================
+
+This table follows each finding of the design review of the library plan, and each case raised later, from its failing case to the test or run that covers it. A finding is *covered* where a named check of the current CI run exercises the fix, and *open* where the part that will cover it is not built yet. An open item keeps its rows in signoff/pending.
+
+1. Findings of the plan review
+------------------------------
+
+The first table gives the twelve findings of the plan review, as the review states them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - Yosys abc crashed ("ABC failed with status B") on a Liberty file with no buffer.
+     - high
+     - Explicit abc script ``+strash;dch,-f;map,-M,1;topo``, and synthesis fails on any cell that is not the library's.
+     - Block synthesis of eg_arith8 in CI.
+     - Open. The block is a release 2 part (row ``routed:run``).
+   * - DR-2
+     - Magic grows lvtn 0.055 um above the VGND rail, so flipped rows put two lvtn shapes 0.11 um apart (lvtn.2, 0.38 um).
+     - high
+     - The row frame draws lvtn with MASKHINTS_LVTN across the full cell width. It starts 0.19 um above the VGND centre line rather than on it, and every nFET gate starts 0.37 um above it, so Magic's own lvtn around a gate never reaches below the hint. Section 3 gives the reason for the 0.19 um.
+     - ``signoff`` abutment (rows_2.72um, every pair and flip of eg_inv_1 and eg_nand3_1 with the kit's cells) and drc of both cells.
+     - Covered for eg_inv_1 and eg_nand3_1. The routed block's DRC is open (row ``routed:run``).
+   * - DR-3
+     - extract_fa absorbed every XOR and majority, so four cells were never placed.
+     - high
+     - Each bit slice's cell is chosen by construction, with no dummy instance.
+     - ``signoff`` routed, items uses/CELL.
+     - Open (rows ``routed:uses/CELL``).
+   * - DR-4
+     - The lock held no limits file, so ``signoff validate`` failed on the include.
+     - high
+     - The lock holds the limits file and the pending list, and the project keeps equal copies.
+     - ``signoff`` lock in every CI run (LOCK PASS, 3 of 3 items).
+     - Covered.
+   * - DR-5
+     - hvtp over the whole pFET region turned the carry stage of the dual-Vth variant high-threshold, 1.56 ms against 2.8 us at ss.
+     - high
+     - hvtp only over the sum-stage pFETs, 0.18 um from every pfet_01v8 gate, in a configuration of its own.
+     - lvs of eg_fa_hvt_1 and the dual-Vth study.
+     - Open (row ``release3:dual_vth_variant``). Note that every cell now carries an hvtp band with no device under it (Section 3), which the variant's hvtp box must merge with.
+   * - DR-6
+     - Leakage at ss read gmin and the junction default, not the cells.
+     - high
+     - gmin = 1e-21 S in every simulation, a repeat at 1e-24 S refused beyond 2 %, and states under 0.5 fA named as unresolved.
+     - Characteriser test on eg_inv_1 at both gmin values, and the arcs leakage items at ss.
+     - Open. gmin = 1e-21 is set in ``[spice]`` of signoff/eg_nearvt_carrycells.toml; the characteriser is not built (rows ``arcs:CELL``).
+   * - DR-7
+     - The supply search read gmin and the most favourable temperature, and divided by zero at 0 V.
+     - high
+     - gmin as DR-6, rows at -40 C, 25 C and 100 C, a 50 mV floor, and a non-converging point as an error.
+     - The search's own tests and the vmin rows.
+     - Open (rows ``spec:vmin_CELL``).
+   * - DR-8
+     - The kit comparison called kit inv_1 dead at ss, where it crossed 50 % after 2.9 ms.
+     - medium
+     - Stop times from 20 x C_load x VDD / I_on, and "not switching" only from a DC operating point.
+     - Comparison test of kit inv_1 at ss within 5 % of 2.9 ms.
+     - Open (row ``release2:kit_comparison``).
+   * - DR-9
+     - The kit's SPICE leakage at ss is the model's junction default, which reverses the comparison.
+     - medium
+     - Leakage ratios from extracted netlists on both sides, with the SPICE figure printed with its reason.
+     - Comparison test on kit inv_1 at ss expecting the two kit figures to differ by more than 100 times.
+     - Open (row ``release2:kit_comparison``).
+   * - DR-10
+     - A biased VPB track would be shorted to VPWR through merged N-wells and the kit's tap.
+     - medium
+     - Forward bias on the pFET well only, in islands of biased cells 1.27 um from other N-wells, with a project tap.
+     - The later release's routed row.
+     - Open (row ``later:forward_body_bias``).
+   * - DR-11
+     - The leakage-condition fault re-ran the whole characterisation, taking CI past 60 minutes.
+     - high
+     - A runner that keeps tables and a Liberty writer with its own Make target.
+     - .ci/run step times on two cores.
+     - Open. .ci/run logs each step's time; the characteriser is not built.
+   * - DR-12
+     - The 3 to 1 sizing rule gave two to three times the kit's area.
+     - medium
+     - A budget of 1.5 times the kit's sites, bound as a locked goal on CELL.area_um2.
+     - ``signoff`` goals.
+     - Covered for eg_inv_1 (3.754 of 5.006 um2) and eg_nand3_1 (6.256 of 7.508 um2), run of .ci/run on this landing. Open for the other nine cells.
+
+2. Cases of the second review
+-----------------------------
+
+The second review raised the two cases below by reading the plan. Each was checked against this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule now in the plan
+     - Status
+   * - 2.1
+     - At ss_n40C_0v50 an eg_inv_1 state leaks 0.10 fA to 0.30 fA, about one step of the supply reading (0.11 fA), yet Liberty must hold a figure for every state and the block leakage row is not limited to tt. Every instance in one state carries the same error, so the block sum does not average it out.
+     - At ss_n40C_0v50 each leakage state is read from a bench that places many parallel copies of the cell (of the order of 1000) and divides, so that every state lies well above the reading's step. One state is compared with the sum of its off devices' own currents.
+     - Not built yet. The case holds by the figures of the plan (Section 2). The characteriser is not built, and its rows (``arcs:CELL``, ``liberty:CELL``, ``spec:block_leakage_prediction``) stay on signoff/pending.
+   * - 2.2
+     - Diagonal neighbours across a shared rail make threshold implants meet at one point. The plan's lvtn from y = 0 does it across VGND, and the kit's hvtp (y = 1.25 um to 2.72 um, full width) does it across VPWR wherever a library cell, which had no hvtp, sits beside a kit cell.
+     - The row frame makes the cell's outline look alike to every neighbour. lvtn starts 0.19 um above VGND, so flipped rows keep 0.38 um between their lvtn and no two cells' lvtn meet at a corner. A full-width hvtp band from y = 2.34 um to 2.72 um (0.38 um tall, the hvtp.1 width) has no device under it and continues the kit's hvtp along VPWR.
+     - Fixed for eg_inv_1 and eg_nand3_1. Before the band, ``signoff`` abutment failed with hvtp.1 and hvtp.2 at (4.6, 8.16), a corner on a VPWR line. Its placements are a sample, and once the kit's fill, tap and decap cells were named in ``abuts`` the same layout passed, so the case is kept by ``make diagonal`` (tests/diagonal_abutment.py). That check places every ordered pair of library cells diagonally across VGND and across VPWR, in both diagonals, beside sky130_fd_sc_hd__fill_1 and sky130_fd_sc_hd__tapvpwrvgnd_1, and runs the kit's KLayout deck (sky130A_mr.drc) on the array. Three planted faults in signoff/eg_nearvt_carrycells.toml show that it fails on lvtn from the VGND centre line (lvtn.1a), on lvtn 5 nm low (lvtn.2) and on a missing hvtp band (hvtp.1). The row ``release1:diagonal_abutment`` keeps the gap in ``signoff`` abutment open.
+
+3. Findings of this landing
+---------------------------
+
+Drawing the first two cells raised the points below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Item
+     - Finding
+     - Handling
+   * - 3.1
+     - The plan's lvtn reaches 1.065 um at the side edges, 0.185 um below the kit's hvtp of a neighbour (from y = 1.25 um). The kit's full rule set asks 0.38 um between lvtn and hvtp (lvtn.9). The rule deck that ``signoff`` runs checks only lvtn width and spacing, so it passes either way.
+     - Within 0.38 um of a side edge the lvtn hint stops at y = 0.87 um. Between those shoulders it reaches 1.07 um, which encloses a 0.52 um nFET by 0.18 um. A one-off KLayout run of lvtn.3a, lvtn.3b, lvtn.9, hvtp.4 and the width and spacing rules over the ``signoff`` abutment array found nothing. That run is not part of CI.
+   * - 3.2
+     - The hvtp band of 2.2 must stay 0.18 um from every pfet_01v8 gate (hvtp.4), so a pull-up finger ends at y = 2.16 um and is at most 0.675 um wide.
+     - eg_inv_1 and eg_nand3_1 use 0.65 um pull-ups. A wider pull-up takes more fingers.
+   * - 3.3
+     - lvtn must enclose each nFET gate by 0.18 um and the row's nsdm ends at y = 1.015 um, so a pull-down finger that starts at y = 0.37 um is at most 0.52 um wide.
+     - eg_inv_1 uses 0.42 um and eg_nand3_1 0.52 um.

@@ -1,0 +1,432 @@
+# ------------------------------------------------------------------------
+# eg.tcl   parameterised cells of eg_nearvt_carrycells
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] rules.tcl]
+
+namespace eval eg {
+    variable devices {
+        nfet_01v8_lvt  {gate nfetlvt   diff ndiff contact ndc}
+        pfet_01v8      {gate scpfet    diff pdiff contact pdc}
+        pfet_01v8_hvt  {gate scpfethvt diff pdiff contact pdc}
+    }
+}
+
+# ------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------
+
+# Lengths enter in um and are held as whole grid steps of 0.005 um.
+proc eg::steps {um} {
+    if {![string is double -strict $um]} {
+        error "eg: '$um' is not a length in um"
+    }
+    return [expr {int(round($um / $eg::rule::grid))}]
+}
+
+proc eg::um {steps} {
+    return [format %.3f [expr {$steps * $eg::rule::grid}]]
+}
+
+proc eg::box_um {x0 y0 x1 y1} {
+    return [list [eg::um $x0] [eg::um $y0] [eg::um $x1] [eg::um $y1]]
+}
+
+proc eg::paint_box {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc eg::begin {} {
+    units internal
+    snap internal
+    tech unlock scpfet
+    tech unlock scpfethvt
+}
+
+# ------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------
+
+proc eg::options {procname arglist required optional} {
+    if {[llength $arglist] % 2} {
+        error "$procname: options come in pairs, got '$arglist'"
+    }
+    set known [concat $required [dict keys $optional]]
+    set opts $optional
+    foreach {key value} $arglist {
+        set name [string trimleft $key -]
+        if {$name ni $known} {
+            error "$procname: unknown option '$key'"
+        }
+        dict set opts $name $value
+    }
+    foreach name $required {
+        if {![dict exists $opts $name]} {
+            error "$procname: missing option -$name"
+        }
+    }
+    return $opts
+}
+
+# ------------------------------------------------------------------------
+# eg::fet
+# ------------------------------------------------------------------------
+
+# Gates run vertically. Column k is the diffusion left of gate k, and the
+# last column lies right of the last gate. Even columns are sources.
+proc eg::fet {args} {
+    set opts [eg::options eg::fet $args \
+        {device w l fingers contacts origin} \
+        {pitch {} gate_top {} gate_bottom {} heads {}}]
+    dict with opts {}
+
+    if {![dict exists $eg::devices $device]} {
+        error "eg::fet: unknown device '$device'"
+    }
+    set kind [dict get $eg::devices $device]
+    foreach name {w l} {
+        if {![string is double -strict [set $name]]} {
+            error "eg::fet: -$name '[set $name]' is not a length in um"
+        }
+    }
+    if {$w < $eg::rule::min_w - 1e-9} {
+        error "eg::fet: width $w um is under the least modelled width $eg::rule::min_w um"
+    }
+    if {$l < $eg::rule::min_l - 1e-9} {
+        error "eg::fet: length $l um is under $eg::rule::min_l um"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "eg::fet: fingers must be a whole number of at least 1, got '$fingers'"
+    }
+    if {[llength $origin] != 2} {
+        error "eg::fet: origin must be {x y}, got '$origin'"
+    }
+
+    set W      [eg::steps $w]
+    set L      [eg::steps $l]
+    set C      [eg::steps $eg::rule::licon]
+    set S      [eg::steps $eg::rule::licon_space]
+    set gap    [eg::steps $eg::rule::licon_gate]
+    set endx   [eg::steps $eg::rule::diff_end]
+    set cap    [eg::steps $eg::rule::gate_endcap]
+    set lidir  [eg::steps $eg::rule::li_licon_dir]
+    set x0     [eg::steps [lindex $origin 0]]
+    set y0     [eg::steps [lindex $origin 1]]
+
+    set Pmin [expr {$L + 2 * $gap + $C}]
+    if {$pitch eq ""} {
+        set P $Pmin
+    } else {
+        if {![string is double -strict $pitch]} {
+            error "eg::fet: -pitch '$pitch' is not a length in um"
+        }
+        set P [eg::steps $pitch]
+        if {$pitch < $Pmin * $eg::rule::grid - 1e-9} {
+            error "eg::fet: pitch $pitch um is under [eg::um $Pmin] um for $device at L = $l um"
+        }
+    }
+
+    # Contact columns asked for
+    set ncol [expr {$fingers + 1}]
+    switch -- $contacts {
+        both    {set wanted {}; for {set k 0} {$k < $ncol} {incr k} {lappend wanted $k}}
+        source  {set wanted {}; for {set k 0} {$k < $ncol} {incr k 2} {lappend wanted $k}}
+        drain   {set wanted {}; for {set k 1} {$k < $ncol} {incr k 2} {lappend wanted $k}}
+        default {
+            set wanted {}
+            foreach k $contacts {
+                if {![string is integer -strict $k] || $k < 0 || $k >= $ncol} {
+                    error "eg::fet: contact column '$k' is not one of 0 to [expr {$ncol - 1}]"
+                }
+                lappend wanted $k
+            }
+        }
+    }
+    # Geometry in grid steps
+    set first_gate [expr {$x0 + $endx + $C + $gap}]
+    set gates {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gates [expr {$first_gate + $k * $P}]
+    }
+    set last_gate_right [expr {[lindex $gates end] + $L}]
+    set dx1 [expr {$last_gate_right + $gap + $C + $endx}]
+    set dy0 $y0
+    set dy1 [expr {$y0 + $W}]
+
+    # li1 over the contacts stays inside the diffusion, which keeps it
+    # clear of the rail straps
+    set nrow [expr {($W - 2 * $lidir + $S) / ($C + $S)}]
+    if {$nrow < 1} {set nrow 1}
+    set span [expr {$nrow * $C + ($nrow - 1) * $S}]
+    set cy0 [expr {$dy0 + ($W - $span) / 2}]
+
+    # Poly reach, widened to take every head
+    set top    [expr {$gate_top    eq "" ? $dy1 + $cap : [eg::steps $gate_top]}]
+    set bottom [expr {$gate_bottom eq "" ? $dy0 - $cap : [eg::steps $gate_bottom]}]
+    set pady   [expr {$C / 2 + [eg::steps $eg::rule::licon_poly_dir]}]
+    set clear  [expr {$C / 2 + [eg::steps $eg::rule::polycont_diff_space]}]
+    foreach head $heads {
+        if {[llength $head] != 3} {
+            error "eg::fet: a head is {finger dx y}, got '$head'"
+        }
+        lassign $head finger hdx hy_um
+        if {![string is integer -strict $finger] || $finger < 0 || $finger >= $fingers} {
+            error "eg::fet: head finger '$finger' is not one of 0 to [expr {$fingers - 1}]"
+        }
+        set hy [eg::steps $hy_um]
+        eg::steps $hdx
+        if {$hy >= $dy1 + $clear} {
+            set top [expr {max($top, $hy + $pady)}]
+        } elseif {$hy <= $dy0 - $clear} {
+            set bottom [expr {min($bottom, $hy - $pady)}]
+        } else {
+            error "eg::fet: head at y = $hy_um um is closer to the diffusion than $eg::rule::polycont_diff_space um"
+        }
+    }
+    if {$top < $dy1 + $cap || $bottom > $dy0 - $cap} {
+        error "eg::fet: gate poly must pass the diffusion by $eg::rule::gate_endcap um"
+    }
+
+    # Diffusion and gates
+    set difftype [dict get $kind diff]
+    eg::paint_box $difftype $x0 $dy0 $dx1 $dy1
+    set gate_boxes {}
+    foreach gx $gates {
+        eg::paint_box poly $gx $bottom [expr {$gx + $L}] $dy0
+        eg::paint_box poly $gx $dy1 [expr {$gx + $L}] $top
+        eg::paint_box [dict get $kind gate] $gx $dy0 [expr {$gx + $L}] $dy1
+        lappend gate_boxes [eg::box_um $gx $bottom [expr {$gx + $L}] $top]
+    }
+
+    # Diffusion columns and their contacts
+    set columns {}
+    for {set k 0} {$k < $ncol} {incr k} {
+        set left  [expr {$k == 0 ? $x0 : [lindex $gates [expr {$k - 1}]] + $L}]
+        set right [expr {$k == $fingers ? $dx1 : [lindex $gates $k]}]
+        set column [dict create box [eg::box_um $left $dy0 $right $dy1] \
+            role [expr {$k % 2 ? "drain" : "source"}] contact 0 li {}]
+        if {$k in $wanted} {
+            if {$k == 0} {
+                set cx [expr {$x0 + $endx}]
+            } elseif {$k == $fingers} {
+                set cx [expr {$right - $endx - $C}]
+            } else {
+                set cx [expr {($left + $right - $C) / 2}]
+            }
+            for {set r 0} {$r < $nrow} {incr r} {
+                set cy [expr {$cy0 + $r * ($C + $S)}]
+                eg::paint_box [dict get $kind contact] $cx $cy [expr {$cx + $C}] [expr {$cy + $C}]
+            }
+            set li [list $cx [expr {$cy0 - $lidir}] [expr {$cx + $C}] [expr {$cy0 + $span + $lidir}]]
+            eg::paint_box locali {*}$li
+            dict set column contact 1
+            dict set column li [eg::box_um {*}$li]
+        }
+        lappend columns $column
+    }
+
+    # Poly heads: licon on a pad that joins the gate
+    set head_boxes {}
+    set pe [eg::steps $eg::rule::licon_poly_enc]
+    set pd [eg::steps $eg::rule::licon_poly_dir]
+    foreach head $heads {
+        lassign $head finger hdx hy
+        set gx [lindex $gates $finger]
+        set lx0 [expr {$gx + $L / 2 + [eg::steps $hdx] - $C / 2}]
+        set ly0 [expr {[eg::steps $hy] - $C / 2}]
+        set lx1 [expr {$lx0 + $C}]
+        set ly1 [expr {$ly0 + $C}]
+        eg::paint_box poly [expr {min($lx0 - $pe, $gx)}] [expr {$ly0 - $pd}] \
+            [expr {max($lx1 + $pe, $gx + $L)}] [expr {$ly1 + $pd}]
+        eg::paint_box pc $lx0 $ly0 $lx1 $ly1
+        set li [list $lx0 [expr {$ly0 - $lidir}] $lx1 [expr {$ly1 + $lidir}]]
+        eg::paint_box locali {*}$li
+        lappend head_boxes [dict create finger $finger li [eg::box_um {*}$li] \
+            licon [eg::box_um $lx0 $ly0 $lx1 $ly1]]
+    }
+
+    return [dict create device $device w [eg::um $W] l [eg::um $L] fingers $fingers \
+        pitch [eg::um $P] diff [eg::box_um $x0 $dy0 $dx1 $dy1] \
+        gates $gate_boxes columns $columns heads $head_boxes]
+}
+
+# ------------------------------------------------------------------------
+# eg::via_stack
+# ------------------------------------------------------------------------
+
+# The box is the extent of the upper metal. Cuts are centred in it, with
+# the wider enclosure along its longer side.
+proc eg::via_stack {args} {
+    set opts [eg::options eg::via_stack $args {from to box} {}]
+    dict with opts {}
+
+    set order {li1 met1 met2}
+    set lo [lsearch $order $from]
+    set hi [lsearch $order $to]
+    if {$lo < 0 || $hi < 0 || $hi <= $lo} {
+        error "eg::via_stack: cannot stack from '$from' to '$to'"
+    }
+    if {[llength $box] != 4} {
+        error "eg::via_stack: box must be {x0 y0 x1 y1}, got '$box'"
+    }
+    lassign [lmap v $box {eg::steps $v}] bx0 by0 bx1 by1
+    if {$bx1 <= $bx0 || $by1 <= $by0} {
+        error "eg::via_stack: box '$box' is empty"
+    }
+
+    set result [dict create box [eg::box_um $bx0 $by0 $bx1 $by1]]
+    set layers {locali metal1 metal2}
+    set cuts {mcon via1}
+    for {set level $lo} {$level < $hi} {incr level} {
+        if {$level == 0} {
+            set C   [eg::steps $eg::rule::mcon]
+            set S   [eg::steps $eg::rule::mcon_space]
+            set e   [eg::steps $eg::rule::m1_mcon_enc]
+            set ed  [eg::steps $eg::rule::m1_mcon_dir]
+        } else {
+            set C   [eg::steps $eg::rule::via1]
+            set S   [eg::steps $eg::rule::via1_space]
+            set e   0
+            set ed  [eg::steps $eg::rule::m_via1_dir]
+        }
+        set wide [expr {($bx1 - $bx0) >= ($by1 - $by0)}]
+        set ex [expr {$wide ? $ed : $e}]
+        set ey [expr {$wide ? $e : $ed}]
+        set nx [expr {($bx1 - $bx0 - 2 * $ex + $S) / ($C + $S)}]
+        set ny [expr {($by1 - $by0 - 2 * $ey + $S) / ($C + $S)}]
+        if {$nx < 1 || $ny < 1} {
+            error "eg::via_stack: box '$box' holds no [lindex $cuts $level]"
+        }
+        set sx [expr {$bx0 + ($bx1 - $bx0 - $nx * $C - ($nx - 1) * $S) / 2}]
+        set sy [expr {$by0 + ($by1 - $by0 - $ny * $C - ($ny - 1) * $S) / 2}]
+        if {$level > 0 || $lo > 0} {
+            eg::paint_box [lindex $layers $level] $bx0 $by0 $bx1 $by1
+        }
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                set cx [expr {$sx + $i * ($C + $S)}]
+                set cy [expr {$sy + $j * ($C + $S)}]
+                eg::paint_box [lindex $cuts $level] $cx $cy [expr {$cx + $C}] [expr {$cy + $C}]
+            }
+        }
+        set array [list $sx $sy [expr {$sx + $nx * $C + ($nx - 1) * $S}] \
+            [expr {$sy + $ny * $C + ($ny - 1) * $S}]]
+        if {$level == 0} {
+            # li1 needs no enclosure of mcon, only its least area (li.6)
+            lassign $array lx0 ly0 lx1 ly1
+            set short [expr {$lx1 - $lx0 < $ly1 - $ly0 ? "x" : "y"}]
+            set least [eg::steps $eg::rule::li_least_side]
+            if {$short eq "y" && $ly1 - $ly0 < $least} {
+                set grow [expr {($least - ($ly1 - $ly0) + 1) / 2}]
+                set ly0 [expr {$ly0 - $grow}]
+                set ly1 [expr {$ly1 + $grow}]
+            } elseif {$short eq "x" && $lx1 - $lx0 < $least} {
+                set grow [expr {($least - ($lx1 - $lx0) + 1) / 2}]
+                set lx0 [expr {$lx0 - $grow}]
+                set lx1 [expr {$lx1 + $grow}]
+            }
+            eg::paint_box locali $lx0 $ly0 $lx1 $ly1
+        }
+        eg::paint_box [lindex $layers [expr {$level + 1}]] $bx0 $by0 $bx1 $by1
+        dict set result [lindex $cuts $level] [eg::box_um {*}$array]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# eg::row_frame
+# ------------------------------------------------------------------------
+
+proc eg::row_frame {args} {
+    set opts [eg::options eg::row_frame $args {sites} {inputs 1}]
+    dict with opts {}
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "eg::row_frame: sites must be a whole number of at least 1, got '$sites'"
+    }
+
+    set Wd  [expr {$sites * [eg::steps $eg::rule::site_width]}]
+    set H   [eg::steps $eg::rule::row_height]
+    set rw  [expr {[eg::steps $eg::rule::rail_width] / 2}]
+    set sh  [eg::steps $eg::rule::strap_half]
+    set ov  [eg::steps $eg::rule::nwell_overhang]
+    set C   [eg::steps $eg::rule::mcon]
+
+    # Rails, straps and their contacts
+    foreach {name y} [list VGND 0 VPWR $H] {
+        eg::paint_box metal1 0 [expr {$y - $rw}] $Wd [expr {$y + $rw}]
+        eg::paint_box locali 0 [expr {$y - $sh}] $Wd [expr {$y + $sh}]
+        for {set k 0} {$k < $sites} {incr k} {
+            set cx [expr {[eg::steps $eg::rule::track_x0] + $k * [eg::steps $eg::rule::site_width] - $C / 2}]
+            eg::paint_box mcon $cx [expr {$y - $C / 2}] [expr {$cx + $C}] [expr {$y + $C / 2}]
+        }
+    }
+
+    # Wells
+    eg::paint_box nwell [expr {-$ov}] [eg::steps $eg::rule::nwell_bottom] \
+        [expr {$Wd + $ov}] [eg::steps $eg::rule::nwell_top]
+    eg::paint_box pwell 0 [expr {-$sh}] $Wd [expr {$sh}]
+
+    # Implants and threshold layer at the template's heights
+    property MASKHINTS_NSDM "0 [eg::steps $eg::rule::nsdm_bottom] $Wd [eg::steps $eg::rule::nsdm_top]"
+    property MASKHINTS_PSDM "0 [eg::steps $eg::rule::psdm_bottom] $Wd [eg::steps $eg::rule::psdm_top]"
+    # lvtn starts 0.19 um above the VGND centre line, so flipped rows keep
+    # 0.38 um between their lvtn and diagonal neighbours never meet at a
+    # corner. Within 0.38 um of a side edge it stops 0.38 um below the
+    # kit's hvtp (lvtn.9).
+    set lb [eg::steps $eg::rule::lvtn_bottom]
+    set le [eg::steps $eg::rule::lvtn_edge_width]
+    property MASKHINTS_LVTN [join [list \
+        0 $lb $Wd [eg::steps $eg::rule::lvtn_edge_top] \
+        $le $lb [expr {$Wd - $le}] [eg::steps $eg::rule::lvtn_top]]]
+
+    # A full-width hvtp band under VPWR, as tall as hvtp.1 asks, makes the
+    # top edge look like the kit's to every neighbour. Without it the
+    # kit's hvtp shapes of two diagonal neighbours touch at a corner.
+    property MASKHINTS_HVTP "0 [eg::steps $eg::rule::hvtp_bottom] $Wd [eg::steps $eg::rule::hvtp_top]"
+
+    # Boundary and abstract
+    property FIXED_BBOX "0 0 $Wd $H"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+
+    # Supply and body ports
+    eg::label_port VGND [expr {$inputs + 1}] ground inout metal1 0 [expr {-$rw}] $Wd $rw
+    eg::label_port VNB  [expr {$inputs + 2}] ground inout pwell  0 [expr {-$sh}] $Wd $sh
+    eg::label_port VPB  [expr {$inputs + 3}] power  inout nwell  0 [expr {$H - $sh}] $Wd [expr {$H + $sh}]
+    eg::label_port VPWR [expr {$inputs + 4}] power  inout metal1 0 [expr {$H - $rw}] $Wd [expr {$H + $rw}]
+
+    return [dict create width [eg::um $Wd] height [eg::um $H] sites $sites \
+        vgnd [eg::box_um 0 [expr {-$rw}] $Wd $rw] \
+        vpwr [eg::box_um 0 [expr {$H - $rw}] $Wd [expr {$H + $rw}]] \
+        vgnd_strap [eg::box_um 0 [expr {-$sh}] $Wd $sh] \
+        vpwr_strap [eg::box_um 0 [expr {$H - $sh}] $Wd [expr {$H + $sh}]]]
+}
+
+# ------------------------------------------------------------------------
+# Ports and wiring, in um, for cell scripts
+# ------------------------------------------------------------------------
+
+proc eg::label_port {name index use direction layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+    port $name make $index
+    port $name index $index
+    port $name use $use
+    port $name class $direction
+}
+
+proc eg::pin {name index direction box} {
+    lassign [lmap v $box {eg::steps $v}] x0 y0 x1 y1
+    eg::paint_box locali $x0 $y0 $x1 $y1
+    eg::label_port $name $index signal $direction locali $x0 $y0 $x1 $y1
+}
+
+proc eg::wire {layer box} {
+    if {$layer ni {li1 met1}} {
+        error "eg::wire: a cell script wires on li1 or met1, not '$layer'"
+    }
+    lassign [lmap v $box {eg::steps $v}] x0 y0 x1 y1
+    eg::paint_box [dict get {li1 locali met1 metal1} $layer] $x0 $y0 $x1 $y1
+}

@@ -1,0 +1,3 @@
+# No MACRO statement at all.
+VERSION 5.7 ;
+END LIBRARY

@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------
+# test_fet.tcl   unit tests of eg::fet, run inside Magic
+# ------------------------------------------------------------------------
+
+if {[catch {source [file join $env(EG_ROOT) pcells eg.tcl]} message]} {
+    puts "FAIL load: $message"
+    puts "test_fet: 0 passed, 1 failed"
+    quit -noprompt
+}
+
+cellname rename (UNNAMED) test_fet
+eg::begin
+
+# ------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------
+
+namespace eval fet_test {
+    variable passed   0
+    variable failed   0
+    variable next_x   20.0
+    variable spacing  20.0
+    variable per_um   200
+
+    variable contact_layers {
+        nfet_01v8_lvt  {layer ndc names {ndc ndiffc ndcontact}}
+        pfet_01v8      {layer pdc names {pdc pdiffc pdcontact}}
+        pfet_01v8_hvt  {layer pdc names {pdc pdiffc pdcontact}}
+    }
+}
+
+proc fet_test::record {name code message} {
+    variable passed
+    variable failed
+    if {$code == 0} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: [string map {\n { }} $message]"
+    }
+}
+
+# Bodies run in their own scope, inside this namespace, with the named
+# values as local variables.
+proc fet_test::run {name body args} {
+    set lambda [list [dict keys $args] $body ::fet_test]
+    set code [catch {apply $lambda {*}[dict values $args]} message]
+    record $name [expr {$code != 0}] $message
+}
+
+proc fet_test::expect {condition reason} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $reason
+    }
+}
+
+# A case passes only when eg::fet raises an error whose text matches.
+proc fet_test::refuses {name pattern settings} {
+    set code [catch {eg::fet {*}[flags $settings]} message]
+    if {$code != 1} {
+        record $name 1 "eg::fet accepted the call and returned '$message'"
+    } elseif {![string match -nocase $pattern $message]} {
+        record $name 1 "error '$message' does not match '$pattern'"
+    } else {
+        record $name 0 {}
+    }
+}
+
+proc fet_test::summary {} {
+    variable passed
+    variable failed
+    puts "test_fet: $passed passed, $failed failed"
+}
+
+# ------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------
+
+# Every device goes in its own clear area, so paint queries see one fet.
+proc fet_test::origin {} {
+    variable next_x
+    variable spacing
+    set here [list $next_x 0.0]
+    set next_x [expr {$next_x + $spacing}]
+    return $here
+}
+
+proc fet_test::settings {args} {
+    set settings [dict create device nfet_01v8_lvt w 0.42 l 0.15 fingers 1 \
+        contacts both origin [origin]]
+    return [dict merge $settings $args]
+}
+
+proc fet_test::flags {settings} {
+    set flags {}
+    dict for {key value} $settings {
+        lappend flags -$key $value
+    }
+    return $flags
+}
+
+proc fet_test::steps {um} {
+    variable per_um
+    return [expr {int(round($um * $per_um))}]
+}
+
+proc fet_test::on_grid {um} {
+    variable per_um
+    set scaled [expr {$um * $per_um}]
+    return [expr {abs($scaled - round($scaled)) < 1e-6}]
+}
+
+# Numbers anywhere in a nested dict or list
+proc fet_test::numbers {value} {
+    if {[llength $value] == 1 && [lindex $value 0] eq $value} {
+        if {[string is double -strict $value]} {
+            return [list $value]
+        }
+        return {}
+    }
+    set found {}
+    foreach item $value {
+        lappend found {*}[numbers $item]
+    }
+    return $found
+}
+
+# True when paint of the given layer lies inside a box given in um
+proc fet_test::painted {layer box} {
+    lassign [lmap value $box {steps $value}] x0 y0 x1 y1
+    box values $x0 $y0 $x1 $y1
+    select clear
+    select area $layer
+    set layers [lindex [what -list] 0]
+    select clear
+    return $layers
+}
+
+proc fet_test::wanted_columns {contacts columns} {
+    switch -- $contacts {
+        source  {set start 0; set step 2}
+        drain   {set start 1; set step 2}
+        both    {set start 0; set step 1}
+        default {return $contacts}
+    }
+    set wanted {}
+    for {set index $start} {$index < $columns} {incr index $step} {
+        lappend wanted $index
+    }
+    return $wanted
+}
+
+# ------------------------------------------------------------------------
+# Refused arguments
+# ------------------------------------------------------------------------
+
+fet_test::refuses "width 0.415 um refused" {*width*0.415*} \
+    [fet_test::settings w 0.415]
+fet_test::refuses "zero fingers refused" {*fingers*'0'*} \
+    [fet_test::settings fingers 0]
+fet_test::refuses "unknown device refused" {*unknown device*nokit_fet*} \
+    [fet_test::settings device nokit_fet]
+fet_test::refuses "garbled width refused" {*-w*0.4x2*} \
+    [fet_test::settings w 0.4x2]
+
+foreach option {device w l fingers contacts origin} {
+    set settings [fet_test::settings]
+    dict unset settings $option
+    fet_test::refuses "missing -$option refused" "*missing option -$option*" $settings
+}
+
+# ------------------------------------------------------------------------
+# Limits, from both sides
+# ------------------------------------------------------------------------
+
+fet_test::run "width 0.42 um accepted" {
+    set fet [eg::fet {*}[flags [settings w 0.42]]]
+    lassign [dict get $fet diff] x0 y0 x1 y1
+    expect {[dict get $fet w] == 0.42} "returned width [dict get $fet w]"
+    expect {[steps $y1] - [steps $y0] == 84} "diffusion height [expr {$y1 - $y0}] um"
+}
+
+fet_test::refuses "length 0.145 um refused" {*length*0.145*} \
+    [fet_test::settings l 0.145]
+
+fet_test::run "length 0.15 um accepted" {
+    set fet [eg::fet {*}[flags [settings l 0.15]]]
+    expect {[dict get $fet l] == 0.15} "returned length [dict get $fet l]"
+}
+
+# Least pitch is L + 2 licon_gate + licon, as eg::fet computes it.
+foreach {device length} {nfet_01v8_lvt 0.15 pfet_01v8 0.18} {
+    set least [expr {[fet_test::steps $length] \
+        + 2 * [fet_test::steps $eg::rule::licon_gate] \
+        + [fet_test::steps $eg::rule::licon]}]
+    set under [eg::um [expr {$least - 1}]]
+    set least [eg::um $least]
+
+    fet_test::refuses "$device pitch $under um refused" "*pitch*$under*" \
+        [fet_test::settings device $device l $length fingers 2 pitch $under]
+
+    fet_test::run "$device pitch $least um accepted" {
+        set fet [eg::fet {*}[flags [settings device $device l $length fingers 2 pitch $least]]]
+        set left  [lindex [dict get $fet gates] 0 0]
+        set right [lindex [dict get $fet gates] 1 0]
+        expect {[dict get $fet pitch] == $least} "returned pitch [dict get $fet pitch]"
+        expect {[steps $right] - [steps $left] == [steps $least]} \
+            "gates drawn [expr {$right - $left}] um apart"
+    } device $device length $length least $least
+}
+
+# Poly must pass the diffusion top by gate_endcap.
+set reach [eg::um [expr {[fet_test::steps 0.42] + [fet_test::steps $eg::rule::gate_endcap]}]]
+set short [eg::um [expr {[fet_test::steps $reach] - 1}]]
+
+fet_test::refuses "gate top $short um refused" {*gate*} \
+    [fet_test::settings gate_top $short]
+
+fet_test::run "gate top $reach um accepted" {
+    set fet [eg::fet {*}[flags [settings gate_top $reach]]]
+    set top [lindex [dict get $fet gates] 0 3]
+    expect {[steps $top] == [steps $reach]} "gate reaches $top um"
+} reach $reach
+
+fet_test::refuses "contact column 5 of 4 fingers refused" {*contact column*5*} \
+    [fet_test::settings fingers 4 contacts {0 5}]
+
+fet_test::run "contact column 4 of 4 fingers accepted" {
+    set fet [eg::fet {*}[flags [settings fingers 4 contacts {4}]]]
+    expect {[dict get [lindex [dict get $fet columns] 4] contact] == 1} \
+        "column 4 is not contacted"
+}
+
+# A head's contact keeps polycont_diff_space from the diffusion, which
+# here spans y = 0 to 0.42 um.
+set clear [eg::um [expr {[fet_test::steps 0.42] + [fet_test::steps $eg::rule::licon] / 2 \
+    + [fet_test::steps $eg::rule::polycont_diff_space]}]]
+set close [eg::um [expr {[fet_test::steps $clear] - 1}]]
+set below [eg::um [expr {-[fet_test::steps $clear] + [fet_test::steps 0.42]}]]
+
+fet_test::refuses "head at y = $close um refused" {*head*closer*} \
+    [fet_test::settings heads [list [list 0 0 $close]]]
+
+fet_test::run "head at y = $clear um accepted" {
+    set fet [eg::fet {*}[flags [settings heads [list [list 0 0 $clear]]]]]
+    expect {[llength [dict get $fet heads]] == 1} "no head drawn"
+} clear $clear
+
+fet_test::run "head at y = $below um, below the diffusion, accepted" {
+    set fet [eg::fet {*}[flags [settings heads [list [list 0 0 $below]]]]]
+    expect {[lindex [dict get $fet gates] 0 1] < 0} "gate does not reach down to the head"
+} below $below
+
+# A refused head must leave nothing painted.
+fet_test::run "head on finger 3 of 1 refused before painting" {
+    set origin [origin]
+    set failed [catch {eg::fet -device nfet_01v8_lvt -w 0.42 -l 0.15 -fingers 1 \
+        -contacts both -origin $origin -heads {{3 0 1.0}}} message]
+    expect {$failed && [string match {*head finger*3*} $message]} "accepted, or said '$message'"
+    lassign $origin x y
+    expect {[llength [painted ndiff [list $x $y [expr {$x + 2.0}] [expr {$y + 0.42}]]]] == 0} \
+        "diffusion left behind"
+}
+
+# ------------------------------------------------------------------------
+# Fingers and diffusion columns
+# ------------------------------------------------------------------------
+
+foreach device {nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt} {
+    foreach fingers {1 2 4} {
+        fet_test::run "$device $fingers fingers" {
+            set fet [eg::fet {*}[flags [settings device $device fingers $fingers]]]
+            set columns [dict get $fet columns]
+            expect {[llength $columns] == $fingers + 1} \
+                "[llength $columns] columns for $fingers fingers"
+            expect {[llength [dict get $fet gates]] == $fingers} \
+                "[llength [dict get $fet gates]] gates for $fingers fingers"
+            set index 0
+            foreach column $columns {
+                set role [expr {$index % 2 ? "drain" : "source"}]
+                expect {[dict get $column role] eq $role} \
+                    "column $index is a [dict get $column role]"
+                incr index
+            }
+        } device $device fingers $fingers
+    }
+}
+
+# ------------------------------------------------------------------------
+# Contacts, in the dict and in the layout
+# ------------------------------------------------------------------------
+
+# The query must see paint before its silence can mean anything.
+fet_test::run "contact query sees paint" {
+    lassign [origin] x y
+    set inside [list $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]]
+    set beside [list [expr {$x + 0.5}] $y [expr {$x + 0.67}] [expr {$y + 0.17}]]
+    box values {*}[lmap value $inside {steps $value}]
+    paint ndc
+    expect {[llength [painted ndc $inside]] > 0} "no ndc found where it was painted"
+    expect {[llength [painted ndc $beside]] == 0} "ndc found on bare ground"
+}
+
+foreach device {nfet_01v8_lvt pfet_01v8} {
+    foreach contacts {source drain both {0 4} {}} {
+        fet_test::run "$device 4 fingers contacts {$contacts}" {
+            set fet [eg::fet {*}[flags [settings device $device fingers 4 contacts $contacts]]]
+            set wanted [wanted_columns $contacts 5]
+            variable contact_layers
+            set layer [dict get $contact_layers $device layer]
+            set names [dict get $contact_layers $device names]
+
+            set index 0
+            foreach column [dict get $fet columns] {
+                set expected [expr {$index in $wanted}]
+                expect {[dict get $column contact] == $expected} \
+                    "column $index contact flag [dict get $column contact]"
+                expect {([llength [dict get $column li]] == 4) == $expected} \
+                    "column $index li '[dict get $column li]'"
+
+                set found [painted $layer [dict get $column box]]
+                if {$expected} {
+                    expect {[llength $found] > 0} "column $index has no $layer paint"
+                    foreach name $found {
+                        expect {$name in $names} "column $index shows layer $name"
+                    }
+                } else {
+                    expect {[llength $found] == 0} "column $index has $found paint"
+                }
+                incr index
+            }
+        } device $device contacts $contacts
+    }
+}
+
+# ------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------
+
+# The area at the left edge is kept clear for this case.
+fet_test::run "returned coordinates on the 0.005 um grid" {
+    set fet [eg::fet -device pfet_01v8 -w 0.635 -l 0.1527 -fingers 2 \
+        -contacts both -origin {0.1234 5.0} -pitch 0.5013 \
+        -heads {{0 0.0123 4.4017} {1 -0.0071 5.9517}}]
+    set values [numbers $fet]
+    expect {[llength [dict get $fet heads]] == 2} "[llength [dict get $fet heads]] heads"
+    expect {[llength $values] > 50} "only [llength $values] numbers in the dict"
+    foreach value $values {
+        expect {[on_grid $value]} "$value um is off the grid"
+    }
+    expect {[lindex [dict get $fet diff] 0] == 0.125} \
+        "origin 0.1234 um drawn at [lindex [dict get $fet diff] 0] um"
+}
+
+# ------------------------------------------------------------------------
+# Result
+# ------------------------------------------------------------------------
+
+fet_test::summary
+quit -noprompt

@@ -1,0 +1,40 @@
+# eg_nearvt_carrycells
+
+eg_nearvt_carrycells is a SKY130 standard-cell library for arithmetic at a 0.5 V supply. Its carry, increment and priority cells switch near threshold, and their leakage is given for every input state. The cells share the row of sky130_fd_sc_hd (2.72 um high, unithd site), so they abut the kit's cells and are tied by the kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+Every layout is drawn by a Magic Tcl script from the project's own parameterised cells. Pull-downs are sky130_fd_pr__nfet_01v8_lvt and pull-ups sky130_fd_pr__pfet_01v8, both at L = 0.15 um and W of at least 0.42 um.
+
+## 1. Cells
+
+The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of the sign-off run, and the budget is 1.5 times the sites of the nearest kit cell.
+
+| Cell | Function | Sites | Area (um2) | Budget (um2) | Nearest kit cell |
+|---|---|---|---|---|---|
+| eg_inv_1 | Y = !A | 3 | 3.754 | 5.006 | sky130_fd_sc_hd__inv_1 (3 sites, 3.754 um2) |
+| eg_nand3_1 | Y = !(A & B & C) | 5 | 6.256 | 7.508 | sky130_fd_sc_hd__nand3_1 (4 sites, 5.005 um2) |
+
+The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
+
+## 2. Use
+
+The commands below run from the repository root.
+
+| Command | Result |
+|---|---|
+| `make` | draws every cell and writes build/mag, build/gds and build/lef |
+| `make views` | copies the rebuilt LEF over the committed cells/CELL/CELL.lef |
+| `make test` | runs the project's own tests, then `signoff run signoff/eg_nearvt_carrycells.toml` |
+
+The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
+
+## 3. Repository
+
+The folders are listed below. Nothing under build/ is committed.
+
+| Folder | Contents |
+|---|---|
+| pcells/ | rule file, parameterised cells and the Magic build script |
+| cells/ | one folder per cell with its schematic, layout script and LEF |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review table |
+| tests/ | tests of the parameterised cells |
