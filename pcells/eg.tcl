@@ -143,6 +143,7 @@ proc eg::fet {args} {
             }
         }
     }
+
     # Geometry in grid steps
     set first_gate [expr {$x0 + $endx + $C + $gap}]
     set gates {}
@@ -166,6 +167,7 @@ proc eg::fet {args} {
     set bottom [expr {$gate_bottom eq "" ? $dy0 - $cap : [eg::steps $gate_bottom]}]
     set pady   [expr {$C / 2 + [eg::steps $eg::rule::licon_poly_dir]}]
     set clear  [expr {$C / 2 + [eg::steps $eg::rule::polycont_diff_space]}]
+    set head_steps {}
     foreach head $heads {
         if {[llength $head] != 3} {
             error "eg::fet: a head is {finger dx y}, got '$head'"
@@ -175,7 +177,7 @@ proc eg::fet {args} {
             error "eg::fet: head finger '$finger' is not one of 0 to [expr {$fingers - 1}]"
         }
         set hy [eg::steps $hy_um]
-        eg::steps $hdx
+        lappend head_steps [list $finger [eg::steps $hdx] $hy]
         if {$hy >= $dy1 + $clear} {
             set top [expr {max($top, $hy + $pady)}]
         } elseif {$hy <= $dy0 - $clear} {
@@ -230,11 +232,11 @@ proc eg::fet {args} {
     set head_boxes {}
     set pe [eg::steps $eg::rule::licon_poly_enc]
     set pd [eg::steps $eg::rule::licon_poly_dir]
-    foreach head $heads {
+    foreach head $head_steps {
         lassign $head finger hdx hy
         set gx [lindex $gates $finger]
-        set lx0 [expr {$gx + $L / 2 + [eg::steps $hdx] - $C / 2}]
-        set ly0 [expr {[eg::steps $hy] - $C / 2}]
+        set lx0 [expr {$gx + $L / 2 + $hdx - $C / 2}]
+        set ly0 [expr {$hy - $C / 2}]
         set lx1 [expr {$lx0 + $C}]
         set ly1 [expr {$ly0 + $C}]
         eg::paint_box poly [expr {min($lx0 - $pe, $gx)}] [expr {$ly0 - $pd}] \

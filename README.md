@@ -6,7 +6,7 @@ Every layout is drawn by a Magic Tcl script from the project's own parameterised
 
 ## 1. Cells
 
-The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of the sign-off run, and the budget is 1.5 times the sites of the nearest kit cell.
+The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of `signoff run signoff/eg_nearvt_carrycells.toml` in .ci/run on 2026-12-19, and the budget is 1.5 times the sites of the nearest kit cell.
 
 | Cell | Function | Sites | Area (um2) | Budget (um2) | Nearest kit cell |
 |---|---|---|---|---|---|
@@ -15,7 +15,16 @@ The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of t
 
 The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
 
-## 2. Use
+## 2. Row template
+
+Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds every value once. Two threshold layers differ from the kit's cells, so that a library cell looks like a kit cell to every neighbour, including diagonal ones across a shared rail.
+
+- lvtn covers the pull-down region across the full width, but starts 0.19 um above the VGND centre line and stays 0.38 um below the kit's hvtp within 0.38 um of a side edge.
+- A full-width hvtp band lies under VPWR with no device beneath it. The pull-ups stay 0.18 um below it, which limits a pull-up finger to 0.675 um.
+
+doc/design_review.rst gives the failing cases behind both.
+
+## 3. Use
 
 The commands below run from the repository root.
 
@@ -27,7 +36,7 @@ The commands below run from the repository root.
 
 The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
-## 3. Repository
+## 4. Repository
 
 The folders are listed below. Nothing under build/ is committed.
 
@@ -37,4 +46,4 @@ The folders are listed below. Nothing under build/ is committed.
 | cells/ | one folder per cell with its schematic, layout script and LEF |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table |
-| tests/ | tests of the parameterised cells |
+| tests/ | the project's own tests and checks, with their cases and planted faults |
