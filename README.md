@@ -17,7 +17,7 @@ The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. The re
 
 ## 2. Row template
 
-Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds every value once. Two threshold layers differ from the kit's cells, so that a library cell looks like a kit cell to every neighbour, including diagonal ones across a shared rail.
+Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds every value once. The two threshold layers are drawn so that a library cell looks like a kit cell to every neighbour, including diagonal ones across a shared rail.
 
 - lvtn covers the pull-down region across the full width, but starts 0.19 um above the VGND centre line and stays 0.38 um below the kit's hvtp within 0.38 um of a side edge.
 - A full-width hvtp band lies under VPWR with no device beneath it. The pull-ups stay 0.18 um below it, which limits a pull-up finger to 0.675 um.
