@@ -16,7 +16,6 @@ import xml.etree.ElementTree as ElementTree
 import klayout.db as db
 
 ROW = 2.72
-SITE = 0.46
 PITCH = 12.0
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
@@ -68,7 +67,7 @@ def build(layout, cells):
                         # The corner sits at x0 + 6, on y = 0 (VGND) or
                         # y = ROW (VPWR).
                         corner = x0 + 6.0
-                        kw = SITE
+                        kw = cell_width(layout, kit)
                         if rail == "VGND":
                             upper_y, upper_flip, lower_y, lower_flip = 0.0, False, 0.0, True
                         else:
