@@ -11,13 +11,15 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CELLS    := eg_inv_1 eg_nand3_1
 PCELLS   := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
 CONFIG   := signoff/eg_nearvt_carrycells.toml
+SWEEP    := tests/cases/pcell_sweep/instances.txt
+SWEEP_CONFIG := signoff/eg_pcells.toml
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all cells views test unit pins diagonal signoff clean
+.PHONY: all cells sweep views test unit pins diagonal signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -40,6 +42,21 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(PCELLS)
 	@sed -i '1i # $*.lef, written by Magic lef write through make cells from cells/$*/$*.tcl' build/lef/$*.lef
 	@grep '^build_cell:' build/log/$*.log
 
+# ------------------------------------------------------------------------
+# PCell sweep: test structures and their schematics
+# ------------------------------------------------------------------------
+
+sweep: build/sweep/instances.txt
+
+# The script writes the instance list last, so only a whole sweep counts.
+build/sweep/instances.txt: $(SWEEP) tests/sweep_build.tcl tests/sweep_list.tcl $(PCELLS)
+	@mkdir -p build/log
+	rm -rf build/sweep
+	EG_ROOT=$(CURDIR) timeout 300 $(MAGIC) tests/sweep_build.tcl \
+		</dev/null >build/log/sweep.log 2>&1 \
+		|| { tail -20 build/log/sweep.log; echo "make: the PCell sweep was not drawn"; exit 1; }
+	@grep '^pcell_sweep: .* instances drawn' build/log/sweep.log
+
 # Copies the rebuilt LEF over the committed one
 views: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
@@ -50,8 +67,9 @@ views: $(LEF)
 
 test: unit pins diagonal signoff
 
-unit: cells
-	bash tests/run_magic_test.sh tests/test_fet.tcl
+unit: cells sweep
+	bash tests/run_magic_test.sh tests/test_pcells.tcl
+	bash tests/test_sweep.sh
 	bash tests/test_diagonal_abutment.sh
 	bash tests/test_pin_grid.sh
 
@@ -62,8 +80,12 @@ pins:
 diagonal: cells
 	$(PYTHON) tests/diagonal_abutment.py $(CELLS)
 
-signoff: cells
-	signoff run $(CONFIG)
+# Both runs go ahead, and either one's failure fails the target.
+signoff: cells sweep
+	status=0; \
+	signoff run $(SWEEP_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

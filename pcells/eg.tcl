@@ -166,7 +166,11 @@ proc eg::fet {args} {
     set top    [expr {$gate_top    eq "" ? $dy1 + $cap : [eg::steps $gate_top]}]
     set bottom [expr {$gate_bottom eq "" ? $dy0 - $cap : [eg::steps $gate_bottom]}]
     set pady   [expr {$C / 2 + [eg::steps $eg::rule::licon_poly_dir]}]
-    set clear  [expr {$C / 2 + [eg::steps $eg::rule::polycont_diff_space]}]
+    # A poly contact keeps further from P diffusion, whose psdm it must
+    # also clear (licon.9 with psdm.5a)
+    set space  [expr {[dict get $kind diff] eq "pdiff" \
+        ? $eg::rule::polycont_pdiff_space : $eg::rule::polycont_diff_space}]
+    set clear  [expr {$C / 2 + [eg::steps $space]}]
     set head_steps {}
     foreach head $heads {
         if {[llength $head] != 3} {
@@ -183,7 +187,7 @@ proc eg::fet {args} {
         } elseif {$hy <= $dy0 - $clear} {
             set bottom [expr {min($bottom, $hy - $pady)}]
         } else {
-            error "eg::fet: head at y = $hy_um um is closer to the diffusion than $eg::rule::polycont_diff_space um"
+            error "eg::fet: head at y = $hy_um um is closer to the diffusion than $space um"
         }
     }
     if {$top < $dy1 + $cap || $bottom > $dy0 - $cap} {
@@ -251,6 +255,177 @@ proc eg::fet {args} {
     return [dict create device $device w [eg::um $W] l [eg::um $L] fingers $fingers \
         pitch [eg::um $P] diff [eg::box_um $x0 $dy0 $dx1 $dy1] \
         gates $gate_boxes columns $columns heads $head_boxes]
+}
+
+# ------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------
+
+namespace eval eg {
+    variable taps {
+        well       {diff nsd contact nsc}
+        substrate  {diff psd contact psc}
+    }
+}
+
+proc eg::tap_kind {procname kind} {
+    if {![dict exists $eg::taps $kind]} {
+        error "$procname: kind must be well or substrate, got '$kind'"
+    }
+    return [dict get $eg::taps $kind]
+}
+
+# Cuts along the longer side of a box in grid steps, centred, each kept
+# `end` steps from the box's short edges. Returns the number drawn.
+proc eg::contact_row {layer x0 y0 x1 y1 end} {
+    set C [eg::steps $eg::rule::licon]
+    set S [eg::steps $eg::rule::licon_space]
+    set along_x [expr {$x1 - $x0 >= $y1 - $y0}]
+    set length  [expr {$along_x ? $x1 - $x0 : $y1 - $y0}]
+    set n [expr {($length - 2 * $end + $S) / ($C + $S)}]
+    if {$n < 1} {
+        return 0
+    }
+    set first [expr {($length - $n * $C - ($n - 1) * $S) / 2}]
+    for {set k 0} {$k < $n} {incr k} {
+        set offset [expr {$first + $k * ($C + $S)}]
+        if {$along_x} {
+            set cx [expr {$x0 + $offset}]
+            set cy [expr {($y0 + $y1 - $C) / 2}]
+        } else {
+            set cx [expr {($x0 + $x1 - $C) / 2}]
+            set cy [expr {$y0 + $offset}]
+        }
+        eg::paint_box $layer $cx $cy [expr {$cx + $C}] [expr {$cy + $C}]
+    }
+    return $n
+}
+
+# ------------------------------------------------------------------------
+# eg::tap_strip
+# ------------------------------------------------------------------------
+
+# A straight tap of the template's tap width. A well tap brings its own
+# N-well, which a caller widens over the devices that it ties.
+proc eg::tap_strip {args} {
+    set opts [eg::options eg::tap_strip $args {kind length origin} \
+        {direction horizontal metal 0}]
+    dict with opts {}
+
+    set kind_layers [eg::tap_kind eg::tap_strip $kind]
+    if {$direction ni {horizontal vertical}} {
+        error "eg::tap_strip: direction must be horizontal or vertical, got '$direction'"
+    }
+    if {![string is boolean -strict $metal]} {
+        error "eg::tap_strip: -metal must be 0 or 1, got '$metal'"
+    }
+    if {![string is double -strict $length]} {
+        error "eg::tap_strip: -length '$length' is not a length in um"
+    }
+    if {[llength $origin] != 2} {
+        error "eg::tap_strip: origin must be {x y}, got '$origin'"
+    }
+    set least [expr {$eg::rule::licon + 2 * $eg::rule::tap_licon_end}]
+    if {$length < $least - 1e-9} {
+        error "eg::tap_strip: length $length um is under [format %.3f $least] um, which holds one contact"
+    }
+
+    set L   [eg::steps $length]
+    set T   [eg::steps $eg::rule::tap_width]
+    set x0  [eg::steps [lindex $origin 0]]
+    set y0  [eg::steps [lindex $origin 1]]
+    if {$direction eq "horizontal"} {
+        set box [list $x0 $y0 [expr {$x0 + $L}] [expr {$y0 + $T}]]
+    } else {
+        set box [list $x0 $y0 [expr {$x0 + $T}] [expr {$y0 + $L}]]
+    }
+
+    eg::paint_box [dict get $kind_layers diff] {*}$box
+    set cuts [eg::contact_row [dict get $kind_layers contact] {*}$box \
+        [eg::steps $eg::rule::tap_licon_end]]
+    eg::paint_box locali {*}$box
+    set result [dict create kind $kind box [eg::box_um {*}$box] li [eg::box_um {*}$box] \
+        contacts $cuts]
+
+    if {$metal} {
+        set stack [eg::via_stack -from li1 -to met1 -box [eg::box_um {*}$box]]
+        dict set result met1 [dict get $stack box]
+    }
+    if {$kind eq "well"} {
+        set E [eg::steps $eg::rule::nwell_tap_enc]
+        lassign $box bx0 by0 bx1 by1
+        set well [list [expr {$bx0 - $E}] [expr {$by0 - $E}] [expr {$bx1 + $E}] [expr {$by1 + $E}]]
+        eg::paint_box nwell {*}$well
+        dict set result nwell [eg::box_um {*}$well]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# eg::guard_ring
+# ------------------------------------------------------------------------
+
+# The ring lies outside the inner box. Corners carry no contact, because
+# a tap must enclose its contact by 0.12 um on two opposite sides
+# (licon.7), which the ring's width does not give across it.
+proc eg::guard_ring {args} {
+    set opts [eg::options eg::guard_ring $args {kind inner} \
+        [list width $eg::rule::tap_width]]
+    dict with opts {}
+
+    set kind_layers [eg::tap_kind eg::guard_ring $kind]
+    if {[llength $inner] != 4} {
+        error "eg::guard_ring: inner must be {x0 y0 x1 y1}, got '$inner'"
+    }
+    foreach value [concat $inner [list $width]] {
+        if {![string is double -strict $value]} {
+            error "eg::guard_ring: '$value' is not a length in um"
+        }
+    }
+    set least [expr {$eg::rule::licon + 2 * $eg::rule::tap_licon_side}]
+    if {$width < $least - 1e-9} {
+        error "eg::guard_ring: width $width um is under [format %.3f $least] um"
+    }
+    lassign [lmap value $inner {eg::steps $value}] ix0 iy0 ix1 iy1
+    if {$ix1 <= $ix0 || $iy1 <= $iy0} {
+        error "eg::guard_ring: inner box '$inner' is empty"
+    }
+
+    set T [eg::steps $width]
+    set ox0 [expr {$ix0 - $T}]
+    set oy0 [expr {$iy0 - $T}]
+    set ox1 [expr {$ix1 + $T}]
+    set oy1 [expr {$iy1 + $T}]
+
+    set bottom [list $ox0 $oy0 $ox1 $iy0]
+    set top    [list $ox0 $iy1 $ox1 $oy1]
+    set left   [list $ox0 $iy0 $ix0 $iy1]
+    set right  [list $ix1 $iy0 $ox1 $iy1]
+    foreach part [list $bottom $top $left $right] {
+        eg::paint_box [dict get $kind_layers diff] {*}$part
+        eg::paint_box locali {*}$part
+    }
+
+    set contact [dict get $kind_layers contact]
+    set cuts 0
+    foreach part [list $bottom $top] {
+        lassign $part x0 y0 x1 y1
+        incr cuts [eg::contact_row $contact [expr {$x0 + $T}] $y0 [expr {$x1 - $T}] $y1 0]
+    }
+    foreach part [list $left $right] {
+        incr cuts [eg::contact_row $contact {*}$part [eg::steps $eg::rule::licon_space]]
+    }
+
+    set result [dict create kind $kind inner [eg::box_um $ix0 $iy0 $ix1 $iy1] \
+        outer [eg::box_um $ox0 $oy0 $ox1 $oy1] bottom [eg::box_um {*}$bottom] \
+        contacts $cuts]
+    if {$kind eq "well"} {
+        set E [eg::steps $eg::rule::nwell_tap_enc]
+        set well [list [expr {$ox0 - $E}] [expr {$oy0 - $E}] [expr {$ox1 + $E}] [expr {$oy1 + $E}]]
+        eg::paint_box nwell {*}$well
+        dict set result nwell [eg::box_um {*}$well]
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------------

@@ -43,6 +43,12 @@ namespace eval eg::rule {
     variable gate_endcap     0.13
     variable diff_end        0.06
 
+    # Taps
+    variable tap_width       0.29
+    variable tap_licon_end   0.12
+    variable tap_licon_side  0.04
+    variable nwell_tap_enc   0.18
+
     # Contacts
     variable licon           0.17
     variable licon_space     0.17
@@ -52,6 +58,7 @@ namespace eval eg::rule {
     variable licon_poly_enc  0.05
     variable licon_poly_dir  0.08
     variable polycont_diff_space 0.19
+    variable polycont_pdiff_space 0.235
     variable li_licon_dir    0.08
     variable li_least_side   0.33
     variable mcon            0.17

@@ -1,21 +1,21 @@
 # ------------------------------------------------------------------------
-# test_fet.tcl   unit tests of eg::fet, run inside Magic
+# test_pcells.tcl   unit tests of the PCells, run inside Magic
 # ------------------------------------------------------------------------
 
 if {[catch {source [file join $env(EG_ROOT) pcells eg.tcl]} message]} {
     puts "FAIL load: $message"
-    puts "test_fet: 0 passed, 1 failed"
+    puts "test_pcells: 0 passed, 1 failed"
     quit -noprompt
 }
 
-cellname rename (UNNAMED) test_fet
+cellname rename (UNNAMED) test_pcells
 eg::begin
 
 # ------------------------------------------------------------------------
 # Harness
 # ------------------------------------------------------------------------
 
-namespace eval fet_test {
+namespace eval pcell_test {
     variable passed   0
     variable failed   0
     variable next_x   20.0
@@ -29,7 +29,7 @@ namespace eval fet_test {
     }
 }
 
-proc fet_test::record {name code message} {
+proc pcell_test::record {name code message} {
     variable passed
     variable failed
     if {$code == 0} {
@@ -42,20 +42,20 @@ proc fet_test::record {name code message} {
 
 # Bodies run in their own scope, inside this namespace, with the named
 # values as local variables.
-proc fet_test::run {name body args} {
-    set lambda [list [dict keys $args] $body ::fet_test]
+proc pcell_test::run {name body args} {
+    set lambda [list [dict keys $args] $body ::pcell_test]
     set code [catch {apply $lambda {*}[dict values $args]} message]
     record $name [expr {$code != 0}] $message
 }
 
-proc fet_test::expect {condition reason} {
+proc pcell_test::expect {condition reason} {
     if {![uplevel 1 [list expr $condition]]} {
         error $reason
     }
 }
 
 # A case passes only when eg::fet raises an error whose text matches.
-proc fet_test::refuses {name pattern settings} {
+proc pcell_test::refuses {name pattern settings} {
     set code [catch {eg::fet {*}[flags $settings]} message]
     if {$code != 1} {
         record $name 1 "eg::fet accepted the call and returned '$message'"
@@ -66,10 +66,10 @@ proc fet_test::refuses {name pattern settings} {
     }
 }
 
-proc fet_test::summary {} {
+proc pcell_test::summary {} {
     variable passed
     variable failed
-    puts "test_fet: $passed passed, $failed failed"
+    puts "test_pcells: $passed passed, $failed failed"
 }
 
 # ------------------------------------------------------------------------
@@ -77,7 +77,7 @@ proc fet_test::summary {} {
 # ------------------------------------------------------------------------
 
 # Every device goes in its own clear area, so paint queries see one fet.
-proc fet_test::origin {} {
+proc pcell_test::origin {} {
     variable next_x
     variable spacing
     set here [list $next_x 0.0]
@@ -85,13 +85,13 @@ proc fet_test::origin {} {
     return $here
 }
 
-proc fet_test::settings {args} {
+proc pcell_test::settings {args} {
     set settings [dict create device nfet_01v8_lvt w 0.42 l 0.15 fingers 1 \
         contacts both origin [origin]]
     return [dict merge $settings $args]
 }
 
-proc fet_test::flags {settings} {
+proc pcell_test::flags {settings} {
     set flags {}
     dict for {key value} $settings {
         lappend flags -$key $value
@@ -99,19 +99,19 @@ proc fet_test::flags {settings} {
     return $flags
 }
 
-proc fet_test::steps {um} {
+proc pcell_test::steps {um} {
     variable per_um
     return [expr {int(round($um * $per_um))}]
 }
 
-proc fet_test::on_grid {um} {
+proc pcell_test::on_grid {um} {
     variable per_um
     set scaled [expr {$um * $per_um}]
     return [expr {abs($scaled - round($scaled)) < 1e-6}]
 }
 
 # Numbers anywhere in a nested dict or list
-proc fet_test::numbers {value} {
+proc pcell_test::numbers {value} {
     if {[llength $value] == 1 && [lindex $value 0] eq $value} {
         if {[string is double -strict $value]} {
             return [list $value]
@@ -126,7 +126,7 @@ proc fet_test::numbers {value} {
 }
 
 # True when paint of the given layer lies inside a box given in um
-proc fet_test::painted {layer box} {
+proc pcell_test::painted {layer box} {
     lassign [lmap value $box {steps $value}] x0 y0 x1 y1
     box values $x0 $y0 $x1 $y1
     select clear
@@ -136,7 +136,7 @@ proc fet_test::painted {layer box} {
     return $layers
 }
 
-proc fet_test::wanted_columns {contacts columns} {
+proc pcell_test::wanted_columns {contacts columns} {
     switch -- $contacts {
         source  {set start 0; set step 2}
         drain   {set start 1; set step 2}
@@ -154,52 +154,52 @@ proc fet_test::wanted_columns {contacts columns} {
 # Refused arguments
 # ------------------------------------------------------------------------
 
-fet_test::refuses "width 0.415 um refused" {*width*0.415*} \
-    [fet_test::settings w 0.415]
-fet_test::refuses "zero fingers refused" {*fingers*'0'*} \
-    [fet_test::settings fingers 0]
-fet_test::refuses "unknown device refused" {*unknown device*nokit_fet*} \
-    [fet_test::settings device nokit_fet]
-fet_test::refuses "garbled width refused" {*-w*0.4x2*} \
-    [fet_test::settings w 0.4x2]
+pcell_test::refuses "width 0.415 um refused" {*width*0.415*} \
+    [pcell_test::settings w 0.415]
+pcell_test::refuses "zero fingers refused" {*fingers*'0'*} \
+    [pcell_test::settings fingers 0]
+pcell_test::refuses "unknown device refused" {*unknown device*nokit_fet*} \
+    [pcell_test::settings device nokit_fet]
+pcell_test::refuses "garbled width refused" {*-w*0.4x2*} \
+    [pcell_test::settings w 0.4x2]
 
 foreach option {device w l fingers contacts origin} {
-    set settings [fet_test::settings]
+    set settings [pcell_test::settings]
     dict unset settings $option
-    fet_test::refuses "missing -$option refused" "*missing option -$option*" $settings
+    pcell_test::refuses "missing -$option refused" "*missing option -$option*" $settings
 }
 
 # ------------------------------------------------------------------------
 # Limits, from both sides
 # ------------------------------------------------------------------------
 
-fet_test::run "width 0.42 um accepted" {
+pcell_test::run "width 0.42 um accepted" {
     set fet [eg::fet {*}[flags [settings w 0.42]]]
     lassign [dict get $fet diff] x0 y0 x1 y1
     expect {[dict get $fet w] == 0.42} "returned width [dict get $fet w]"
     expect {[steps $y1] - [steps $y0] == 84} "diffusion height [expr {$y1 - $y0}] um"
 }
 
-fet_test::refuses "length 0.145 um refused" {*length*0.145*} \
-    [fet_test::settings l 0.145]
+pcell_test::refuses "length 0.145 um refused" {*length*0.145*} \
+    [pcell_test::settings l 0.145]
 
-fet_test::run "length 0.15 um accepted" {
+pcell_test::run "length 0.15 um accepted" {
     set fet [eg::fet {*}[flags [settings l 0.15]]]
     expect {[dict get $fet l] == 0.15} "returned length [dict get $fet l]"
 }
 
 # Least pitch is L + 2 licon_gate + licon, as eg::fet computes it.
 foreach {device length} {nfet_01v8_lvt 0.15 pfet_01v8 0.18} {
-    set least [expr {[fet_test::steps $length] \
-        + 2 * [fet_test::steps $eg::rule::licon_gate] \
-        + [fet_test::steps $eg::rule::licon]}]
+    set least [expr {[pcell_test::steps $length] \
+        + 2 * [pcell_test::steps $eg::rule::licon_gate] \
+        + [pcell_test::steps $eg::rule::licon]}]
     set under [eg::um [expr {$least - 1}]]
     set least [eg::um $least]
 
-    fet_test::refuses "$device pitch $under um refused" "*pitch*$under*" \
-        [fet_test::settings device $device l $length fingers 2 pitch $under]
+    pcell_test::refuses "$device pitch $under um refused" "*pitch*$under*" \
+        [pcell_test::settings device $device l $length fingers 2 pitch $under]
 
-    fet_test::run "$device pitch $least um accepted" {
+    pcell_test::run "$device pitch $least um accepted" {
         set fet [eg::fet {*}[flags [settings device $device l $length fingers 2 pitch $least]]]
         set left  [lindex [dict get $fet gates] 0 0]
         set right [lindex [dict get $fet gates] 1 0]
@@ -210,22 +210,22 @@ foreach {device length} {nfet_01v8_lvt 0.15 pfet_01v8 0.18} {
 }
 
 # Poly must pass the diffusion top by gate_endcap.
-set reach [eg::um [expr {[fet_test::steps 0.42] + [fet_test::steps $eg::rule::gate_endcap]}]]
-set short [eg::um [expr {[fet_test::steps $reach] - 1}]]
+set reach [eg::um [expr {[pcell_test::steps 0.42] + [pcell_test::steps $eg::rule::gate_endcap]}]]
+set short [eg::um [expr {[pcell_test::steps $reach] - 1}]]
 
-fet_test::refuses "gate top $short um refused" {*gate*} \
-    [fet_test::settings gate_top $short]
+pcell_test::refuses "gate top $short um refused" {*gate*} \
+    [pcell_test::settings gate_top $short]
 
-fet_test::run "gate top $reach um accepted" {
+pcell_test::run "gate top $reach um accepted" {
     set fet [eg::fet {*}[flags [settings gate_top $reach]]]
     set top [lindex [dict get $fet gates] 0 3]
     expect {[steps $top] == [steps $reach]} "gate reaches $top um"
 } reach $reach
 
-fet_test::refuses "contact column 5 of 4 fingers refused" {*contact column*5*} \
-    [fet_test::settings fingers 4 contacts {0 5}]
+pcell_test::refuses "contact column 5 of 4 fingers refused" {*contact column*5*} \
+    [pcell_test::settings fingers 4 contacts {0 5}]
 
-fet_test::run "contact column 4 of 4 fingers accepted" {
+pcell_test::run "contact column 4 of 4 fingers accepted" {
     set fet [eg::fet {*}[flags [settings fingers 4 contacts {4}]]]
     expect {[dict get [lindex [dict get $fet columns] 4] contact] == 1} \
         "column 4 is not contacted"
@@ -233,26 +233,41 @@ fet_test::run "contact column 4 of 4 fingers accepted" {
 
 # A head's contact keeps polycont_diff_space from the diffusion, which
 # here spans y = 0 to 0.42 um.
-set clear [eg::um [expr {[fet_test::steps 0.42] + [fet_test::steps $eg::rule::licon] / 2 \
-    + [fet_test::steps $eg::rule::polycont_diff_space]}]]
-set close [eg::um [expr {[fet_test::steps $clear] - 1}]]
-set below [eg::um [expr {-[fet_test::steps $clear] + [fet_test::steps 0.42]}]]
+set clear [eg::um [expr {[pcell_test::steps 0.42] + [pcell_test::steps $eg::rule::licon] / 2 \
+    + [pcell_test::steps $eg::rule::polycont_diff_space]}]]
+set close [eg::um [expr {[pcell_test::steps $clear] - 1}]]
+set below [eg::um [expr {-[pcell_test::steps $clear] + [pcell_test::steps 0.42]}]]
 
-fet_test::refuses "head at y = $close um refused" {*head*closer*} \
-    [fet_test::settings heads [list [list 0 0 $close]]]
+pcell_test::refuses "head at y = $close um refused" {*head*closer*} \
+    [pcell_test::settings heads [list [list 0 0 $close]]]
 
-fet_test::run "head at y = $clear um accepted" {
+pcell_test::run "head at y = $clear um accepted" {
     set fet [eg::fet {*}[flags [settings heads [list [list 0 0 $clear]]]]]
     expect {[llength [dict get $fet heads]] == 1} "no head drawn"
 } clear $clear
 
-fet_test::run "head at y = $below um, below the diffusion, accepted" {
+pcell_test::run "head at y = $below um, below the diffusion, accepted" {
     set fet [eg::fet {*}[flags [settings heads [list [list 0 0 $below]]]]]
     expect {[lindex [dict get $fet gates] 0 1] < 0} "gate does not reach down to the head"
 } below $below
 
+# A pFET head keeps polycont_pdiff_space from its diffusion.
+set clear [eg::um [expr {[pcell_test::steps 0.42] + [pcell_test::steps $eg::rule::licon] / 2 \
+    + [pcell_test::steps $eg::rule::polycont_pdiff_space]}]]
+set close [eg::um [expr {[pcell_test::steps $clear] - 1}]]
+
+foreach device {pfet_01v8 pfet_01v8_hvt} {
+    pcell_test::refuses "$device head at y = $close um refused" {*head*closer*0.235*} \
+        [pcell_test::settings device $device heads [list [list 0 0 $close]]]
+
+    pcell_test::run "$device head at y = $clear um accepted" {
+        set fet [eg::fet {*}[flags [settings device $device heads [list [list 0 0 $clear]]]]]
+        expect {[llength [dict get $fet heads]] == 1} "no head drawn"
+    } device $device clear $clear
+}
+
 # A refused head must leave nothing painted.
-fet_test::run "head on finger 3 of 1 refused before painting" {
+pcell_test::run "head on finger 3 of 1 refused before painting" {
     set origin [origin]
     set failed [catch {eg::fet -device nfet_01v8_lvt -w 0.42 -l 0.15 -fingers 1 \
         -contacts both -origin $origin -heads {{3 0 1.0}}} message]
@@ -268,7 +283,7 @@ fet_test::run "head on finger 3 of 1 refused before painting" {
 
 foreach device {nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt} {
     foreach fingers {1 2 4} {
-        fet_test::run "$device $fingers fingers" {
+        pcell_test::run "$device $fingers fingers" {
             set fet [eg::fet {*}[flags [settings device $device fingers $fingers]]]
             set columns [dict get $fet columns]
             expect {[llength $columns] == $fingers + 1} \
@@ -291,7 +306,7 @@ foreach device {nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt} {
 # ------------------------------------------------------------------------
 
 # The query must see paint before its silence can mean anything.
-fet_test::run "contact query sees paint" {
+pcell_test::run "contact query sees paint" {
     lassign [origin] x y
     set inside [list $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]]
     set beside [list [expr {$x + 0.5}] $y [expr {$x + 0.67}] [expr {$y + 0.17}]]
@@ -303,7 +318,7 @@ fet_test::run "contact query sees paint" {
 
 foreach device {nfet_01v8_lvt pfet_01v8} {
     foreach contacts {source drain both {0 4} {}} {
-        fet_test::run "$device 4 fingers contacts {$contacts}" {
+        pcell_test::run "$device 4 fingers contacts {$contacts}" {
             set fet [eg::fet {*}[flags [settings device $device fingers 4 contacts $contacts]]]
             set wanted [wanted_columns $contacts 5]
             variable contact_layers
@@ -338,10 +353,10 @@ foreach device {nfet_01v8_lvt pfet_01v8} {
 # ------------------------------------------------------------------------
 
 # The area at the left edge is kept clear for this case.
-fet_test::run "returned coordinates on the 0.005 um grid" {
+pcell_test::run "returned coordinates on the 0.005 um grid" {
     set fet [eg::fet -device pfet_01v8 -w 0.635 -l 0.1527 -fingers 2 \
         -contacts both -origin {0.1234 5.0} -pitch 0.5013 \
-        -heads {{0 0.0123 4.4017} {1 -0.0071 5.9517}}]
+        -heads {{0 0.0123 4.4017} {1 -0.0071 6.0117}}]
     set values [numbers $fet]
     expect {[llength [dict get $fet heads]] == 2} "[llength [dict get $fet heads]] heads"
     expect {[llength $values] > 50} "only [llength $values] numbers in the dict"
@@ -353,8 +368,121 @@ fet_test::run "returned coordinates on the 0.005 um grid" {
 }
 
 # ------------------------------------------------------------------------
+# Tap strips
+# ------------------------------------------------------------------------
+
+# A case passes only when the call raises an error whose text matches.
+proc pcell_test::refuses_call {name pattern command} {
+    set code [catch {uplevel #0 $command} message]
+    if {$code != 1} {
+        record $name 1 "accepted, and returned '$message'"
+    } elseif {![string match -nocase $pattern $message]} {
+        record $name 1 "error '$message' does not match '$pattern'"
+    } else {
+        record $name 0 {}
+    }
+}
+
+# The least strip holds one contact with its tap enclosure at both ends.
+set least [eg::um [expr {[pcell_test::steps $eg::rule::licon] \
+    + 2 * [pcell_test::steps $eg::rule::tap_licon_end]}]]
+set short [eg::um [expr {[pcell_test::steps $least] - 1}]]
+
+pcell_test::refuses_call "tap strip of $short um refused" "*length $short*" \
+    [list eg::tap_strip -kind substrate -length $short -origin [pcell_test::origin]]
+
+pcell_test::run "tap strip of $least um accepted with one contact" {
+    set strip [eg::tap_strip -kind substrate -length $least -origin [origin]]
+    expect {[dict get $strip contacts] == 1} "[dict get $strip contacts] contacts"
+} least $least
+
+pcell_test::refuses_call "tap strip of kind nokind refused" "*well or substrate*nokind*" \
+    [list eg::tap_strip -kind nokind -length 1.0 -origin [pcell_test::origin]]
+pcell_test::refuses_call "tap strip garbled length refused" "*-length*1.o*" \
+    [list eg::tap_strip -kind well -length 1.o -origin [pcell_test::origin]]
+pcell_test::refuses_call "tap strip missing -origin refused" "*missing option -origin*" \
+    [list eg::tap_strip -kind well -length 1.0]
+pcell_test::refuses_call "tap strip direction diagonal refused" "*horizontal or vertical*" \
+    [list eg::tap_strip -kind well -length 1.0 -direction diagonal -origin [pcell_test::origin]]
+
+# 1.0 um less two ends of 0.12 um holds two contacts at the 0.34 um pitch.
+foreach {kind diff contact} {substrate psubdiff psubdiffcont well nsubdiff nsubdiffcont} {
+    foreach direction {horizontal vertical} {
+        pcell_test::run "$kind tap strip, $direction, 1.0 um" {
+            set strip [eg::tap_strip -kind $kind -length 1.0 -direction $direction \
+                -metal 1 -origin [origin]]
+            lassign [dict get $strip box] x0 y0 x1 y1
+            set along [expr {$direction eq "horizontal" ? $x1 - $x0 : $y1 - $y0}]
+            set across [expr {$direction eq "horizontal" ? $y1 - $y0 : $x1 - $x0}]
+            expect {abs($along - 1.0) < 1e-9 && abs($across - $eg::rule::tap_width) < 1e-9} \
+                "box [dict get $strip box]"
+            expect {[dict get $strip contacts] == 2} "[dict get $strip contacts] contacts"
+            expect {$diff in [painted $diff [dict get $strip box]]} "no $diff painted"
+            expect {$contact in [painted $contact [dict get $strip box]]} "no $contact painted"
+            expect {"metal1" in [painted metal1 [dict get $strip met1]]} "no met1 painted"
+            set well [dict exists $strip nwell]
+            expect {$well == ($kind eq "well")} "nwell returned: $well"
+            if {$well} {
+                lassign [dict get $strip nwell] wx0 wy0 wx1 wy1
+                expect {abs($x0 - $wx0 - $eg::rule::nwell_tap_enc) < 1e-9} \
+                    "nwell [dict get $strip nwell] around [dict get $strip box]"
+                expect {"nwell" in [painted nwell [list $wx0 $wy0 [expr {$wx0 + 0.01}] [expr {$wy0 + 0.01}]]]} \
+                    "no nwell at its corner"
+            }
+        } kind $kind diff $diff contact $contact direction $direction
+    }
+}
+
+# ------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------
+
+set least [eg::um [expr {[pcell_test::steps $eg::rule::licon] \
+    + 2 * [pcell_test::steps $eg::rule::tap_licon_side]}]]
+set thin [eg::um [expr {[pcell_test::steps $least] - 1}]]
+
+proc pcell_test::inner {} {
+    lassign [origin] x y
+    return [list [expr {$x + 1.0}] [expr {$y + 1.0}] [expr {$x + 3.0}] [expr {$y + 2.0}]]
+}
+
+pcell_test::refuses_call "guard ring $thin um wide refused" "*width $thin*" \
+    [list eg::guard_ring -kind substrate -inner [pcell_test::inner] -width $thin]
+pcell_test::run "guard ring $least um wide accepted" {
+    set ring [eg::guard_ring -kind substrate -inner [inner] -width $least]
+    expect {[dict get $ring contacts] > 0} "no contacts"
+} least $least
+pcell_test::refuses_call "guard ring around an empty box refused" "*empty*" \
+    [list eg::guard_ring -kind well -inner {1.0 1.0 1.0 2.0}]
+pcell_test::refuses_call "guard ring of kind nokind refused" "*well or substrate*nokind*" \
+    [list eg::guard_ring -kind nokind -inner [pcell_test::inner]]
+pcell_test::refuses_call "guard ring garbled inner box refused" "*inner*" \
+    [list eg::guard_ring -kind well -inner {1.0 1.0 3.0}]
+
+# Around a 2.0 by 1.0 um box: six contacts on the bottom and top each,
+# two on each side between the corners, and none in a corner.
+foreach {kind diff contact} {substrate psubdiff psubdiffcont well nsubdiff nsubdiffcont} {
+    pcell_test::run "$kind guard ring around 2.0 by 1.0 um" {
+        set inner [inner]
+        set ring [eg::guard_ring -kind $kind -inner $inner]
+        expect {[dict get $ring contacts] == 16} "[dict get $ring contacts] contacts"
+        lassign $inner ix0 iy0 ix1 iy1
+        lassign [dict get $ring outer] ox0 oy0 ox1 oy1
+        expect {abs($ix0 - $ox0 - $eg::rule::tap_width) < 1e-9} "outer box [dict get $ring outer]"
+        foreach corner [list [list $ox0 $oy0 $ix0 $iy0] [list $ix1 $oy0 $ox1 $iy0] \
+                [list $ox0 $iy1 $ix0 $oy1] [list $ix1 $iy1 $ox1 $oy1]] {
+            expect {$diff in [painted $diff $corner]} "no $diff at corner $corner"
+            expect {$contact ni [painted $contact $corner]} "contact in corner $corner"
+        }
+        expect {$diff ni [painted $diff [list [expr {$ix0 + 0.01}] [expr {$iy0 + 0.01}] \
+            [expr {$ix1 - 0.01}] [expr {$iy1 - 0.01}]]]} "tap inside the ring"
+        expect {[dict exists $ring nwell] == ($kind eq "well")} "nwell returned wrongly"
+    } kind $kind diff $diff contact $contact
+}
+
+# ------------------------------------------------------------------------
 # Result
 # ------------------------------------------------------------------------
 
-fet_test::summary
+pcell_test::summary
 quit -noprompt
