@@ -481,6 +481,48 @@ foreach {kind diff contact} {substrate psubdiff psubdiffcont well nsubdiff nsubd
 }
 
 # ------------------------------------------------------------------------
+# Via stacks
+# ------------------------------------------------------------------------
+
+proc pcell_test::at {width height} {
+    lassign [origin] x y
+    return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+}
+
+pcell_test::refuses_call "via stack from met2 down to li1 refused" "*cannot stack*" \
+    [list eg::via_stack -from met2 -to li1 -box [pcell_test::at 1.0 1.0]]
+pcell_test::refuses_call "via stack to nokit metal refused" "*cannot stack*" \
+    [list eg::via_stack -from li1 -to met9 -box [pcell_test::at 1.0 1.0]]
+pcell_test::refuses_call "via stack garbled box refused" "*box*" \
+    [list eg::via_stack -from li1 -to met1 -box {0 0 1.0}]
+
+# The least box holds one cut with the wider enclosure along its long side:
+# mcon 0.17 um with 0.06 and 0.03 um, via1 0.26 um with 0.03 and 0 um.
+foreach {from to width height cut} {
+    li1  met1 0.29 0.23 mcon
+    met1 met2 0.32 0.26 via1
+    li1  met2 0.32 0.26 via1
+} {
+    pcell_test::run "via stack $from to $to in $width by $height um" {
+        set stack [eg::via_stack -from $from -to $to -box [at $width $height]]
+        expect {[dict exists $stack $cut]} "no $cut returned: $stack"
+    } from $from to $to width $width height $height cut $cut
+    foreach {narrow low} [list [expr {$width - 0.005}] $height $width [expr {$height - 0.005}]] {
+        pcell_test::refuses_call "via stack $from to $to in $narrow by $low um refused" \
+            "*holds no*" [list eg::via_stack -from $from -to $to -box [pcell_test::at $narrow $low]]
+    }
+}
+
+pcell_test::run "via stack li1 to met2 paints every level" {
+    set box [at 0.32 0.26]
+    set stack [eg::via_stack -from li1 -to met2 -box $box]
+    # Magic reports mcon by its long name, viali
+    foreach {layer name} {locali locali mcon viali metal1 metal1 via1 via1 metal2 metal2} {
+        expect {$name in [painted $layer $box]} "no $layer painted"
+    }
+}
+
+# ------------------------------------------------------------------------
 # Result
 # ------------------------------------------------------------------------
 
