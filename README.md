@@ -24,19 +24,26 @@ Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds eve
 
 doc/design_review.rst gives the failing cases behind both.
 
-## 3. Use
+## 3. PCells
+
+The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals.
+
+The PCell sweep proves them outside any cell. It draws 27 test structures, listed in tests/cases/pcell_sweep/instances.txt, each a transistor with its taps, and writes each schematic from the instance's parameters. signoff/eg_pcells.toml signs them off. In .ci/run on 2026-12-19 under taskset -c 0,1, drc and lvs passed on all 27 in 20 s, and the planted fault finger_contact_dropped was caught by lvs. doc/design_review.rst, Section 4, gives what the sweep covers and what it raised.
+
+## 4. Use
 
 The commands below run from the repository root.
 
 | Command | Result |
 |---|---|
 | `make` | draws every cell and writes build/mag, build/gds and build/lef |
+| `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `make views` | copies the rebuilt LEF over the committed cells/CELL/CELL.lef |
-| `make test` | runs the project's own tests, then `signoff run signoff/eg_nearvt_carrycells.toml` |
+| `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
 The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
-## 4. Repository
+## 5. Repository
 
 The folders are listed below. Nothing under build/ is committed.
 
@@ -44,6 +51,6 @@ The folders are listed below. Nothing under build/ is committed.
 |---|---|
 | pcells/ | rule file, parameterised cells and the Magic build script |
 | cells/ | one folder per cell with its schematic, layout script and LEF |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
 | doc/ | design review table |
-| tests/ | the project's own tests and checks, with their cases and planted faults |
+| tests/ | the project's own tests and checks, the PCell sweep, their cases and planted faults |
