@@ -2,20 +2,20 @@
 # Makefile   builds, tests and signs off eg_nearvt_carrycells
 # ------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON   ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT     ?= /opt/pdk
+PDK          ?= sky130A
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON       ?= $(or $(PYTHON_EXE),python3)
 
-CELLS    := eg_inv_1 eg_nand3_1
-PCELLS   := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
-CONFIG   := signoff/eg_nearvt_carrycells.toml
-SWEEP    := tests/cases/pcell_sweep/instances.txt
+CELLS        := eg_inv_1 eg_nand3_1
+PCELLS       := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
+CONFIG       := signoff/eg_nearvt_carrycells.toml
+SWEEP        := tests/cases/pcell_sweep/instances.txt
 SWEEP_CONFIG := signoff/eg_pcells.toml
 
-GDS      := $(CELLS:%=build/gds/%.gds)
-LEF      := $(CELLS:%=build/lef/%.lef)
+GDS          := $(CELLS:%=build/gds/%.gds)
+LEF          := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 

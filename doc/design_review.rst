@@ -138,7 +138,9 @@ Drawing the first two cells raised the points below.
 4. Findings of the PCell sweep
 ------------------------------
 
-The PCell sweep completes the PCells of the plan and proves them on their own. Its 27 instances are listed in tests/cases/pcell_sweep/instances.txt. Each of nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt is drawn at W = 0.42 um and 0.77 um, with one, two, three and four fingers, every contact-row choice, and L = 0.15 um and 0.50 um. Each device sits inside a guard ring or between two tap strips of its body's kind, and its drains reach their pin through li1 to met1, met1 to met2 or li1 to met2 stacks. `make sweep` (tests/sweep_build.tcl) draws every instance with Magic and writes its schematic from the instance's line alone. In the run of .ci/run on 2026-12-19 under taskset -c 0,1, ``signoff run signoff/eg_pcells.toml`` passed drc (Magic's full rules and the kit's KLayout deck) and lvs on all 27 instances in 20 s. The fault finger_contact_dropped (tests/faults/finger_contact_dropped.patch) was caught by lvs of nlvt_w042_l015_f2_both.
+The PCell sweep draws each PCell outside any cell, as a test structure that Magic's latch-up and well-tap rules accept on its own. Its 27 instances are listed in tests/cases/pcell_sweep/instances.txt. Each of nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt is drawn at W = 0.42 um and 0.77 um, with one, two, three and four fingers, every contact-row choice, and L = 0.15 um and 0.50 um. Each device sits inside a guard ring or between two tap strips of its body's kind, and its drains reach their pin through li1 to met1, met1 to met2 or li1 to met2 stacks. `make sweep` (tests/sweep_build.tcl) draws every instance with Magic and writes its schematic from the instance's line alone.
+
+On 2026-12-19, after .ci/run had built the sweep on a clean clone, ``signoff run signoff/eg_pcells.toml`` under taskset -c 0,1 passed drc (Magic's full rules and the kit's KLayout deck) and lvs on all 27 instances, in 20 s for the whole run. The fault finger_contact_dropped (tests/faults/finger_contact_dropped.patch) was caught by lvs of nlvt_w042_l015_f2_both. The run's verdict is SIGNOFF OPEN, because of item 4.4.
 
 Drawing the sweep raised the points below.
 
@@ -151,13 +153,13 @@ Drawing the sweep raised the points below.
      - Handling
    * - 4.1
      - eg::fet placed a pFET's poly contact 0.19 um from the diffusion, as for an nFET. Magic asks 0.235 um from P diffusion (licon.9 with psdm.5a), and flagged the first pFET instances drawn for the sweep.
-     - The rule file holds polycont_pdiff_space = 0.235 um, and eg::fet refuses a pFET head nearer than that. tests/test_pcells.tcl refuses a head 5 nm too close and accepts one at the limit, for pfet_01v8 and pfet_01v8_hvt. eg_inv_1's head lies exactly at the limit, and its LEF is unchanged.
+     - The rule file holds polycont_pdiff_space = 0.235 um, and eg::fet refuses a pFET head nearer than that to the pFET's own diffusion. It does not see another device's diffusion, so a cell script keeps the spacing from a neighbouring pFET itself. tests/test_pcells.tcl refuses a head 5 nm too close and accepts one at the limit, for pfet_01v8 and pfet_01v8_hvt. eg_inv_1's head, which belongs to its nFET, lies exactly 0.235 um below the pFET, and its LEF is unchanged.
    * - 4.2
      - A guard ring with contacts in its corners broke licon.7, because a 0.29 um ring encloses a contact by only 0.06 um across its width, and a corner contact has that on both axes.
      - eg::guard_ring puts no contact in a corner. tests/test_pcells.tcl checks each corner of a ring of both kinds.
    * - 4.3
      - An nFET gate head at the least poly-contact spacing puts its li1 0.155 um from the li1 of a 0.42 um device's column strips (li.3, 0.17 um). eg::fet checks the poly contact against the diffusion, not the head's li1 against the strips, so a cell script must keep this spacing itself.
-     - The sweep places each head 0.335 um above the diffusion. Magic's and the deck's li.3 catch a closer head in drc of any cell.
+     - The sweep centres its lower row of heads 0.335 um above the diffusion's top edge, and the second row 0.54 um higher. Magic's and the deck's li.3 catch a closer head in drc of any cell.
    * - 4.4
      - ``signoff`` of kind analog asks every configuration for a [[spec]] row. The sweep is a set of DRC and LVS test structures and has no specified figure.
      - The item stays open as the row ``eg_pcells:spec``, whose reason starts with 'tool:'. drc and lvs of the sweep and tests/test_sweep.sh are its checks.

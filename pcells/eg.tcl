@@ -452,9 +452,9 @@ proc eg::via_stack {args} {
         error "eg::via_stack: box '$box' is empty"
     }
 
-    set result [dict create box [eg::box_um $bx0 $by0 $bx1 $by1]]
-    set layers {locali metal1 metal2}
+    # Every level's cut array is sized before anything is painted
     set cuts {mcon via1}
+    set arrays {}
     for {set level $lo} {$level < $hi} {incr level} {
         if {$level == 0} {
             set C   [eg::steps $eg::rule::mcon]
@@ -475,6 +475,13 @@ proc eg::via_stack {args} {
         if {$nx < 1 || $ny < 1} {
             error "eg::via_stack: box '$box' holds no [lindex $cuts $level]"
         }
+        lappend arrays [list $level $C $S $nx $ny]
+    }
+
+    set result [dict create box [eg::box_um $bx0 $by0 $bx1 $by1]]
+    set layers {locali metal1 metal2}
+    foreach sizes $arrays {
+        lassign $sizes level C S nx ny
         set sx [expr {$bx0 + ($bx1 - $bx0 - $nx * $C - ($nx - 1) * $S) / 2}]
         set sy [expr {$by0 + ($by1 - $by0 - $ny * $C - ($ny - 1) * $S) / 2}]
         if {$level > 0 || $lo > 0} {

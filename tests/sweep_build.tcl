@@ -69,7 +69,7 @@ proc sweep::draw {instance} {
     }
 
     # Device, with a head on every finger above the diffusion. The head's
-    # li1 keeps li1 spacing from the column strips, which reach the
+    # li1 keeps li1 spacing from the column strips, which may reach the
     # diffusion's top edge.
     set clear [expr {$eg::rule::licon / 2 + $eg::rule::li_licon_dir + $eg::rule::li_space}]
     set low   [um [expr {$w + $clear}]]

@@ -70,6 +70,14 @@ proc sweep::check {instance where} {
             error "pcell_sweep: $where: $key '[set $key]' is not a length in um"
         }
     }
+    # eg::fet snaps to the grid, so an off-grid size would draw another
+    # device than the schematic names
+    foreach {key text} {w width l length} {
+        set steps [expr {[set $key] / $eg::rule::grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "pcell_sweep: $where: $text [set $key] um is off the $eg::rule::grid um grid"
+        }
+    }
     if {$w < $eg::rule::min_w - 1e-9} {
         error "pcell_sweep: $where: width $w um is under the least modelled width $eg::rule::min_w um"
     }

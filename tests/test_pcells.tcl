@@ -54,16 +54,20 @@ proc pcell_test::expect {condition reason} {
     }
 }
 
-# A case passes only when eg::fet raises an error whose text matches.
-proc pcell_test::refuses {name pattern settings} {
-    set code [catch {eg::fet {*}[flags $settings]} message]
+# A case passes only when the call raises an error whose text matches.
+proc pcell_test::refuses_call {name pattern command} {
+    set code [catch {uplevel #0 $command} message]
     if {$code != 1} {
-        record $name 1 "eg::fet accepted the call and returned '$message'"
+        record $name 1 "accepted, and returned '$message'"
     } elseif {![string match -nocase $pattern $message]} {
         record $name 1 "error '$message' does not match '$pattern'"
     } else {
         record $name 0 {}
     }
+}
+
+proc pcell_test::refuses {name pattern settings} {
+    refuses_call $name $pattern [list eg::fet {*}[flags $settings]]
 }
 
 proc pcell_test::summary {} {
@@ -371,18 +375,6 @@ pcell_test::run "returned coordinates on the 0.005 um grid" {
 # Tap strips
 # ------------------------------------------------------------------------
 
-# A case passes only when the call raises an error whose text matches.
-proc pcell_test::refuses_call {name pattern command} {
-    set code [catch {uplevel #0 $command} message]
-    if {$code != 1} {
-        record $name 1 "accepted, and returned '$message'"
-    } elseif {![string match -nocase $pattern $message]} {
-        record $name 1 "error '$message' does not match '$pattern'"
-    } else {
-        record $name 0 {}
-    }
-}
-
 # The least strip holds one contact with its tap enclosure at both ends.
 set least [eg::um [expr {[pcell_test::steps $eg::rule::licon] \
     + 2 * [pcell_test::steps $eg::rule::tap_licon_end]}]]
@@ -510,6 +502,15 @@ foreach {from to width height cut} {
     foreach {narrow low} [list [expr {$width - 0.005}] $height $width [expr {$height - 0.005}]] {
         pcell_test::refuses_call "via stack $from to $to in $narrow by $low um refused" \
             "*holds no*" [list eg::via_stack -from $from -to $to -box [pcell_test::at $narrow $low]]
+    }
+}
+
+pcell_test::run "via stack refused at via1 leaves nothing painted" {
+    set box [at 0.315 0.26]
+    set failed [catch {eg::via_stack -from li1 -to met2 -box $box} message]
+    expect {$failed && [string match {*holds no via1*} $message]} "accepted, or said '$message'"
+    foreach layer {locali mcon metal1} {
+        expect {[llength [painted $layer $box]] == 0} "$layer left behind"
     }
 }
 

@@ -25,6 +25,7 @@ expect 1 "unknown device 'nokit_fet'"         sweep $cases/nokit.txt
 expect 1 "repeats the name nlvt_twice"        sweep $cases/repeated.txt
 expect 1 "lists no instance"                  sweep $cases/empty.txt
 expect 1 "contacts '0,5' is not"              sweep $cases/columns.txt
+expect 1 "width 0.423 um is off the 0.005 um"  sweep $cases/off_grid.txt
 
 # The least width is drawn
 expect 0 "1 instances drawn"                  sweep $cases/least.txt
@@ -40,6 +41,6 @@ done
 listed=$(python3 -c 'import sys, tomllib
 print("\n".join(sorted(tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])))' \
     signoff/eg_pcells.toml)
-expect 0 "" diff <(sort build/sweep/instances.txt) <(echo "$listed")
+expect 0 "" diff <(LC_ALL=C sort build/sweep/instances.txt) <(echo "$listed")
 
 summary test_sweep

@@ -28,7 +28,7 @@ doc/design_review.rst gives the failing cases behind both.
 
 The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals.
 
-The PCell sweep proves them outside any cell. It draws 27 test structures, listed in tests/cases/pcell_sweep/instances.txt, each a transistor with its taps, and writes each schematic from the instance's parameters. signoff/eg_pcells.toml signs them off. In .ci/run on 2026-12-19 under taskset -c 0,1, drc and lvs passed on all 27 in 20 s, and the planted fault finger_contact_dropped was caught by lvs. doc/design_review.rst, Section 4, gives what the sweep covers and what it raised.
+The PCell sweep proves them outside any cell. It draws test structures, listed in tests/cases/pcell_sweep/instances.txt, each a transistor with its taps, and writes each schematic from the instance's parameters. signoff/eg_pcells.toml checks them with drc and lvs. doc/design_review.rst, Section 4, gives what the sweep covers, its last result and what it raised.
 
 ## 4. Use
 
@@ -41,7 +41,7 @@ The commands below run from the repository root.
 | `make views` | copies the rebuilt LEF over the committed cells/CELL/CELL.lef |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
-The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
+The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
 ## 5. Repository
 
