@@ -140,7 +140,7 @@ Drawing the first two cells raised the points below.
 
 The PCell sweep draws each PCell outside any cell, as a test structure that Magic's latch-up and well-tap rules accept on its own. Its 27 instances are listed in tests/cases/pcell_sweep/instances.txt. Each of nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt is drawn at W = 0.42 um and 0.77 um, with one, two, three and four fingers, every contact-row choice, and L = 0.15 um and 0.50 um. Each device sits inside a guard ring or between two tap strips of its body's kind, and its drains reach their pin through li1 to met1, met1 to met2 or li1 to met2 stacks. `make sweep` (tests/sweep_build.tcl) draws every instance with Magic and writes its schematic from the instance's line alone.
 
-On 2026-12-19, after .ci/run had built the sweep on a clean clone, ``signoff run signoff/eg_pcells.toml`` under taskset -c 0,1 passed drc (Magic's full rules and the kit's KLayout deck) and lvs on all 27 instances, in 20 s for the whole run. The fault finger_contact_dropped (tests/faults/finger_contact_dropped.patch) was caught by lvs of nlvt_w042_l015_f2_both. The run's verdict is SIGNOFF OPEN, because of item 4.4.
+On 2026-12-19, after .ci/run had built the sweep on a clean clone, ``signoff run signoff/eg_pcells.toml`` under taskset -c 0,1 passed drc (Magic's full rules and the kit's KLayout deck) and lvs on all 27 instances, in 23 s for the whole run. The fault finger_contact_dropped (tests/faults/finger_contact_dropped.patch) was caught by lvs of nlvt_w042_l015_f2_both. The run's verdict is SIGNOFF OPEN, because of item 4.4.
 
 Drawing the sweep raised the points below.
 

@@ -390,6 +390,9 @@ proc eg::guard_ring {args} {
     if {$ix1 <= $ix0 || $iy1 <= $iy0} {
         error "eg::guard_ring: inner box '$inner' is empty"
     }
+    if {$ix1 - $ix0 < [eg::steps $eg::rule::licon]} {
+        error "eg::guard_ring: inner box '$inner' is narrower than one contact, so the bottom and top would have none"
+    }
 
     set T [eg::steps $width]
     set ox0 [expr {$ix0 - $T}]

@@ -446,6 +446,13 @@ pcell_test::run "guard ring $least um wide accepted" {
 } least $least
 pcell_test::refuses_call "guard ring around an empty box refused" "*empty*" \
     [list eg::guard_ring -kind well -inner {1.0 1.0 1.0 2.0}]
+pcell_test::refuses_call "guard ring around a 0.165 um wide box refused" "*narrower than one contact*" \
+    [list eg::guard_ring -kind well -inner {1.0 1.0 1.165 2.0}]
+pcell_test::run "guard ring around a 0.17 um wide box has contacts at bottom and top" {
+    lassign [origin] x y
+    set ring [eg::guard_ring -kind substrate -inner [list $x $y [expr {$x + 0.17}] [expr {$y + 0.1}]]]
+    expect {[dict get $ring contacts] == 2} "[dict get $ring contacts] contacts"
+}
 pcell_test::refuses_call "guard ring of kind nokind refused" "*well or substrate*nokind*" \
     [list eg::guard_ring -kind nokind -inner [pcell_test::inner]]
 pcell_test::refuses_call "guard ring garbled inner box refused" "*inner*" \
