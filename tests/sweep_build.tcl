@@ -51,6 +51,14 @@ proc sweep::bbox {boxes} {
     return [list [um $x0] [um $y0] [um $x1] [um $y1]]
 }
 
+# The least via1 pad, centred across a column strip and as tall as it
+proc sweep::via1_pad {strip} {
+    lassign $strip x0 y0 x1 y1
+    set half [expr {$eg::rule::via1 / 2 + $eg::rule::m_via1_dir}]
+    set middle [expr {($x0 + $x1) / 2}]
+    return [list [um [expr {$middle - $half}]] $y0 [um [expr {$middle + $half}]] $y1]
+}
+
 proc sweep::label {name index layer box} {
     lassign [lmap value $box {eg::steps $value}] x0 y0 x1 y1
     eg::label_port $name $index signal inout $layer $x0 $y0 $x1 $y1
@@ -121,13 +129,11 @@ proc sweep::draw {instance} {
 
     # Drains join on met1 or met2 over the diffusion
     if {[llength [dict get $strips D]]} {
-        set via_half [expr {$eg::rule::via1 / 2 + $eg::rule::m_via1_dir}]
         set pads {}
         foreach box [dict get $strips D] {
             lassign $box x0 y0 x1 y1
             if {$drain eq "li1-met2"} {
-                set middle [expr {($x0 + $x1) / 2}]
-                set pad [list [um [expr {$middle - $via_half}]] $y0 [um [expr {$middle + $via_half}]] $y1]
+                set pad [via1_pad $box]
                 eg::via_stack -from li1 -to met2 -box $pad
             } else {
                 set enclose $eg::rule::m1_mcon_enc
@@ -139,19 +145,16 @@ proc sweep::draw {instance} {
         # The bar runs on past a lone pad to the metal's least area
         set right [expr {max([lindex $pads end 2], [lindex $pads 0 0] + $least_bar)}]
         set drain_bar [list [lindex $pads 0 0] [lindex $pads 0 1] [um $right] [lindex $pads 0 3]]
+        set pin $drain_bar
         if {$drain eq "li1-met2"} {
             set layer metal2
             lassign [lmap value $drain_bar {eg::steps $value}] x0 y0 x1 y1
             eg::paint_box metal2 $x0 $y0 $x1 $y1
-            set pin $drain_bar
         } else {
             eg::wire met1 $drain_bar
             set layer metal1
-            set pin $drain_bar
             if {$drain eq "met1-met2"} {
-                lassign [lindex [dict get $strips D] 0] x0 y0 x1 y1
-                set middle [expr {($x0 + $x1) / 2}]
-                set pin [list [um [expr {$middle - $via_half}]] $y0 [um [expr {$middle + $via_half}]] $y1]
+                set pin [via1_pad [lindex [dict get $strips D] 0]]
                 eg::via_stack -from met1 -to met2 -box $pin
                 set layer metal2
             }
@@ -196,7 +199,6 @@ drc off
 if {[catch {
     set instances [sweep::read $list]
     file mkdir [file join $output gds] [file join $output cdl] [file join $output mag]
-    eg::begin
     foreach instance $instances {
         set name [dict get $instance name]
         load $name -silent
