@@ -10,6 +10,9 @@ namespace eval eg {
         pfet_01v8      {gate scpfet    diff pdiff contact pdc}
         pfet_01v8_hvt  {gate scpfethvt diff pdiff contact pdc}
     }
+
+    # Row frame of each Magic cell, set by eg::row_frame
+    variable frames {}
 }
 
 # ------------------------------------------------------------------------
@@ -154,6 +157,7 @@ proc eg::fet {args} {
     set dx1 [expr {$last_gate_right + $gap + $C + $endx}]
     set dy0 $y0
     set dy1 [expr {$y0 + $W}]
+    eg::fet_in_frame $device $gates $L $dy0 $dy1
 
     # li1 over the contacts stays inside the diffusion, which keeps it
     # clear of the rail straps
@@ -255,6 +259,44 @@ proc eg::fet {args} {
     return [dict create device $device w [eg::um $W] l [eg::um $L] fingers $fingers \
         pitch [eg::um $P] diff [eg::box_um $x0 $dy0 $dx1 $dy1] \
         gates $gate_boxes columns $columns heads $head_boxes]
+}
+
+# Inside a row frame a gate keeps gate_edge_min from both side edges, so
+# the lvtn that Magic grows around it stays out of the lowered lvtn at the
+# edges (lvtn.9 against a kit neighbour's hvtp). Fingers stay inside their
+# band, under the template's caps.
+proc eg::fet_in_frame {device gates L dy0 dy1} {
+    set cell [cellname list self]
+    if {![dict exists $eg::frames $cell]} {
+        return
+    }
+    set width [dict get $eg::frames $cell]
+    set margin [eg::steps $eg::rule::gate_edge_min]
+    foreach gx $gates {
+        set left  $gx
+        set right [expr {$width - $gx - $L}]
+        foreach side {left right} {
+            if {[set $side] < $margin} {
+                error "eg::fet: a gate at x = [eg::um $gx] um is [eg::um [set $side]] um from the $side side edge of $cell, nearer than gate_edge_min $eg::rule::gate_edge_min um"
+            }
+        }
+    }
+
+    if {[string match nfet* $device]} {
+        set role pull-down
+        set bottom nfet_bottom
+        set top nfet_top_max
+    } else {
+        set role pull-up
+        set bottom pfet_bottom
+        set top pfet_top_max
+    }
+    if {$dy0 < [eg::steps [set eg::rule::$bottom]]} {
+        error "eg::fet: a $role starting at y = [eg::um $dy0] um lies below $bottom [set eg::rule::$bottom] um"
+    }
+    if {$dy1 > [eg::steps [set eg::rule::$top]]} {
+        error "eg::fet: a $role reaching y = [eg::um $dy1] um lies above $top [set eg::rule::$top] um"
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -528,11 +570,19 @@ proc eg::via_stack {args} {
 proc eg::row_frame {args} {
     set opts [eg::options eg::row_frame $args {sites} {inputs 1}]
     dict with opts {}
-    if {![string is integer -strict $sites] || $sites < 1} {
-        error "eg::row_frame: sites must be a whole number of at least 1, got '$sites'"
+    if {![string is integer -strict $sites]} {
+        error "eg::row_frame: sites must be a whole number, got '$sites'"
+    }
+
+    # Below three sites the raised lvtn between the lowered edges is
+    # narrower than lvtn.1a, or vanishes, and the frame has no drawing yet
+    # for a cell without devices of one kind.
+    if {$sites < 3} {
+        error "eg::row_frame: $sites sites is under the 3 that the frame's lvtn needs"
     }
 
     set Wd  [expr {$sites * [eg::steps $eg::rule::site_width]}]
+    dict set eg::frames [cellname list self] $Wd
     set H   [eg::steps $eg::rule::row_height]
     set rw  [expr {[eg::steps $eg::rule::rail_width] / 2}]
     set sh  [eg::steps $eg::rule::strap_half]

@@ -30,7 +30,7 @@ namespace eval eg::rule {
     variable hvtp_bottom     2.34
     variable hvtp_top        2.72
 
-    # Device bands inside the row
+    # Device bands inside the row, which eg::fet enforces in a row frame
     variable nfet_bottom     0.37
     variable nfet_top_max    0.89
     variable pfet_bottom     1.485

@@ -531,6 +531,92 @@ pcell_test::run "via stack li1 to met2 paints every level" {
 }
 
 # ------------------------------------------------------------------------
+# Row frame margins
+# ------------------------------------------------------------------------
+
+# A 5-site frame is 2.30 um wide. The first gate lies 0.285 um right of
+# the origin (diffusion end, licon and its gate spacing), so a gate
+# exactly gate_edge_min from the left edge starts at x = 0.275 um, and
+# one finger of L = 0.15 um exactly that far from the right edge starts
+# at x = 1.305 um.
+proc pcell_test::framed {args} {
+    set settings [dict create device nfet_01v8_lvt w 0.42 l 0.15 fingers 1 \
+        contacts both origin [list 0.275 $eg::rule::nfet_bottom]]
+    return [flags [dict merge $settings $args]]
+}
+
+load frame_test -silent
+eg::begin
+eg::row_frame -sites 5
+
+set nfet_y $eg::rule::nfet_bottom
+set pfet_y $eg::rule::pfet_bottom
+foreach {device y} [list nfet_01v8_lvt $nfet_y pfet_01v8 $pfet_y pfet_01v8_hvt $pfet_y] {
+    foreach {side x_at x_past} {left 0.275 0.270 right 1.305 1.310} {
+        pcell_test::run "$device gate at gate_edge_min from the $side edge accepted" {
+            eg::fet {*}[framed device $device origin [list $x $y]]
+        } device $device x $x_at y $y
+        pcell_test::refuses_call "$device gate 5 nm inside gate_edge_min at the $side edge refused" \
+            "*0.555 um from the $side side edge*gate_edge_min*" \
+            [list eg::fet {*}[pcell_test::framed device $device origin [list $x_past $y]]]
+    }
+}
+
+# Every finger is held to the margin, not only the first
+pcell_test::run "last of two fingers at gate_edge_min from the right edge accepted" {
+    eg::fet {*}[framed fingers 2 pitch 0.43 origin {0.875 0.37}]
+}
+pcell_test::refuses_call "last of two fingers 5 nm inside gate_edge_min refused" \
+    "*x = 1.595 um is 0.555 um from the right side edge*" \
+    [list eg::fet {*}[pcell_test::framed fingers 2 pitch 0.43 origin {0.88 0.37}]]
+
+# Finger caps and band floors
+foreach {device y w_at w_past top bottom} [list \
+    nfet_01v8_lvt $nfet_y 0.52  0.525 nfet_top_max nfet_bottom \
+    pfet_01v8     $pfet_y 0.675 0.68  pfet_top_max pfet_bottom \
+    pfet_01v8_hvt $pfet_y 0.675 0.68  pfet_top_max pfet_bottom] {
+    pcell_test::run "$device of $w_at um up to $top accepted" {
+        eg::fet {*}[framed device $device w $w origin [list 0.275 $y]]
+    } device $device w $w_at y $y
+    pcell_test::refuses_call "$device of $w_past um, 5 nm above $top, refused" \
+        "*reaching y = *above $top*" \
+        [list eg::fet {*}[pcell_test::framed device $device w $w_past origin [list 0.275 $y]]]
+    pcell_test::refuses_call "$device 5 nm below $bottom refused" \
+        "*starting at y = *below $bottom*" \
+        [list eg::fet {*}[pcell_test::framed device $device origin [list 0.275 [expr {$y - 0.005}]]]]
+}
+
+pcell_test::run "a fet refused by the frame leaves nothing painted" {
+    load frame_clean -silent
+    eg::begin
+    eg::row_frame -sites 5
+    set failed [catch {eg::fet {*}[framed origin {0.27 0.37}]} message]
+    expect {$failed} "accepted"
+    expect {[llength [painted ndiff {0.0 0.3 2.3 1.0}]] == 0} "ndiff left behind"
+    expect {[llength [painted nfetlvt {0.0 0.3 2.3 1.0}]] == 0} "gate left behind"
+}
+
+# The frame belongs to the cell that drew it
+pcell_test::run "a cell without a frame takes no margins" {
+    load frame_none -silent
+    eg::begin
+    eg::fet {*}[framed origin {0.0 0.0} w 2.0]
+}
+
+pcell_test::refuses_call "frame of 2 sites refused" "*2 sites*under the 3*" \
+    {eg::row_frame -sites 2}
+pcell_test::refuses_call "frame of a garbled width refused" "*whole number*" \
+    {eg::row_frame -sites 3x}
+pcell_test::run "frame of 3 sites accepted" {
+    load frame_three -silent
+    eg::begin
+    set frame [eg::row_frame -sites 3]
+    expect {[dict get $frame width] == 1.380} "width [dict get $frame width]"
+}
+
+load test_pcells -silent
+
+# ------------------------------------------------------------------------
 # Result
 # ------------------------------------------------------------------------
 
