@@ -19,7 +19,7 @@ LEF          := $(CELLS:%=build/lef/%.lef)
 
 export PDK_ROOT
 
-.PHONY: all cells sweep views test unit pins diagonal signoff clean
+.PHONY: all cells sweep views test unit pins diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -65,12 +65,14 @@ views: $(LEF)
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
-test: unit pins diagonal signoff
+test: unit pins implants diagonal signoff
 
 unit: cells sweep
 	bash tests/run_magic_test.sh tests/test_pcells.tcl
 	bash tests/test_sweep.sh
 	bash tests/test_diagonal_abutment.sh
+	bash tests/test_implant_check.sh
+	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
 
 pins:
@@ -79,6 +81,20 @@ pins:
 # Stands in where signoff's abutment places no diagonal neighbours
 diagonal: cells
 	$(PYTHON) tests/diagonal_abutment.py $(CELLS)
+
+# Threshold implants and areaid.standardc of each cell, or the implants
+# of one layout named by LAYOUT and TOP
+ifdef LAYOUT
+implants:
+	$(PYTHON) tests/implant_check.py $(if $(TOP),--top $(TOP)) $(LAYOUT)
+else
+implants: cells
+	status=0; \
+	for cell in $(CELLS); do \
+		$(PYTHON) tests/implant_check.py --areaid --top $$cell build/gds/$$cell.gds || status=1; \
+	done; \
+	exit $$status
+endif
 
 # Both runs go ahead, and either one's failure fails the target.
 signoff: cells sweep

@@ -5,7 +5,9 @@
 # signoff's abutment check places cells side by side and above each
 # other, but never two library cells that meet only at a corner across a
 # shared rail with kit cells in the other two places. That is where
-# threshold implants of the two cells can touch at a point.
+# threshold implants of the two cells can touch at a point. The arrays
+# also put a kit cell's hvtp beside each side edge, where the lvtn rules
+# that the kit's deck leaves out are checked by implant_check.
 
 import argparse
 import os
@@ -14,6 +16,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
+
+import implant_check
 
 ROW = 2.72
 PITCH = 12.0
@@ -121,6 +125,15 @@ def run_deck(gds, report, pdk_root):
     return hits
 
 
+def run_implant_check(layout, top):
+    try:
+        found = implant_check.check(layout, top)
+    except Exception as error:
+        fail(f"the implant check did not run: {error}")
+    return [(rule, f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f})")
+            for rule, box in found]
+
+
 def locate(value, cases):
     numbers = []
     for token in value.replace("(", " ").replace(")", " ").replace(";", " ").replace(",", " ").replace("|", " ").split():
@@ -160,11 +173,16 @@ def main():
     options.select_cell(top.cell_index())
     layout.write(gds, options)
 
-    hits = run_deck(gds, report, pdk_root)
-    for rule, value in hits[:20]:
+    # The kit's deck, then the threshold-implant rules that it leaves out
+    deck_hits = run_deck(gds, report, pdk_root)
+    own_hits = run_implant_check(layout, top)
+    for rule, value in deck_hits[:20] + own_hits[:20]:
         print(f"diagonal_abutment: {rule} in {locate(value, cases)} at {value}")
-    print(f"diagonal_abutment: {len(cases)} placements, {len(hits)} violations")
-    sys.exit(1 if hits else 0)
+    print(f"diagonal_abutment: kit deck, {len(deck_hits)} violations")
+    print(f"diagonal_abutment: implant check, {len(own_hits)} violations")
+    total = len(deck_hits) + len(own_hits)
+    print(f"diagonal_abutment: {len(cases)} placements, {total} violations")
+    sys.exit(1 if total else 0)
 
 
 if __name__ == "__main__":

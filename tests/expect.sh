@@ -18,7 +18,7 @@ expect() {
         passed=$((passed + 1))
     else
         failed=$((failed + 1))
-        echo "FAIL $*: exit $status, wanted $want and '$text', got: ${output: -300}"
+        echo "FAIL $*: exit $status, wanted $want and '$text', got: $(tail -c 300 <<<"$output")"
     fi
 }
 
