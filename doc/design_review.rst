@@ -127,13 +127,13 @@ Drawing the first two cells raised the points below.
      - Handling
    * - 3.1
      - The plan's lvtn reaches 1.065 um at the side edges, 0.185 um below the kit's hvtp of a neighbour (from y = 1.25 um). The kit's full rule set asks 0.38 um between lvtn and hvtp (lvtn.9). The rule deck that ``signoff`` runs checks only lvtn width and spacing, so it passes either way.
-     - Within 0.38 um of a side edge the lvtn hint stops at y = 0.87 um. Between those shoulders it reaches 1.07 um, which encloses a 0.52 um nFET by 0.18 um. A one-off KLayout run of lvtn.3a, lvtn.3b, lvtn.9, hvtp.4 and the width and spacing rules over the ``signoff`` abutment array found nothing. That run is not part of CI.
+     - Within 0.38 um of a side edge the lvtn hint stops at y = 0.87 um. Between those shoulders it reaches 1.07 um, which encloses a 0.52 um nFET by 0.18 um. These rules were first run once by hand over the ``signoff`` abutment array. Since DR-14 (Section 5) they are part of ``make implants`` and ``make diagonal``, and eg::fet keeps every gate 0.56 um (gate_edge_min) from the side edges, so the lvtn that Magic grows around a gate stays out of the lowered edges.
    * - 3.2
-     - The hvtp band of 2.2 must stay 0.18 um from every pfet_01v8 gate (hvtp.4), so a pull-up finger ends at y = 2.16 um and is at most 0.675 um wide.
-     - eg_inv_1 and eg_nand3_1 use 0.65 um pull-ups. A wider pull-up takes more fingers.
+     - The hvtp band of 2.2 must stay 0.18 um from every pfet_01v8 gate (hvtp.4), so a pull-up finger ends at y = 2.16 um (pfet_top_max) and is at most 0.675 um wide.
+     - eg_inv_1 and eg_nand3_1 use 0.65 um pull-ups. A wider pull-up takes more fingers. Inside a row frame eg::fet refuses a pull-up past the cap (DR-14).
    * - 3.3
-     - lvtn must enclose each nFET gate by 0.18 um and the row's nsdm ends at y = 1.015 um, so a pull-down finger that starts at y = 0.37 um is at most 0.52 um wide.
-     - eg_inv_1 uses 0.42 um and eg_nand3_1 0.52 um.
+     - lvtn must enclose each nFET gate by 0.18 um and the row's nsdm ends at y = 1.015 um, so a pull-down finger that starts at y = 0.37 um (nfet_bottom) is at most 0.52 um wide and ends at 0.89 um (nfet_top_max).
+     - eg_inv_1 uses 0.42 um and eg_nand3_1 0.52 um. Inside a row frame eg::fet refuses a pull-down outside these limits (DR-14).
 
 4. Findings of the PCell sweep
 ------------------------------
@@ -163,3 +163,49 @@ Drawing the sweep raised the points below.
    * - 4.4
      - ``signoff`` of kind analog asks every configuration for a [[spec]] row. The sweep is a set of DRC and LVS test structures and has no specified figure.
      - The item stays open as the row ``eg_pcells:spec``, whose reason starts with 'tool:'. drc and lvs of the sweep and tests/test_sweep.sh are its checks.
+
+5. Findings of the review of the template change
+------------------------------------------------
+
+A later review of the Release 1 row template (lvtn from 0.19 um with lowered edges, the hvtp band, and finger caps of 0.52 um and 0.675 um) raised the five findings below, DR-13 to DR-17. Every single-height kit cell carries hvtp from y = 1.25 um to 2.72 um and no lvtn, which is the neighbour that most of them meet. The table follows each one as in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-13
+     - A pfet_01v8_hvt pull-up at the template's y = 1.485 um grows hvtp down to 1.305 um, 0.235 um from the lvtn top at 1.07 um (lvtn.9, 0.38 um). Magic's own lvtn.9 (0.74 um from nfetlvt to scpfethvt) fails above any nFET, and the grown box ends 0.025 um under the band, which the kit's deck reports as hvtp.2.
+     - high
+     - In the dual-Vth variant the high-threshold pull-ups start at y = 1.63 um or higher and may reach 2.485 um under the band, the nFETs below them end at 0.89 um or lower, and hvtp is a mask hint from 1.45 um to 2.72 um that joins the band.
+     - drc and lvs of eg_fa_hvt_1, and the threshold-implant check of DR-14 on it.
+     - Open (row ``release3:dual_vth_variant``). Inside a row frame eg::fet holds pfet_01v8_hvt to the pull-up band of pfet_01v8 (1.485 um to 2.16 um), so the variant must give it a band of its own.
+   * - DR-14
+     - A 3-site cell whose 0.52 um nFET gate lies 0.42 um from the side edge passes Magic and the kit's KLayout deck, yet the lvtn that Magic grows around the gate comes 0.30 um from a kit neighbour's hvtp (lvtn.9, 0.38 um). The deck that ``signoff`` runs checks lvtn and hvtp width and spacing only.
+     - high
+     - eg::row_frame records the frame of its cell, and eg::fet refuses, before painting, a gate nearer either side edge than gate_edge_min (0.56 um), a pull-down above nfet_top_max (0.89 um) or below nfet_bottom (0.37 um), and a pull-up above pfet_top_max (2.16 um) or below pfet_bottom (1.485 um). tests/implant_check.py checks lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5 with the values of the FEOL section of the kit's sky130A.lydrc.
+     - tests/test_pcells.tcl puts every limit at the margin and 5 nm past it, on both side edges and for each device. The fault inv_gate_near_edge is refused by eg::fet in ``make cells``. tests/test_gate_near_edge.sh draws the same layout with the margin check replaced and finds lvtn.9 at 0.30 um on the diagonal arrays, which the kit's deck passes. ``make implants`` and ``make diagonal`` run the check on every cell and array.
+     - Covered for eg_inv_1, eg_nand3_1 and the diagonal arrays. The routed block is open (row ``routed:run``).
+   * - DR-15
+     - scpfethvt and scpfet gates on one diffusion at the contacted pitch are 0.28 um apart, so the grown hvtp lies 0.10 um from the pfet_01v8 gate. Magic's hvtp.4 names pfethvt and not scpfethvt, and the deck that ``signoff`` runs has no hvtp.4.
+     - medium
+     - The variant keeps hvtp 0.18 um from every pfet_01v8 gate by layout.
+     - hvtp.4 of tests/implant_check.py on eg_fa_hvt_1.
+     - Open (row ``release3:dual_vth_variant``). The check's hvtp.4 is in place and passes its limit cases.
+   * - DR-16
+     - At two sites the raised lvtn between the lowered edges is 0.16 um wide (lvtn.1a). At one site its box inverts and is dropped, and the band (0.175 um2) is under the least hvtp area (hvtp.5, 0.265 um2). A tap or filler of one or two sites would fail.
+     - medium
+     - The raised lvtn only in cells of three sites or more, no lvtn in a cell without nFETs, and the kit's hvtp from 1.25 um to 2.72 um in a cell without pfet_01v8.
+     - drc of the project's tap cell.
+     - Open (row ``later:forward_body_bias``). Until then eg::row_frame refuses fewer than three sites, which tests/test_pcells.tcl checks.
+   * - DR-17
+     - A forward-bias island needs 1.65 um without N-well around it, which the fill step fills with fill_4, whose N-well merges the island into VPWR's well. The tapcell step puts sky130_fd_sc_hd__tapvpwrvgnd_1 every 14 um, inside islands too, which is the short of DR-10 again. Flipped rows share their N-well, so a biased row is a pair of rows.
+     - high for that option
+     - Islands are whole row pairs, kept free of kit taps and fill by placement blockages or regions in the OpenROAD script, with the project's own tap and a filler without N-well.
+     - The forward-bias routed block, with a kit tap and a kit fill inside an island as planted cases that must fail.
+     - Open (row ``later:forward_body_bias``).

@@ -21,8 +21,9 @@ Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds eve
 
 - lvtn covers the pull-down region across the full width, but starts 0.19 um above the VGND centre line and stays 0.38 um below the kit's hvtp within 0.38 um of a side edge.
 - A full-width hvtp band lies under VPWR with no device beneath it. The pull-ups stay 0.18 um below it, which limits a pull-up finger to 0.675 um.
+- Every gate lies at least 0.56 um from both side edges, so the lvtn that Magic grows around an nFET gate stays out of the lowered edges.
 
-doc/design_review.rst gives the failing cases behind both.
+eg::row_frame records each cell's frame, and eg::fet refuses a transistor that breaks these margins before it paints anything. The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
 
 ## 3. PCells
 
@@ -39,6 +40,9 @@ The commands below run from the repository root.
 | `make` | draws every cell and writes build/mag, build/gds and build/lef |
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `make views` | copies the rebuilt LEF over the committed cells/CELL/CELL.lef |
+| `make implants` | checks the threshold implants and areaid.standardc of every built cell |
+| `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
+| `make implants LAYOUT=FILE TOP=CELL` | checks the threshold implants of any layout, such as a routed block |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
 The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
