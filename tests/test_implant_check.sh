@@ -64,15 +64,29 @@ done
 # Kit deck, started early as it takes the longest
 # ------------------------------------------------------------------------
 
-# Only the FEOL switch is changed. Each case gets its own run, and the
-# runs go in parallel to keep the script near half a minute.
+# Only the FEOL switch is changed. Every rule case is placed 20 um from
+# the next under one top cell, and the deck runs once in deep mode, which
+# reports each hit in the case cell where it lies.
 deck="$scratch/sky130A_feol.lydrc"
 sed 's/^FEOL    = false/FEOL    = true/' "$pdk/sky130A/libs.tech/klayout/drc/sky130A.lydrc" >"$deck"
 expect 0 "FEOL    = true" grep "^FEOL    = true" "$deck"
-printf '%s\n' "${rule_cases[@]}" \
-    | xargs -P "$(nproc)" -I {} \
-        klayout -b -r "$deck" -rd input="$scratch/{}.gds" -rd report="$scratch/{}.lyrdb" \
-        >"$scratch/deck.log" 2>&1 &
+"$python" - "$scratch/cases.gds" "${rule_cases[@]/#/$scratch/}" <<'EOF'
+import sys
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cases")
+for index, base in enumerate(sys.argv[2:]):
+    layout.read(base + ".gds")
+    name = base.rsplit("/", 1)[-1]
+    placed = db.DTrans(db.DVector(20.0 * index, 0.0))
+    top.insert(db.DCellInstArray(layout.cell(name).cell_index(), placed))
+layout.write(sys.argv[1])
+EOF
+klayout -b -r "$deck" -rd input="$scratch/cases.gds" -rd report="$scratch/cases.lyrdb" \
+    -rd top_cell=cases >"$scratch/deck.log" 2>&1 &
 deck_job=$!
 
 # ------------------------------------------------------------------------
@@ -139,28 +153,33 @@ done
 # ------------------------------------------------------------------------
 
 wait "$deck_job"
-if [[ ! -s $scratch/${rule_cases[0]}.lyrdb ]]; then
+if [[ ! -s $scratch/cases.lyrdb ]]; then
     echo "the kit deck with FEOL on wrote no report:"
     tail -20 "$scratch/deck.log"
 fi
-"$python" - "$rules" "${rule_cases[@]/#/$scratch/}" >"$scratch/deck.txt" <<'EOF'
-import os
+"$python" - "$rules" "$scratch/cases.lyrdb" "${rule_cases[@]}" >"$scratch/deck.txt" <<'EOF'
 import sys
 import xml.etree.ElementTree as ElementTree
 
 rules = sys.argv[1].split()
-for base in sys.argv[2:]:
-    name = os.path.basename(base)
-    try:
-        root = ElementTree.parse(base + ".lyrdb").getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        print(f"{name}: no report ({error})")
+names = sys.argv[3:]
+try:
+    root = ElementTree.parse(sys.argv[2]).getroot()
+except (OSError, ElementTree.ParseError) as error:
+    sys.exit(f"no report ({error})")
+if root.find("categories") is None or len(root.find("categories")) == 0:
+    sys.exit("the report lists no rule")
+flagged = {name: set() for name in names}
+for item in root.iter("item"):
+    rule = item.find("category").text.strip("'")
+    cell = item.find("cell").text
+    if rule not in rules:
         continue
-    if root.find("categories") is None or len(root.find("categories")) == 0:
-        print(f"{name}: report lists no rule")
-        continue
-    flagged = {item.find("category").text.strip("'") for item in root.iter("item")}
-    print(f"{name}: {' '.join(rule for rule in sorted(flagged) if rule in rules)}")
+    if cell not in flagged:
+        sys.exit(f"{rule} reported in cell {cell}, which is no case")
+    flagged[cell].add(rule)
+for name in names:
+    print(f"{name}: {' '.join(sorted(flagged[name]))}")
 EOF
 for name in "${rule_cases[@]}"; do
     expect 0 "deck agrees" agree "$name"
