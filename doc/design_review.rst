@@ -188,7 +188,7 @@ A later review of the Release 1 row template (lvtn from 0.19 um with lowered edg
    * - DR-14
      - A 3-site cell whose 0.52 um nFET gate lies 0.42 um from the side edge passes Magic and the kit's KLayout deck, yet the lvtn that Magic grows around the gate comes 0.30 um from a kit neighbour's hvtp (lvtn.9, 0.38 um). The deck that ``signoff`` runs checks lvtn and hvtp width and spacing only.
      - high
-     - eg::row_frame records the frame of its cell, and eg::fet refuses, before painting, a gate nearer either side edge than gate_edge_min (0.56 um), a pull-down above nfet_top_max (0.89 um) or below nfet_bottom (0.37 um), and a pull-up above pfet_top_max (2.16 um) or below pfet_bottom (1.485 um). tests/implant_check.py checks lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5 with the values of the FEOL section of the kit's sky130A.lydrc.
+     - eg::row_frame records the frame of its cell, and pcells/build_cell.tcl refuses a cell script that draws a fet before its frame or no frame at all. eg::fet refuses, before painting, a gate nearer either side edge than gate_edge_min (0.56 um), a pull-down above nfet_top_max (0.89 um) or below nfet_bottom (0.37 um), and a pull-up above pfet_top_max (2.16 um) or below pfet_bottom (1.485 um). tests/implant_check.py checks lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5 with the values of the FEOL section of the kit's sky130A.lydrc.
      - tests/test_pcells.tcl puts every limit at the margin and 5 nm past it, on both side edges and for each device. The fault inv_gate_near_edge is refused by eg::fet in ``make cells``. tests/test_gate_near_edge.sh draws the same layout with the margin check replaced, and the implant check finds lvtn.9 on its diagonal arrays where the kit's deck finds nothing. ``make implants`` and ``make diagonal`` run the check on every cell and array.
      - Covered for eg_inv_1, eg_nand3_1 and the diagonal arrays. The routed block is open (row ``routed:run``).
    * - DR-15

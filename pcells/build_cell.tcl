@@ -15,8 +15,13 @@ foreach dir {mag gds lef drc} {
 drc off
 eg::begin
 cellname rename (UNNAMED) $cell
+eg::row_cell
 if {[catch {source [file join $root cells $cell $cell.tcl]} message]} {
     puts stderr "build_cell: $cell: $message"
+    quit -noprompt
+}
+if {[dict get $eg::frames $cell] eq ""} {
+    puts stderr "build_cell: $cell: the cell script drew no row frame"
     quit -noprompt
 }
 

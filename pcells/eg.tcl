@@ -261,6 +261,12 @@ proc eg::fet {args} {
         gates $gate_boxes columns $columns heads $head_boxes]
 }
 
+# Marks the current cell as a row cell, so that a fet drawn before its
+# frame is refused rather than drawn without margins
+proc eg::row_cell {} {
+    dict set eg::frames [cellname list self] {}
+}
+
 # Inside a row frame a gate keeps gate_edge_min from both side edges, so
 # the lvtn that Magic grows around it stays out of the lowered lvtn at the
 # edges (lvtn.9 against a kit neighbour's hvtp). Fingers stay inside their
@@ -271,6 +277,9 @@ proc eg::fet_in_frame {device gates L dy0 dy1} {
         return
     }
     set width [dict get $eg::frames $cell]
+    if {$width eq ""} {
+        error "eg::fet: $cell is a row cell without its frame yet, so eg::row_frame must come first"
+    }
     set margin [eg::steps $eg::rule::gate_edge_min]
     foreach gx $gates {
         set left  $gx

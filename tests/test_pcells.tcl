@@ -596,6 +596,16 @@ pcell_test::run "a fet refused by the frame leaves nothing painted" {
     expect {[llength [painted nfetlvt {0.0 0.3 2.3 1.0}]] == 0} "gate left behind"
 }
 
+pcell_test::run "a fet in a row cell before its frame refused, and accepted after it" {
+    load frame_later -silent
+    eg::begin
+    eg::row_cell
+    set failed [catch {eg::fet {*}[framed]} message]
+    expect {$failed && [string match {*without its frame*} $message]} "accepted, or said '$message'"
+    eg::row_frame -sites 5
+    eg::fet {*}[framed]
+}
+
 # The frame belongs to the cell that drew it
 pcell_test::run "a cell without a frame takes no margins" {
     load frame_none -silent
