@@ -9,6 +9,8 @@ MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON       ?= $(or $(PYTHON_EXE),python3)
 
 CELLS        := eg_inv_1 eg_nand3_1
+CORNERS      := tt_025C_0v50 ss_n40C_0v50
+LIBRARY      := eg_nearvt_carrycells
 PCELLS       := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
 CONFIG       := signoff/eg_nearvt_carrycells.toml
 SWEEP        := tests/cases/pcell_sweep/instances.txt
@@ -16,13 +18,18 @@ SWEEP_CONFIG := signoff/eg_pcells.toml
 
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)
+LIBS         := $(CORNERS:%=build/lib/$(LIBRARY)__%.lib)
 
 export PDK_ROOT
 
-.PHONY: all cells sweep views test unit pins diagonal implants signoff clean
+.PHONY: all cells extract char liberty verilog sweep views test unit pins diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
+	$(MAKE) extract
+	$(MAKE) char
+	$(MAKE) liberty
+	$(MAKE) verilog
 
 cells: $(GDS) $(LEF)
 
@@ -57,9 +64,33 @@ build/sweep/instances.txt: $(SWEEP) tests/sweep_build.tcl tests/sweep_list.tcl $
 		|| { tail -20 build/log/sweep.log; echo "make: the PCell sweep was not drawn"; exit 1; }
 	@grep '^pcell_sweep: .* instances drawn' build/log/sweep.log
 
-# Copies the rebuilt LEF over the committed one
+# ------------------------------------------------------------------------
+# Extraction, characterisation, Liberty and Verilog
+# ------------------------------------------------------------------------
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+# Every cell at every corner in one job pool of CHAR_JOBS workers
+char:
+	tclsh char/run.tcl $(CORNERS:%=--corner %) $(CELLS)
+
+# The writers read only the tables, so they never simulate.
+liberty:
+	for corner in $(CORNERS); do \
+		tclsh char/liberty.tcl $$corner build/lib/$(LIBRARY)__$$corner.lib \
+			$(foreach cell,$(CELLS),build/char/$$corner/$(cell)/$(cell).tables) || exit 1; \
+	done
+
+verilog:
+	tclsh char/verilog.tcl build/lib/$(LIBRARY)__tt_025C_0v50.lib build/verilog $(CELLS)
+
+# Copies the rebuilt LEF, Liberty and Verilog over the committed views
 views: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	mkdir -p lib
+	cp $(LIBS) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # ------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,32 @@
+// eg_nand3_1.v, written by char/verilog.tcl (make verilog) from the function
+// and the middle delays of eg_nearvt_carrycells__tt_025C_0v50.lib
+
+`timescale 1ns / 1ps
+`celldefine
+module eg_nand3_1 (
+    Y, A, B, C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+
+    output Y;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+    assign Y = ~(A & B & C);
+
+    specify
+        (A => Y) = (98.129, 170.075);
+        (B => Y) = (101.917, 185.790);
+        (C => Y) = (104.247, 193.786);
+    endspecify
+endmodule
+`endcelldefine

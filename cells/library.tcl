@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------
+# library.tcl   cell catalogue of eg_nearvt_carrycells
+# ------------------------------------------------------------------------
+
+# One entry per drawn cell: its inputs in port order, each output with its
+# Liberty function, and the kit cell that it is compared against. The rail
+# pins (VPWR VGND VPB VNB) are common to every row cell.
+
+namespace eval library {
+    variable cells [dict create]
+    variable rails {VGND VNB VPB VPWR}
+}
+
+proc library::cell {name args} {
+    variable cells
+    dict set cells $name $args
+}
+
+library::cell eg_inv_1 \
+    inputs  {A} \
+    outputs {Y {!A}} \
+    kit     sky130_fd_sc_hd__inv_1
+
+library::cell eg_nand3_1 \
+    inputs  {A B C} \
+    outputs {Y {!(A & B & C)}} \
+    kit     sky130_fd_sc_hd__nand3_1
