@@ -105,6 +105,7 @@ unit: cells sweep
 	bash tests/test_implant_check.sh
 	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
+	bash tests/test_char.sh
 
 pins:
 	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)

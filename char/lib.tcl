@@ -22,6 +22,12 @@ proc char::fail {message} {
     return -code error -errorcode {CHAR FAIL} $message
 }
 
+# A finite number; Tcl takes nan and inf as doubles
+proc char::is_number {value} {
+    return [expr {[string is double -strict $value]
+                  && ![regexp -nocase {nan|inf} $value]}]
+}
+
 # ------------------------------------------------------------------------
 # Catalogue and corners
 # ------------------------------------------------------------------------
@@ -131,7 +137,7 @@ proc char::slowest {delays} {
     set best {}
     foreach pair $delays {
         lassign $pair state delay
-        if {![string is double -strict $delay]} {
+        if {![is_number $delay]} {
             fail "delay '$delay' of state {$state} is not a number"
         }
         if {$best eq "" || $delay > [lindex $best 1]} {
@@ -174,7 +180,7 @@ proc char::read_netlist {path cell} {
             lappend devices [list [string map {sky130_fd_pr__ ""} $model] $width]
         } elseif {$inside && [string match c* $head]} {
             lassign $words name first second value
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 fail "$path: capacitor value '$value' is not a number"
             }
             foreach net [list $first $second] {
@@ -384,8 +390,11 @@ proc char::results {log word keys count} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp {failed!|^Error|rror:} $line]} {
-            fail "$log: $line"
+        if {[regexp {failed!|measure.*out of interval} $line]} {
+            fail "$log: a measure did not trigger: [string trim $line]"
+        }
+        if {[regexp {^Error|rror:} $line]} {
+            fail "$log: ngspice reported: [string trim $line]"
         }
     }
     set found [dict create]
@@ -399,7 +408,7 @@ proc char::results {log word keys count} {
             fail "$log: '$line' holds [llength $values] values, not $count"
         }
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 fail "$log: '$line' holds '$value', which is not a number"
             }
         }
@@ -414,6 +423,36 @@ proc char::results {log word keys count} {
         }
     }
     return $found
+}
+
+# ------------------------------------------------------------------------
+# Leakage numerics
+# ------------------------------------------------------------------------
+
+# Share by which a leakage moved between the two gmin values; refused
+# past max_move
+proc char::leakage_move {what watts watts_low} {
+    variable max_move
+    variable gmin
+    variable gmin_low
+    if {![is_number $watts] || ![is_number $watts_low]} {
+        fail "$what: leakage '$watts' or '$watts_low' is not a number"
+    }
+    if {$watts <= 0} {
+        fail "$what: VPWR sinks current ([format %.4g $watts] W)"
+    }
+    set moved [expr {abs($watts_low - $watts) / $watts}]
+    if {$moved > $max_move} {
+        fail [format "%s: leakage moved %.2f %% between gmin %g and %g, more than %g %%" \
+            $what [expr {$moved * 100}] $gmin $gmin_low [expr {$max_move * 100}]]
+    }
+    return $moved
+}
+
+# A supply current below the reading's resolution is written but not ranked
+proc char::leakage_status {amps} {
+    variable resolved
+    return [expr {$amps < $resolved ? "unresolved" : "resolved"}]
 }
 
 # ------------------------------------------------------------------------
@@ -512,7 +551,7 @@ proc char::read_tables {path} {
 
 proc char::number_check {path number values} {
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             fail "$path:$number: '$value' is not a number"
         }
     }

@@ -360,15 +360,8 @@ proc write_tables {unit} {
     foreach state [char::vectors [dict get [char::cell_info $cell] inputs]] {
         set watts [expr {-$vdd * [dict get $normal $index]}]
         set watts_low [expr {-$vdd * [dict get $low $index]}]
-        if {$watts <= 0} {
-            char::fail "$cell at $corner: VPWR sinks current in state [char::when $state]"
-        }
-        set moved [expr {abs($watts_low - $watts) / $watts}]
-        if {$moved > $char::max_move} {
-            char::fail [format "%s at %s: leakage in state %s moved %.2f %% between gmin %g and %g" \
-                $cell $corner [char::when $state] [expr {$moved * 100}] $char::gmin $char::gmin_low]
-        }
-        set status [expr {$watts / $vdd < $char::resolved ? "unresolved" : "resolved"}]
+        set moved [char::leakage_move "$cell at $corner in state [char::when $state]" $watts $watts_low]
+        set status [char::leakage_status [expr {$watts / $vdd}]]
         lappend lines [list leakage [char::when $state] [format %.6g $watts] [format %.6g $watts_low] [format %.4f $moved] $status]
         lappend ranked [list [char::when $state] $watts $status]
         incr index
@@ -442,21 +435,27 @@ if {$pool::running > 0} {
 }
 
 set status 0
+set report {}
 foreach corner $corners {
     foreach cell $cells {
         set unit [unit_folder $corner $cell]
         if {[dict exists $failures $unit]} {
             file delete [file join $unit $cell.tables]
             foreach message [dict get $failures $unit] {
-                puts "char: $cell at $corner FAILED: $message"
+                lappend report "char: $cell at $corner FAILED: $message"
             }
             set status 1
         } else {
-            puts [read_file [file join $unit report.txt]]
+            lappend report [string trimright [read_file [file join $unit report.txt]]] ""
         }
     }
 }
-puts [format "char: %d cells at %d corners on %d workers in %.1f s" \
+lappend report [format "char: %d cells at %d corners on %d workers in %.1f s" \
     [llength $cells] [llength $corners] $pool::workers \
     [expr {([clock milliseconds] - $start) / 1000.0}]]
+file mkdir [file join $char::root build char]
+set handle [open [file join $char::root build char report.txt] w]
+puts $handle [join $report \n]
+close $handle
+puts [join $report \n]
 exit $status

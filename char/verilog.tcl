@@ -42,7 +42,7 @@ proc middle_delay {timing kind} {
         error "a $kind row has [llength $row] entries, not 5"
     }
     set value [string trim [lindex $row 2]]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "'$value' in a $kind table is not a number"
     }
     return $value

@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------
+# test_char.sh   cases of the characteriser, Liberty and Verilog writers
+# ------------------------------------------------------------------------
+
+set -u
+cd "$(dirname "$0")/.."
+source tests/expect.sh
+cases=tests/cases/char
+scratch=build/tests/char
+rm -rf "$scratch"
+mkdir -p "$scratch"
+
+[[ -s build/extracted/eg_inv_1.spice && -s build/extracted/eg_nand3_1.spice ]] \
+    || { echo "test_char: no extracted netlists under build/extracted (make extract)"; exit 1; }
+
+# Procedures
+tclsh tests/test_char.tcl
+units=$?
+
+# copy NAME: a characteriser tree of its own, with the built netlists
+copy() {
+    local tree=$scratch/$1
+    mkdir -p "$tree/cells" "$tree/build"
+    cp -r char "$tree/"
+    cp cells/library.tcl "$tree/cells/"
+    for cell in eg_inv_1 eg_nand3_1; do
+        mkdir -p "$tree/cells/$cell"
+        cp cells/$cell/$cell.lef "$tree/cells/$cell/"
+    done
+    cp -r build/extracted "$tree/build/"
+    echo "$tree"
+}
+
+# ------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------
+
+tree=$(copy no_netlist)
+rm -r "$tree/build/extracted"
+expect 1 "has no extracted netlist"  tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
+
+# A window far shorter than the edge leaves the delay measures untriggered
+tree=$(copy short_window)
+sed -i 's/^\(    variable settle *\)20$/\10.01/' $tree/char/lib.tcl
+expect 0 "variable settle    0.01"    grep settle $tree/char/lib.tcl
+expect 1 "a measure did not trigger" env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
+expect 0 ""                          test ! -e $tree/build/char/tt_025C_0v50/eg_inv_1/eg_inv_1.tables
+
+# At gmin 1e-15 the cold leakage moves by far more than 2 %
+tree=$(copy gmin_moves)
+sed -i 's/^\(    variable gmin_low *\)1e-24$/\11e-15/' $tree/char/lib.tcl
+expect 0 "variable gmin_low  1e-15"  grep gmin_low $tree/char/lib.tcl
+expect 1 "leakage moved"             env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner ss_n40C_0v50 eg_inv_1
+expect 0 ""                          test ! -e $tree/build/char/ss_n40C_0v50/eg_inv_1/eg_inv_1.tables
+
+tree=$(copy arguments)
+expect 1 "not a corner"              tclsh $tree/char/run.tcl --corner nokit_025C_0v50 eg_inv_1
+expect 1 "not in cells/library.tcl"  tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_none_1
+expect 1 "CHAR_JOBS must be"         env CHAR_JOBS=0 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
+expect 1 "usage"                     tclsh $tree/char/run.tcl eg_inv_1
+
+# ------------------------------------------------------------------------
+# Liberty writer
+# ------------------------------------------------------------------------
+
+good=$cases/eg_inv_1.tables
+lib=$scratch/case.lib
+expect 0 "wrote $lib"                tclsh char/liberty.tcl tt_025C_0v50 $lib $good
+expect 0 'when : "!A"'               cat $lib
+expect 1 "is of corner tt_025C_0v50" tclsh char/liberty.tcl ss_n40C_0v50 $lib $good
+expect 1 "no table file"             tclsh char/liberty.tcl tt_025C_0v50 $lib $cases/none.tables
+sed 's/^table A Y negative_unate cell_fall /table A Y negative_unate cell_fall 1.5 /' $good >$scratch/long.tables
+expect 1 "'table' takes 29 values"   tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/long.tables
+sed '/^table A Y negative_unate fall_energy/d' $good >$scratch/no_energy.tables
+expect 1 "no fall_energy table"      tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/no_energy.tables
+sed '/^leakage A /d' $good >$scratch/one_state.tables
+expect 1 "not one per input vector"  tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/one_state.tables
+sed '/^capacitance A /d' $good >$scratch/no_capacitance.tables
+expect 1 "no capacitance of A"       tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/no_capacitance.tables
+
+# ------------------------------------------------------------------------
+# Verilog generator
+# ------------------------------------------------------------------------
+
+tclsh char/liberty.tcl tt_025C_0v50 $lib $good >/dev/null
+expect 0 "(A => Y) = (90.341, 81.347)" sh -c "tclsh char/verilog.tcl $lib $scratch/verilog eg_inv_1 && cat $scratch/verilog/eg_inv_1.v"
+expect 1 "holds no cell eg_nand3_1"  tclsh char/verilog.tcl $lib $scratch/verilog eg_nand3_1
+sed 's/^\( *cell_rise ("delay_5x5") \){/\1/' $lib >$scratch/unclosed.lib
+expect 1 "closes no group"           tclsh char/verilog.tcl $scratch/unclosed.lib $scratch/verilog eg_inv_1
+sed 's/"57.6459, 68.5819, 90.3407/"57.6459, 68.5819, 9O.3407/' $lib >$scratch/letter.lib
+expect 1 "is not a number"           tclsh char/verilog.tcl $scratch/letter.lib $scratch/verilog eg_inv_1
+sed 's/function : "!A"/function : "A'"'"'"/' $lib >$scratch/postfix.lib
+expect 1 "does not take"             tclsh char/verilog.tcl $scratch/postfix.lib $scratch/verilog eg_inv_1
+expect 1 "couldn't open"             tclsh char/verilog.tcl $scratch/none.lib $scratch/verilog eg_inv_1
+
+((units == 0)) || failed=$((failed + 1))
+summary test_char

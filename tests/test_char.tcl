@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------
+# test_char.tcl   cases of the characteriser's procedures
+# ------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char lib.tcl]
+source [file join $root char liberty_read.tcl]
+set cases [file join $root tests cases char]
+set scratch [file join $root build tests char_units]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+
+# check NAME SCRIPT WANT: SCRIPT returns WANT
+proc check {name script want} {
+    if {[catch {uplevel #0 $script} got]} {
+        set got "error: $got"
+    }
+    if {$got eq $want} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: wanted '$want', got '$got'"
+    }
+}
+
+# refused NAME SCRIPT TEXT: SCRIPT fails with a message holding TEXT
+proc refused {name script text} {
+    if {![catch {uplevel #0 $script} got]} {
+        incr ::failed
+        puts "FAIL $name: passed with '$got', wanted a failure saying '$text'"
+    } elseif {[string first $text $got] < 0} {
+        incr ::failed
+        puts "FAIL $name: failed with '$got', wanted '$text'"
+    } else {
+        incr ::passed
+    }
+}
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ------------------------------------------------------------------------
+# Functions, vectors and side states
+# ------------------------------------------------------------------------
+
+check   function_inverter  {char::evaluate {!A} {A} {A 0}} 1
+check   function_nand3     {char::evaluate {!(A & B & C)} {A B C} {A 1 B 1 C 1}} 0
+check   function_nand3_one {char::evaluate {!(A & B & C)} {A B C} {A 1 B 0 C 1}} 1
+check   function_xor       {char::evaluate {A ^ B} {A B} {A 1 B 1}} 0
+check   function_or_and    {char::evaluate {!((A1 & A2) | B1)} {A1 A2 B1} {A1 1 A2 1 B1 0}} 0
+refused function_plus      {char::function_expr {A + B} {A B}} "cannot be read"
+refused function_unknown   {char::function_expr {!(A & D)} {A B}} "not an input"
+refused function_dangling  {char::function_expr {A &} {A B}} "not an expression"
+refused function_unclosed  {char::function_expr {!(A & B} {A B}} "not an expression"
+
+check   vectors_order      {char::vectors {A B}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
+check   when_state         {char::when {A 0 B 1 C 0}} {!A & B & !C}
+
+check   sensitising_nand3  {char::sensitising {!(A & B & C)} {A B C} B} {negative_unate {{A 1 C 1}}}
+check   sensitising_xor    {char::sensitising {A ^ B} {A B} A} {positive_unate {{B 0}} negative_unate {{B 1}}}
+check   sensitising_maj    {char::sensitising {(A & B) | (A & C) | (B & C)} {A B C} A} \
+    {positive_unate {{B 0 C 1} {B 1 C 0}}}
+check   sensitising_a21oi  {char::sensitising {!((A1 & A2) | B1)} {A1 A2 B1} B1} \
+    {negative_unate {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}}
+
+# ------------------------------------------------------------------------
+# Slowest side state
+# ------------------------------------------------------------------------
+
+check   slowest_second     {char::slowest {{{B 0} 2.0e-8} {{B 1} 3.0e-8}}} {{B 1} 3.0e-8}
+check   slowest_first      {char::slowest {{{B 0} 3.0e-8} {{B 1} 2.0e-8}}} {{B 0} 3.0e-8}
+check   slowest_of_three   {char::slowest {{x 1} {y 5} {z 4}}} {y 5}
+check   slowest_tie_first  {char::slowest {{x 4} {y 4}}} {x 4}
+refused slowest_none       {char::slowest {}} "no side state"
+refused slowest_garbled    {char::slowest {{x 1} {y 4e-8x}}} "not a number"
+
+# ------------------------------------------------------------------------
+# Leakage numerics
+# ------------------------------------------------------------------------
+
+check   move_inside        {format %.4f [char::leakage_move case 1.0e-12 1.019e-12]} 0.0190
+refused move_past_up       {char::leakage_move case 1.0e-12 1.021e-12} "moved 2.10 %"
+refused move_past_down     {char::leakage_move case 1.0e-12 0.979e-12} "moved 2.10 %"
+refused move_past_reversed {char::leakage_move case 1.021e-12 1.0e-12} "moved 2.06 %"
+refused move_negative      {char::leakage_move case -1.0e-15 -1.0e-15} "VPWR sinks current"
+refused move_garbled       {char::leakage_move case 1.0e-12 nan} "not a number"
+check   unresolved_below   {char::leakage_status 0.49e-15} unresolved
+check   resolved_above     {char::leakage_status 0.51e-15} resolved
+
+# ------------------------------------------------------------------------
+# Netlist, weakest current and stop time
+# ------------------------------------------------------------------------
+
+set netlist [char::read_netlist [file join $cases two_devices.spice] eg_test]
+set swapped [char::read_netlist [file join $cases two_devices_swapped.spice] eg_test]
+check   netlist_ports      {dict get $netlist ports} {A VGND VNB VPB VPWR Y}
+check   netlist_output_cap {format %.3g [dict get $netlist caps Y]} 3e-15
+check   weakest_tt         {format %.4g [char::weakest_current $netlist tt_025C_0v50]} 3.055e-08
+check   weakest_tt_swapped {format %.4g [char::weakest_current $swapped tt_025C_0v50]} 3.055e-08
+check   weakest_ss         {format %.4g [char::weakest_current $netlist ss_n40C_0v50]} 2.665e-10
+check   weakest_ss_swapped {format %.4g [char::weakest_current $swapped ss_n40C_0v50]} 2.665e-10
+
+# 20 x (5.2 fF + 3 fF) x 0.5 V / 30.55 nA, plus the 100 ns ramp
+check   window_tt          {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 1]} 2.784e-06
+check   ramp_tt            {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 0]} 1e-07
+refused netlist_missing    {char::read_netlist [file join $cases none.spice] eg_test} "has no extracted netlist"
+refused netlist_other_cell {char::read_netlist [file join $cases two_devices.spice] eg_other} "holds no subcircuit"
+set hvt [write hvt.spice [string map {pfet_01v8 pfet_01v8_lvx} [read_text [file join $cases two_devices.spice]]]]
+refused device_unknown     {char::weakest_current [char::read_netlist $hvt eg_test] tt_025C_0v50} "no on-current"
+refused corner_unknown     {char::corner_info nokit_025C_0v50} "not a corner"
+refused cell_unknown       {char::cell_info eg_none_1} "not in cells/library.tcl"
+
+# ------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------
+
+check   log_points         {dict keys [char::results [file join $cases points.log] point {0.0 0.1} 8]} {0.0 0.1}
+refused log_measure_failed {char::results [file join $cases measure_failed.log] point {0.0 0.1} 8} "a measure did not trigger"
+refused log_point_missing  {char::results [file join $cases point_missing.log] point {0.0 0.1} 8} "no result for point 0.1"
+refused log_garbled        {char::results [file join $cases garbled.log] point {0.0 0.1} 8} "is not a number"
+set path [write nan.log [string map {2.73444E-08 nan} [read_text [file join $cases points.log]]]]
+refused log_nan            {char::results $path point {0.0 0.1} 8} "'nan', which is not a number"
+refused log_twice          {char::results [file join $cases twice.log] point {0.0 0.1} 8} "appears twice"
+refused log_short          {char::results [file join $cases points.log] point {0.0 0.1} 9} "holds 8 values, not 9"
+refused log_missing        {char::results [file join $cases none.log] point {0.0} 8} "no ngspice log"
+
+# ------------------------------------------------------------------------
+# Table files
+# ------------------------------------------------------------------------
+
+set good [read_text [file join $cases eg_inv_1.tables]]
+check   tables_good        {dict get [char::read_tables [file join $cases eg_inv_1.tables]] cell} eg_inv_1
+check   tables_leakage     {llength [dict get [char::read_tables [file join $cases eg_inv_1.tables]] leakage]} 2
+
+set path [write unbalanced.tables [string map {"timing A Y negative_unate \{\}" "timing A Y negative_unate \{"} $good]]
+refused tables_unbalanced  {char::read_tables $path} "cannot read"
+set path [write unknown.tables "$good\nslope A 1\n"]
+refused tables_unknown     {char::read_tables $path} "unknown line"
+set path [write short.tables [regsub {index_1 15 30 60 120 240} $good {index_1 15 30 60 120}]]
+refused tables_short_index {char::read_tables $path} "'index_1' takes 5 values"
+set path [write letter.tables [regsub {table A Y negative_unate cell_rise 30.9052} $good {table A Y negative_unate cell_rise 30.9O52}]]
+refused tables_letter      {char::read_tables $path} "'30.9O52' is not a number"
+set path [write no_area.tables [regsub {\narea [0-9.]+} $good ""]]
+refused tables_no_area     {char::read_tables $path} "no 'area' line"
+set path [write status.tables [regsub {0.0000 resolved} $good {0.0000 ranked}]]
+refused tables_status      {char::read_tables $path} "status 'ranked'"
+set path [write sense.tables [regsub {timing A Y negative_unate} $good {timing A Y non_unate}]]
+refused tables_sense       {char::read_tables $path} "not a unate sense"
+refused tables_missing     {char::read_tables [file join $cases none.tables]} "no table file"
+
+puts "test_char_units: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
