@@ -106,6 +106,7 @@ unit: cells sweep
 	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
 	bash tests/test_char.sh
+	bash tests/test_hand_inv.sh
 
 pins:
 	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)

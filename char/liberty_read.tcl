@@ -9,8 +9,14 @@
 namespace eval liberty {}
 
 proc liberty::tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
+
+    # Comments and continuations keep their line breaks for the messages
+    while {[regexp -indices {/\*.*?\*/} $text span]} {
+        set comment [string range $text {*}$span]
+        set text [string replace $text {*}$span \
+            " [string repeat \n [regexp -all \n $comment]]"]
+    }
+    regsub -all {\\(\n)} $text " \\1" text
     set tokens {}
     set position 0
     set length [string length $text]

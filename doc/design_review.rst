@@ -53,7 +53,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - gmin = 1e-21 S in every simulation, a repeat at 1e-24 S refused beyond 2 %, and states under 0.5 fA named as unresolved.
      - Characteriser test on eg_inv_1 at both gmin values, and the arcs leakage items at ss.
-     - Open. gmin = 1e-21 is set in ``[spice]`` of signoff/eg_nearvt_carrycells.toml; the characteriser is not built (rows ``arcs:CELL``).
+     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of both cells pass at ss. Open for the other nine cells (rows ``arcs:CELL``).
    * - DR-7
      - The supply search read gmin and the most favourable temperature, and divided by zero at 0 V.
      - high
@@ -64,8 +64,8 @@ The first table gives the twelve findings of the plan review, as the review stat
      - The kit comparison called kit inv_1 dead at ss, where it crossed 50 % after 2.9 ms.
      - medium
      - Stop times from 20 x C_load x VDD / I_on, and "not switching" only from a DC operating point.
-     - Comparison test of kit inv_1 at ss within 5 % of 2.9 ms.
-     - Open (row ``release2:kit_comparison``).
+     - Comparison test of kit inv_1 at ss, measured to completion in milliseconds.
+     - Open (row ``release2:kit_comparison``). The characteriser already takes its stop times from this rule, and tests/test_char.tcl checks one window against the formula.
    * - DR-9
      - The kit's SPICE leakage at ss is the model's junction default, which reverses the comparison.
      - medium
@@ -83,7 +83,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - A runner that keeps tables and a Liberty writer with its own Make target.
      - .ci/run step times on two cores.
-     - Open. .ci/run logs each step's time; the characteriser is not built.
+     - Covered for the split. char/run.tcl keeps tables and ``make liberty`` runs char/liberty.tcl alone, which reads only the tables. .ci/run logs the char and liberty steps apart. The fault itself is open (row ``fault:leakage_when_swap``).
    * - DR-12
      - The 3 to 1 sizing rule gave two to three times the kit's area.
      - medium

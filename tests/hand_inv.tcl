@@ -124,7 +124,7 @@ proc read_netlist {path cell} {
         }
         lassign [lindex $matches 0] name terminals model parameters
         if {![string match *${kind}* $model]} {
-            stop "$path: device $name from Y to $rail is a $model, not an $kind"
+            stop "$path: device $name from Y to $rail is a $model, not a $kind"
         }
         foreach key {w l ad as pd ps} {
             if {![dict exists $parameters $key]} {
