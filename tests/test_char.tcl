@@ -129,15 +129,15 @@ refused cell_unknown       {char::cell_info eg_none_1} "not in cells/library.tcl
 # ngspice logs
 # ------------------------------------------------------------------------
 
-check   log_points         {dict keys [char::results [file join $cases points.log] point {0.0 0.1} 8]} {0.0 0.1}
-refused log_measure_failed {char::results [file join $cases measure_failed.log] point {0.0 0.1} 8} "a measure did not trigger"
-refused log_point_missing  {char::results [file join $cases point_missing.log] point {0.0 0.1} 8} "no result for point 0.1"
-refused log_garbled        {char::results [file join $cases garbled.log] point {0.0 0.1} 8} "is not a number"
-set path [write nan.log [string map {2.73444E-08 nan} [read_text [file join $cases points.log]]]]
+check   log_points         {dict keys [char::results [file join $cases points.out] point {0.0 0.1} 8]} {0.0 0.1}
+refused log_measure_failed {char::results [file join $cases measure_failed.out] point {0.0 0.1} 8} "a measure did not trigger"
+refused log_point_missing  {char::results [file join $cases point_missing.out] point {0.0 0.1} 8} "no result for point 0.1"
+refused log_garbled        {char::results [file join $cases garbled.out] point {0.0 0.1} 8} "is not a number"
+set path [write nan.out [string map {2.73444E-08 nan} [read_text [file join $cases points.out]]]]
 refused log_nan            {char::results $path point {0.0 0.1} 8} "'nan', which is not a number"
-refused log_twice          {char::results [file join $cases twice.log] point {0.0 0.1} 8} "appears twice"
-refused log_short          {char::results [file join $cases points.log] point {0.0 0.1} 9} "holds 8 values, not 9"
-refused log_missing        {char::results [file join $cases none.log] point {0.0} 8} "no ngspice log"
+refused log_twice          {char::results [file join $cases twice.out] point {0.0 0.1} 8} "appears twice"
+refused log_short          {char::results [file join $cases points.out] point {0.0 0.1} 9} "holds 8 values, not 9"
+refused log_missing        {char::results [file join $cases none.out] point {0.0} 8} "no ngspice log"
 
 # ------------------------------------------------------------------------
 # Table files
