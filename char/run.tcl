@@ -64,7 +64,11 @@ proc pool::finish {channel folder script} {
     set status [catch {close $channel} message]
     incr running -1
     if {$status} {
-        job_failed $folder "ngspice failed: $message (log: $folder/ngspice.log)"
+        set first ""
+        catch {
+            regexp -line {^.*[Ee]rror.*$} [read_file [file join $folder ngspice.log]] first
+        }
+        job_failed $folder "ngspice failed: [string trim "$first ($message)"] (log: $folder/ngspice.log)"
     } elseif {[catch {uplevel #0 [list {*}$script $folder]} message options]} {
         if {[dict get $options -errorcode] ne {CHAR FAIL}} {
             set message [dict get $options -errorinfo]

@@ -54,6 +54,10 @@ expect 0 "variable gmin_low  1e-15"  grep gmin_low $tree/char/lib.tcl
 expect 1 "leakage moved"             env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner ss_n40C_0v50 eg_inv_1
 expect 0 ""                          test ! -e $tree/build/char/ss_n40C_0v50/eg_inv_1/eg_inv_1.tables
 
+tree=$(copy no_models)
+expect 1 "ngspice failed: Error: Could not find library file" \
+    env PDK_ROOT=$scratch/nokit CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
+
 tree=$(copy arguments)
 expect 1 "not a corner"              tclsh $tree/char/run.tcl --corner nokit_025C_0v50 eg_inv_1
 expect 1 "not in cells/library.tcl"  tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_none_1
