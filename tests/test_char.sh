@@ -54,6 +54,25 @@ expect 0 "variable gmin_low  1e-15"  grep gmin_low $tree/char/lib.tcl
 expect 1 "leakage moved"             env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner ss_n40C_0v50 eg_inv_1
 expect 0 ""                          test ! -e $tree/build/char/ss_n40C_0v50/eg_inv_1/eg_inv_1.tables
 
+# Three side states sensitise B1 to Y; each edge keeps the slowest
+tree=$(copy three_states)
+cat $cases/eg_test_a21oi.tcl >>$tree/cells/library.tcl
+mkdir -p $tree/cells/eg_test_a21oi
+cp $cases/eg_test_a21oi.lef $tree/cells/eg_test_a21oi/
+cp $cases/eg_test_a21oi.spice $tree/build/extracted/
+expect 0 "eg_test_a21oi at tt_025C_0v50" \
+    env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_test_a21oi
+unit=$tree/build/char/tt_025C_0v50/eg_test_a21oi
+log=$unit/select_B1_Y_negative_unate/ngspice.log
+states='{!A1 & !A2} {!A1 & A2} {A1 & !A2}'
+fall=$(tclsh $cases/slowest_state.tcl $log 0 "$states")
+rise=$(tclsh $cases/slowest_state.tcl $log 4 "$states")
+expect 0 "B1 to Y negative_unate fall: side state $fall," cat $unit/report.txt
+expect 0 "B1 to Y negative_unate rise: side state $rise," cat $unit/report.txt
+expect 0 "A1 to Y negative_unate rise: side state A2 & !B1," cat $unit/report.txt
+expect 0 "wrote $scratch/three_states.lib" \
+    tclsh char/liberty.tcl tt_025C_0v50 $scratch/three_states.lib $unit/eg_test_a21oi.tables
+
 tree=$(copy no_models)
 expect 1 "ngspice failed: Error: Could not find library file" \
     env PDK_ROOT=$scratch/nokit CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
