@@ -209,3 +209,43 @@ A later review of the Release 1 row template (lvtn from 0.19 um with lowered edg
      - Islands are whole row pairs, kept free of kit taps and fill by placement blockages or regions in the OpenROAD script, with the project's own tap and a filler without N-well.
      - The forward-bias routed block, with a kit tap and a kit fill inside an island as planted cases that must fail.
      - Open (row ``later:forward_body_bias``).
+
+6. Findings of the characteriser
+--------------------------------
+
+Building the characteriser raised the four cases below. None is a finding of a review, so each has a row number of its own. The table follows each one as in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - CH-1
+     - With abstol = 1e-24 A in a transient deck, ngspice held the time step near 1e-19 s, and one table of eg_inv_1 ran for more than ten minutes.
+     - high
+     - abstol = 1e-24 A is set in the leakage decks only, which are operating points. The transients keep ngspice's default.
+     - ``make char`` in .ci/run (40 s for both cells at both corners on 2 cores).
+     - Covered.
+   * - CH-2
+     - A step bound of a tenth of the input ramp gave 340,000 steps in one transient of eg_nand3_1, because the window is 20 times the slowest edge.
+     - medium
+     - The step bound is a thousandth of the window, and the input ramp's corners are breakpoints of its PWL source. The delays moved by under 0.1 % against the finer bound at one point.
+     - ``signoff`` arcs in the .ci/run of this landing, whose delays agree within 0.5 % and slews within 0.9 % for both cells at both corners.
+     - Covered.
+   * - CH-3
+     - With trapezoidal integration and that step bound, the charge drawn from VPWR over a window of eg_nand3_1 differed by 5 % from a run with a 2.5 ps bound, and the supply current at the window's end read 45 nA instead of 22 pA.
+     - medium
+     - The transients use Gear integration, and the leakage that the energy subtracts comes from the leakage deck's operating point of the final state.
+     - ``signoff`` arcs energy items of both cells in the same run, within 1.3 % at both corners.
+     - Covered.
+   * - CH-4
+     - ``option gmin`` followed by ``reset`` in the control block left the operating point at the deck's gmin, so the repeat at 1e-24 S would have been a second run at 1e-21 S.
+     - high
+     - The leakage deck sets ``option gmin`` and runs ``op`` with no ``reset`` between.
+     - tests/test_char.sh plants gmin 1e-15 S as the repeat's value in a copy, and the runner refuses eg_inv_1 at ss.
+     - Covered.
