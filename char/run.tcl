@@ -306,7 +306,6 @@ proc write_tables {unit} {
         set choice [dict get $data choice]
         set rising_first [expr {$sense eq "positive_unate"}]
         set states [dict get $data states]
-        set catalogue [char::cell_info $cell]
         set senses [char::sensitising [dict get $catalogue outputs $output] \
             [dict get $catalogue inputs] $pin]
         set when ""
