@@ -151,17 +151,19 @@ proc char::slowest {delays} {
 # Extracted netlist
 # ------------------------------------------------------------------------
 
-# Ports, transistors {model width} and the capacitance on each net
+# Ports, transistors {model width}, each transistor as {name terminals
+# model parameters}, and the capacitance on each net
 proc char::read_netlist {path cell} {
     if {![file readable $path]} {
         fail "$cell has no extracted netlist $path (run signoff extract)"
     }
     set handle [open $path]
-    set text [read $handle]
+    set text [regsub -all {\n\+} [read $handle] " "]
     close $handle
 
     set ports {}
     set devices {}
+    set instances {}
     set caps [dict create]
     set inside 0
     foreach line [split $text \n] {
@@ -178,6 +180,14 @@ proc char::read_netlist {path cell} {
                 fail "$path: device without a width: $line"
             }
             lappend devices [list [string map {sky130_fd_pr__ ""} $model] $width]
+            set parameters [dict create]
+            foreach word [lrange $words 6 end] {
+                if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                    fail "$path: cannot read '$word' in: $line"
+                }
+                dict set parameters [string tolower $key] $value
+            }
+            lappend instances [list [lindex $words 0] [lrange $words 1 4] $model $parameters]
         } elseif {$inside && [string match c* $head]} {
             lassign $words name first second value
             if {![is_number $value]} {
@@ -195,7 +205,7 @@ proc char::read_netlist {path cell} {
     if {$devices eq ""} {
         fail "$path: $cell has no transistor"
     }
-    return [dict create ports $ports devices $devices caps $caps]
+    return [dict create ports $ports devices $devices instances $instances caps $caps]
 }
 
 # Weakest on-current of the cell's devices at a corner, in A

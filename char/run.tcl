@@ -272,9 +272,10 @@ proc cell_area {cell} {
 
 # Supply current of one input state at the first gmin, in A
 proc leakage_current {unit cell state} {
-    set inputs [dict get [char::cell_info $cell] inputs]
-    set index [lsearch -exact [lmap vector [char::vectors $inputs] {char::when $vector}] \
-        [char::when [dict merge [lindex [char::vectors $inputs] 0] $state]]]
+    set index 0
+    foreach pin [dict get [char::cell_info $cell] inputs] {
+        set index [expr {2 * $index + [dict get $state $pin]}]
+    }
     return [expr {-[dict get [lindex [dict get $::results($unit) leakage] 0] $index]}]
 }
 

@@ -7,8 +7,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
+source [file join $root char lib.tcl]
 source [file join $root char liberty_read.tcl]
-source [file join $root char corners.tcl]
 
 set cell    eg_inv_1
 set corner  tt_025C_0v50
@@ -53,7 +53,7 @@ proc numbers {text context} {
     set result {}
     foreach word [split $text ,] {
         set word [string trim $word]
-        if {![string is double -strict $word]} {
+        if {![char::is_number $word]} {
             stop "$context: '$word' is not a number"
         }
         lappend result $word
@@ -68,45 +68,12 @@ proc numbers {text context} {
 # The pull-down and pull-up of the cell, each {name terminals model
 # parameters}, and the capacitance that touches the output
 proc read_netlist {path cell} {
-    if {![file readable $path]} {
-        stop "cannot read netlist $path"
+    if {[catch {char::read_netlist $path $cell} netlist]} {
+        stop $netlist
     }
-    set text [regsub -all {\n\+} [read_text $path] " "]
-
-    set inside 0
-    set found 0
-    set devices {}
-    set output_cap 0.0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set found 1
-        } elseif {$head eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match x* $head]} {
-            set parameters [dict create]
-            foreach word [lrange $words 6 end] {
-                if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
-                    stop "$path: cannot read '$word' in: $line"
-                }
-                dict set parameters [string tolower $key] $value
-            }
-            lappend devices [list [lindex $words 0] [lrange $words 1 4] [lindex $words 5] $parameters]
-        } elseif {$inside && [string match c* $head]} {
-            lassign $words name first second value
-            if {![string is double -strict $value]} {
-                stop "$path: capacitor value '$value' is not a number: $line"
-            }
-            if {"Y" in [list $first $second]} {
-                set output_cap [expr {$output_cap + $value}]
-            }
-        }
-    }
-    if {!$found} {
-        stop "$path holds no subcircuit $cell"
-    }
+    set devices [dict get $netlist instances]
+    set caps [dict get $netlist caps]
+    set output_cap [expr {[dict exists $caps Y] ? [dict get $caps Y] : 0.0}]
 
     # Pull-down from Y to VGND, pull-up from Y to VPWR, both gated by A
     set result [dict create output_cap $output_cap]
@@ -184,7 +151,7 @@ proc read_liberty {path cell corner} {
         set group_body [lindex $group 1]
         set when [liberty::attribute $group_body when]
         set value [liberty::attribute $group_body value]
-        if {![string is double -strict $value]} {
+        if {![char::is_number $value]} {
             stop "$path: leakage value '$value' of $cell state '$when' is not a number"
         }
         if {[dict exists $result leakage $when]} {
@@ -297,27 +264,16 @@ proc device_deck {netlist info} {
 }
 
 proc read_results {log} {
-    set found [dict create]
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {failed!|^Error|rror:} $line]} {
-            stop "$log: $line"
-        }
-        if {[lindex $line 0] eq "result"} {
-            lassign $line word key value
-            if {![string is double -strict $value]} {
-                stop "$log: '$line' holds no number"
-            }
-            dict set found $key $value
-        }
-    }
+    set keys {}
     foreach role {down up} {
         foreach label {off on_full on_half junction overlap} {
-            if {![dict exists $found ${role}_$label]} {
-                stop "$log: no result ${role}_$label"
-            }
+            lappend keys ${role}_$label
         }
     }
-    return $found
+    if {[catch {char::results $log result $keys 1} found]} {
+        stop $found
+    }
+    return [dict map {key value} $found {lindex $value 0}]
 }
 
 # The simulation depends only on the devices and the models, so a deck

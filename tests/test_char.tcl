@@ -118,6 +118,11 @@ check   weakest_ss_swapped {format %.4g [char::weakest_current $swapped ss_n40C_
 # 20 x (5.2 fF + 3 fF) x 0.5 V / 30.55 nA, plus the 100 ns ramp
 check   window_tt          {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 1]} 2.784e-06
 check   ramp_tt            {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 0]} 1e-07
+check   netlist_instance   {lrange [lindex [dict get $netlist instances] 1] 1 2} \
+    {{Y A VGND VNB} sky130_fd_pr__nfet_01v8_lvt}
+check   netlist_parameters {dict get [lindex [dict get $netlist instances] 1 3] ad} 0.12
+set garbled [write garbled.spice [string map {ad=0.12 ad:0.12} [read_text [file join $cases two_devices.spice]]]]
+refused netlist_parameter  {char::read_netlist $garbled eg_test} "cannot read 'ad:0.12'"
 refused netlist_missing    {char::read_netlist [file join $cases none.spice] eg_test} "has no extracted netlist"
 refused netlist_other_cell {char::read_netlist [file join $cases two_devices.spice] eg_other} "holds no subcircuit"
 set hvt [write hvt.spice [string map {pfet_01v8 pfet_01v8_lvx} [read_text [file join $cases two_devices.spice]]]]

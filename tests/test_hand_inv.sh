@@ -40,7 +40,7 @@ expect 1 "FAIL leakage A "           "${check[@]}" $scratch/leakage_doubled.lib 
 sed '/cell ("eg_inv_1")/a\        %% garbled %%' $liberty >$scratch/garbled.lib
 head -n 100 $liberty >$scratch/truncated.lib
 expect 1 "cannot read Liberty file"  "${check[@]}" $scratch/missing.lib $netlist
-expect 1 "cannot read netlist"       "${check[@]}" $liberty $scratch/missing.spice
+expect 1 "has no extracted netlist"  "${check[@]}" $liberty $scratch/missing.spice
 expect 1 "liberty: cannot read line" "${check[@]}" $scratch/garbled.lib $netlist
 expect 1 "a group is not closed"     "${check[@]}" $scratch/truncated.lib $netlist
 expect 1 "usage"                     "${check[@]}" $liberty
