@@ -229,7 +229,7 @@ Building the characteriser raised the four cases below. None is a finding of a r
      - With abstol = 1e-24 A in a transient deck, ngspice held the time step near 1e-19 s, and one table of eg_inv_1 ran for more than ten minutes.
      - high
      - abstol = 1e-24 A is set in the leakage decks only, which are operating points. The transients keep ngspice's default.
-     - ``make char`` in .ci/run (40 s for both cells at both corners on 2 cores).
+     - ``make char`` in the .ci/run of this landing (37 s for both cells at both corners on 2 cores).
      - Covered.
    * - CH-2
      - A step bound of a tenth of the input ramp gave 340,000 steps in one transient of eg_nand3_1, because the window is 20 times the slowest edge.
