@@ -22,11 +22,12 @@ LIBS         := $(CORNERS:%=build/lib/$(LIBRARY)__%.lib)
 
 export PDK_ROOT
 
-.PHONY: all cells extract char liberty verilog sweep views test unit pins diagonal implants signoff clean
+.PHONY: all cells extract edges char liberty verilog sweep views test unit pins diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
 	$(MAKE) extract
+	$(MAKE) edges
 	$(MAKE) char
 	$(MAKE) liberty
 	$(MAKE) verilog
@@ -71,6 +72,11 @@ build/sweep/instances.txt: $(SWEEP) tests/sweep_build.tcl tests/sweep_list.tcl $
 extract: cells
 	signoff extract $(CONFIG) $(CELLS)
 
+# Input edge shapes from an eg_inv_1 chain. The characteriser takes the
+# committed char/edge_shapes.txt, which make views replaces.
+edges:
+	tclsh char/edge.tcl build/char/edge_shapes.txt $(CORNERS:%=--corner %)
+
 # Every cell at every corner in one job pool of CHAR_JOBS workers
 char:
 	tclsh char/run.tcl $(CORNERS:%=--corner %) $(CELLS)
@@ -85,12 +91,14 @@ liberty:
 verilog:
 	tclsh char/verilog.tcl build/lib/$(LIBRARY)__tt_025C_0v50.lib build/verilog $(CELLS)
 
-# Copies the rebuilt LEF, Liberty and Verilog over the committed views
+# Copies the rebuilt LEF, Liberty, Verilog and edge shapes over the
+# committed files
 views: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	mkdir -p lib
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	cp build/char/edge_shapes.txt char/edge_shapes.txt
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
@@ -106,6 +114,7 @@ unit: cells sweep
 	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
 	bash tests/test_char.sh
+	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
 
 pins:

@@ -10,6 +10,7 @@ namespace eval char {
     variable max_move  0.02
     variable resolved  0.5e-15
     variable settle    20
+    variable shapes    [file join $root char edge_shapes.txt]
 }
 
 if {![info exists ::env(PDK_ROOT)]} {
@@ -226,6 +227,281 @@ proc char::weakest_current {netlist corner} {
 }
 
 # ------------------------------------------------------------------------
+# Input edge
+# ------------------------------------------------------------------------
+
+# Least points of a shape, and how far its 20 to 80 % time may be from one
+# unit after rounding
+variable char::shape_points  12
+variable char::shape_unit    0.002
+
+# Reads a shape file of char/edge.tcl into a dict: shares, tolerance,
+# difference, and shape CORNER EDGE -> times. A time is in units of the
+# edge's own 20 to 80 % time, counted from share 0.
+proc char::read_shapes {path} {
+    variable shape_points
+    variable shape_unit
+    if {![file readable $path]} {
+        fail "no edge shape file $path (make edges)"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result [dict create shape {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        set word [lindex $line 0]
+        switch -- $word {
+            shares {
+                number_check $path $number [lrange $line 1 end]
+                dict set result shares [lrange $line 1 end]
+            }
+            tolerance {
+                if {[llength $line] != 2} {
+                    fail "$path:$number: 'tolerance' takes one value: '$line'"
+                }
+                number_check $path $number [lrange $line 1 end]
+                dict set result tolerance [lindex $line 1]
+            }
+            difference {
+                if {[llength $line] != 5} {
+                    fail "$path:$number: 'difference' takes four values: '$line'"
+                }
+                number_check $path $number [list [lindex $line 1] [lindex $line 4]]
+                dict set result difference [lrange $line 1 end]
+            }
+            shape {
+                lassign $line - corner edge
+                if {$edge ni {rise fall}} {
+                    fail "$path:$number: edge '$edge' is neither rise nor fall"
+                }
+                if {[dict exists $result shape $corner $edge]} {
+                    fail "$path:$number: a second $edge shape of $corner"
+                }
+                number_check $path $number [lrange $line 3 end]
+                dict set result shape $corner $edge [lrange $line 3 end]
+            }
+            default {
+                fail "$path:$number: unknown line '$line'"
+            }
+        }
+    }
+    foreach word {shares tolerance difference} {
+        if {![dict exists $result $word]} {
+            fail "$path has no '$word' line"
+        }
+    }
+
+    # Shares from 0 to 1, rising, with 20 % and 80 % among them
+    set shares [dict get $result shares]
+    if {[llength $shares] < $shape_points} {
+        fail "$path: [llength $shares] shares, fewer than $shape_points"
+    }
+    if {[lindex $shares 0] != 0 || [lindex $shares end] != 1} {
+        fail "$path: shares run from [lindex $shares 0] to [lindex $shares end], not 0 to 1"
+    }
+    rising_check $path shares $shares
+    foreach share {0.2 0.8} {
+        if {[lsearch -real $shares $share] < 0} {
+            fail "$path: the shares do not hold $share"
+        }
+    }
+    if {[dict size [dict get $result shape]] == 0} {
+        fail "$path holds no shape"
+    }
+    dict for {corner edges} [dict get $result shape] {
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                fail "$path has no $edge shape of $corner"
+            }
+            set times [dict get $edges $edge]
+            if {[llength $times] != [llength $shares]} {
+                fail "$path: the $edge shape of $corner has [llength $times] times for [llength $shares] shares"
+            }
+            if {[lindex $times 0] != 0} {
+                fail "$path: the $edge shape of $corner starts at [lindex $times 0], not 0"
+            }
+            rising_check $path "the $edge shape of $corner" $times
+            set unit [expr {[shape_time $shares $times 0.8] - [shape_time $shares $times 0.2]}]
+            if {abs($unit - 1) > $shape_unit + 1e-9} {
+                fail "$path: the $edge shape of $corner takes $unit from 20 % to 80 %, not 1"
+            }
+        }
+    }
+    return $result
+}
+
+proc char::rising_check {path what values} {
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        if {[lindex $values $k] <= [lindex $values [expr {$k - 1}]]} {
+            fail "$path: $what do not rise at '[lindex $values $k]'"
+        }
+    }
+}
+
+# Time of a share that the shape holds
+proc char::shape_time {shares times share} {
+    set index [lsearch -real $shares $share]
+    if {$index < 0} {
+        fail "share $share is not a point of the shape"
+    }
+    return [lindex $times $index]
+}
+
+# ------------------------------------------------------------------------
+# Edge shapes from the chain
+# ------------------------------------------------------------------------
+
+# Two edges share one shape when, aligned at 50 %, their times differ by
+# at most this many 20 to 80 % times at every share from 1 % to 99 %.
+# 0.03 moved the fanout-of-four delay of eg_inv_1 by about 1 %.
+variable char::shape_tolerance 0.03
+
+# Shares of the written shape, and the levels read for them in the chain.
+# The ends are read 0.1 % short of the rails, where the edge still moves.
+variable char::edge_shares {0 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+                            0.85 0.9 0.925 0.95 0.97 0.98 0.99 0.995 1}
+variable char::edge_levels {0.001 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+                            0.85 0.9 0.925 0.95 0.97 0.98 0.99 0.995 0.999}
+
+# Crossing times of the edge_levels, in s, to a shape: units of the 20 to
+# 80 % time, counted from the first level
+proc char::normalise_edge {what times} {
+    variable edge_shares
+    if {[llength $times] != [llength $edge_shares]} {
+        fail "$what: [llength $times] crossing times for [llength $edge_shares] shares"
+    }
+    number_check $what 0 $times
+    rising_check $what "crossing times" $times
+    set low [shape_time $edge_shares $times 0.2]
+    set high [shape_time $edge_shares $times 0.8]
+    set unit [expr {$high - $low}]
+    set first [lindex $times 0]
+    return [lmap time $times {format %.4f [expr {($time - $first) / $unit}]}]
+}
+
+# Greatest difference of two shapes aligned at 50 %, over the shares from
+# 1 % to 99 %: {difference share}
+proc char::shape_difference {shares one other} {
+    set middle_one [shape_time $shares $one 0.5]
+    set middle_other [shape_time $shares $other 0.5]
+    set greatest {}
+    foreach share $shares a $one b $other {
+        if {$share < 0.01 || $share > 0.99} {
+            continue
+        }
+        set difference [expr {abs(($a - $middle_one) - ($b - $middle_other))}]
+        if {$greatest eq "" || $difference > [lindex $greatest 0]} {
+            set greatest [list $difference $share]
+        }
+    }
+    if {$greatest eq ""} {
+        fail "no share from 1 % to 99 % to compare"
+    }
+    return $greatest
+}
+
+# Greatest difference over every pair of named shapes:
+# {difference name name share}
+proc char::greatest_difference {shares named} {
+    set names [dict keys $named]
+    if {[llength $names] < 2} {
+        fail "fewer than two shapes to compare"
+    }
+    set greatest {}
+    for {set k 0} {$k < [llength $names]} {incr k} {
+        for {set j [expr {$k + 1}]} {$j < [llength $names]} {incr j} {
+            set one [lindex $names $k]
+            set other [lindex $names $j]
+            lassign [shape_difference $shares [dict get $named $one] [dict get $named $other]] \
+                difference share
+            if {$greatest eq "" || $difference > [lindex $greatest 0]} {
+                set greatest [list $difference $one $other $share]
+            }
+        }
+    }
+    return $greatest
+}
+
+# Mean of the named shapes aligned at 50 %, counted again from share 0
+proc char::mean_shape {shares named} {
+    set count [dict size $named]
+    set sums [lrepeat [llength $shares] 0.0]
+    dict for {name times} $named {
+        set middle [shape_time $shares $times 0.5]
+        set sums [lmap sum $sums time $times {expr {$sum + $time - $middle}}]
+    }
+    set first [expr {[lindex $sums 0] / $count}]
+    return [lmap sum $sums {format %.4f [expr {$sum / $count - $first}]}]
+}
+
+# The shapes to write: every named shape replaced by their mean when the
+# greatest difference is within tolerance, else each kept. Returns
+# {shared difference shapes}.
+proc char::choose_shapes {shares named tolerance} {
+    set difference [greatest_difference $shares $named]
+    set shared [expr {[lindex $difference 0] <= $tolerance}]
+    if {$shared} {
+        set mean [mean_shape $shares $named]
+        set named [dict map {name times} $named {set mean}]
+    }
+    return [list $shared $difference $named]
+}
+
+# Shape of one edge at one corner, from char/edge_shapes.txt
+proc char::edge_shape {corner edge} {
+    variable shapes
+    variable shape_cache
+    if {![info exists shape_cache]} {
+        set shape_cache [read_shapes $shapes]
+    }
+    if {![dict exists $shape_cache shape $corner $edge]} {
+        fail "$shapes has no $edge shape of $corner"
+    }
+    return [list [dict get $shape_cache shares] [dict get $shape_cache shape $corner $edge]]
+}
+
+# Length of an edge in units of its 20 to 80 % time
+proc char::edge_length {corner edge} {
+    lassign [edge_shape $corner $edge] shares times
+    return [lindex $times end]
+}
+
+# PWL points {time volts ...} of one input edge that starts at start (s)
+# with a 20 to 80 % time of slew (s). A falling edge takes the falling
+# shape, travelled from VDD.
+proc char::edge_points {corner edge start slew vdd} {
+    lassign [edge_shape $corner $edge] shares times
+    set points {}
+    foreach share $shares time $times {
+        set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+        lappend points [format %.9g [expr {$start + $time * $slew}]] \
+            [format %.6g [expr {$level * $vdd}]]
+    }
+    return $points
+}
+
+# The same points as ngspice expressions of the parameters start and
+# slew, so that alterparam moves them
+proc char::edge_terms {corner edge start slew} {
+    lassign [edge_shape $corner $edge] shares times
+    set terms {}
+    foreach share $shares time $times {
+        set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+        lappend terms "{$start+[format %.6g $time]*$slew}" "{[format %.6g $level]*vdd}"
+    }
+    return $terms
+}
+
+# ------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------
 
@@ -265,19 +541,21 @@ proc char::instance {netlist cell info} {
     return "Xdut [join $nodes] $cell"
 }
 
-# Transient timing of one point: ramp time, window and the step bound.
-# The window is settle x (load + output net) x VDD / weakest on-current.
+# Transient timing of one point: the input edge's length, the window and
+# the step bound. The window is settle x (load + output net) x VDD /
+# weakest on-current, plus the longer of the two input edges.
 proc char::timing {slew load netlist output corner} {
     variable settle
     set vdd [dict get [corner_info $corner] vdd]
     set caps [dict get $netlist caps]
     set own [expr {[dict exists $caps $output] ? [dict get $caps $output] : 0.0}]
-    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set span [expr {max([edge_length $corner rise], [edge_length $corner fall])}]
+    set edge [expr {$span * $slew * 1e-9}]
     set window [expr {$settle * ($load * 1e-12 + $own) * $vdd
                       / [weakest_current $netlist $corner]}]
-    set window [expr {$window + $ramp}]
+    set window [expr {$window + $edge}]
     set step [expr {$window / 1000.0}]
-    return [list $ramp $window $step]
+    return [list $edge $window $step]
 }
 
 # One transient: the pin rises, settles, falls and settles. The line
@@ -285,11 +563,11 @@ proc char::timing {slew load netlist output corner} {
 # output slew, input charge and the charge drawn from VPWR.
 proc char::point_lines {key pin output sense slew load netlist corner} {
     set vdd [dict get [corner_info $corner] vdd]
-    lassign [timing $slew $load $netlist out_$output $corner] ramp window step
+    lassign [timing $slew $load $netlist $output $corner] length window step
     set half [expr {$vdd / 2.0}]
     set low  [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
-    set start $ramp
+    set start $length
     set second [expr {$start + $window}]
     set stop [expr {$second + $window}]
     set first_edge  [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
@@ -298,8 +576,9 @@ proc char::point_lines {key pin output sense slew load netlist corner} {
     set out v(out_$output)
 
     set lines {}
-    lappend lines "alterparam ramp=[format %.6g $ramp]"
-    lappend lines "alterparam window=[format %.6g $window]"
+    lappend lines "alterparam start=[format %.6g $start]"
+    lappend lines "alterparam second=[format %.6g $second]"
+    lappend lines "alterparam slew=[format %.6g [expr {$slew * 1e-9}]]"
     lappend lines "alterparam cl=[format %.6g [expr {$load * 1e-12}]]"
     lappend lines "reset"
     lappend lines "tran [format %.4g [expr {$stop / 2000}]] [format %.6g $stop] 0 [format %.4g $step]"
@@ -329,10 +608,14 @@ proc char::arc_deck {cell corner pin output sense points} {
     # Trapezoidal steps ring on settled nodes across a long window and bend
     # the charge integrals, so the transients use Gear integration
     lappend lines ".option method=gear"
-    lappend lines ".param ramp=1n window=1u cl=1f"
+    lappend lines ".param start=1n second=1u slew=1n cl=1f"
     foreach side [dict get $info inputs] {
         if {$side eq $pin} {
-            lappend lines "Vin in_$pin 0 pwl(0 0 {ramp} 0 {2*ramp} {vdd} {ramp+window} {vdd} {2*ramp+window} 0)"
+
+            # The measured edges of char/edge_shapes.txt, scaled to the slew
+            set rise [edge_terms $corner rise start slew]
+            set fall [edge_terms $corner fall second slew]
+            lappend lines "Vin in_$pin 0 pwl(0 0 [join $rise] [join $fall])"
         } else {
             lappend lines "V$side in_$side 0 {v$side}"
             lappend lines ".param v$side=0"
@@ -474,6 +757,7 @@ variable char::table_words {
     cell 1 corner 1 vdd 1 temp 1 area 1 index_1 5 index_2 5
     input 1 output 2
     capacitance 3 timing 4 table 29 leakage 5
+    shares -1 edge -1
 }
 
 # Reads a table file into a dict; every line must be known and complete
@@ -499,8 +783,9 @@ proc char::read_tables {path} {
         if {![dict exists $table_words $word]} {
             fail "$path:$number: unknown line '$line'"
         }
-        if {$length - 1 != [dict get $table_words $word]} {
-            fail "$path:$number: '$word' takes [dict get $table_words $word] values: '$line'"
+        set arity [dict get $table_words $word]
+        if {$arity < 0 ? $length < 2 : $length - 1 != $arity} {
+            fail "$path:$number: '$word' takes [expr {$arity < 0 ? "values" : "$arity values"}]: '$line'"
         }
         set values [lrange $line 1 end]
         switch -- $word {
@@ -540,6 +825,18 @@ proc char::read_tables {path} {
                 number_check $path $number [lrange $values 4 end]
                 dict set result table [list $pin $output $sense $kind] [lrange $values 4 end]
             }
+            shares {
+                number_check $path $number $values
+                dict set result shares $values
+            }
+            edge {
+                set edge [lindex $values 0]
+                if {$edge ni {rise fall}} {
+                    fail "$path:$number: edge '$edge' is neither rise nor fall"
+                }
+                number_check $path $number [lrange $values 1 end]
+                dict set result edge $edge [lrange $values 1 end]
+            }
             leakage {
                 lassign $values when watts low moved status
                 number_check $path $number [list $watts $low $moved]
@@ -551,9 +848,18 @@ proc char::read_tables {path} {
         }
     }
     foreach {word key} {cell cell corner corner vdd vdd temp temp area area
-                        index_1 index_1 index_2 index_2 input inputs output outputs} {
+                        index_1 index_1 index_2 index_2 input inputs output outputs
+                        shares shares} {
         if {![dict exists $result $key]} {
             fail "$path has no '$word' line"
+        }
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $result edge $edge]} {
+            fail "$path has no '$edge' input edge"
+        }
+        if {[llength [dict get $result edge $edge]] != [llength [dict get $result shares]]} {
+            fail "$path: the $edge input edge has [llength [dict get $result edge $edge]] times for [llength [dict get $result shares]] shares"
         }
     }
     return $result

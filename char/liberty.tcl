@@ -51,12 +51,14 @@ foreach path $paths {
     lappend cells $tables
 }
 set first [lindex $cells 0]
+set waveform_template "waveform_5x[llength [dict get $first shares]]"
 set vdd   [dict get $first vdd]
 set temp  [dict get $first temp]
 set slews [dict get $first index_1]
 set loads [dict get $first index_2]
+set shares [dict get $first shares]
 foreach tables $cells {
-    foreach word {vdd temp index_1 index_2} {
+    foreach word {vdd temp index_1 index_2 shares edge} {
         if {[dict get $tables $word] ne [dict get $first $word]} {
             puts stderr "liberty: [dict get $tables cell] has another $word than [dict get $first cell]"
             exit 1
@@ -113,7 +115,27 @@ set lines [list \
     "        variable_2 : total_output_net_capacitance;" \
     "        index_1 (\"[numbers $slews]\");" \
     "        index_2 (\"[numbers $loads]\");" \
+    "    \}" \
+    "    lu_table_template (\"$waveform_template\") \{" \
+    "        variable_1 : input_net_transition;" \
+    "        variable_2 : normalized_voltage;" \
+    "        index_1 (\"[numbers $slews]\");" \
+    "        index_2 (\"[numbers $shares]\");" \
     "    \}"]
+
+# Every table was taken with these edges, each scaled to its slew
+foreach edge {rise fall} {
+    set rows {}
+    foreach slew $slews {
+        lappend rows "\"[numbers [lmap time [dict get $first edge $edge] {expr {$time * $slew}}]]\""
+    }
+    lappend lines "    normalized_driver_waveform (\"$waveform_template\") \{" \
+        "        driver_waveform_name : \"eg_edge_$edge\";" \
+        "        index_1 (\"[numbers $slews]\");" \
+        "        index_2 (\"[numbers $shares]\");" \
+        "        values ([join $rows ", \\\n                "]);" \
+        "    \}"
+}
 
 # ------------------------------------------------------------------------
 # Cells
@@ -157,6 +179,8 @@ foreach tables $cells {
         lassign [dict get $tables capacitance $pin] rise fall
         lappend lines "        pin (\"$pin\") \{" \
             "            direction : input;" \
+            "            driver_waveform_rise : \"eg_edge_rise\";" \
+            "            driver_waveform_fall : \"eg_edge_fall\";" \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";" \
             "            capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];" \

@@ -4,86 +4,11 @@
 # ------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] pool.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh char/run.tcl --corner CORNER \[--corner CORNER\] CELL..."
     exit 2
-}
-
-# ------------------------------------------------------------------------
-# Job pool
-# ------------------------------------------------------------------------
-
-namespace eval pool {
-    variable queue   {}
-    variable running 0
-    variable workers 1
-    variable jobs    [dict create]
-    variable done    0
-}
-
-# A job is a folder holding deck.sp, and a script run with its folder
-# when ngspice has exited 0
-proc pool::add {folder deck script} {
-    variable queue
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    lappend queue [list $folder $script]
-    start
-}
-
-proc pool::start {} {
-    variable queue
-    variable running
-    variable workers
-    while {$running < $workers && [llength $queue]} {
-        set queue [lassign $queue job]
-        lassign $job folder script
-        set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
-        set channel [open |[list sh -c $command sh $folder] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list pool::finish $channel $folder $script]
-        incr running
-    }
-}
-
-proc pool::finish {channel folder script} {
-    variable running
-    variable done
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    incr running -1
-    if {$status} {
-        set first ""
-        catch {
-            regexp -line {^.*[Ee]rror.*$} [read_file [file join $folder ngspice.log]] first
-        }
-        job_failed $folder "ngspice failed: [string trim "$first ($message)"] (log: $folder/ngspice.log)"
-    } elseif {[catch {uplevel #0 [list {*}$script $folder]} message options]} {
-        if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-            set message [dict get $options -errorinfo]
-        }
-        job_failed $folder $message
-    }
-    start
-    if {$running == 0} {
-        set done 1
-    }
-}
-
-proc pool::job_failed {folder message} {
-    set unit [file dirname $folder]
-    dict lappend ::failures $unit $message
 }
 
 # ------------------------------------------------------------------------
@@ -93,7 +18,6 @@ proc pool::job_failed {folder message} {
 # results(unit) holds, per arc {pin output sense}, the table job's points
 # for each edge, and the leakage lines
 array set results {}
-set failures [dict create]
 
 proc unit_folder {corner cell} {
     return [file join $char::root build char $corner $cell]
@@ -291,6 +215,9 @@ proc write_tables {unit} {
         [list cell $cell] [list corner $corner] [list vdd $vdd] \
         [list temp [dict get $info temp]] [list area [cell_area $cell]] \
         [list index_1 {*}$slews] [list index_2 {*}$loads]]
+    lassign [char::edge_shape $corner rise] shares rise
+    lassign [char::edge_shape $corner fall] shares fall
+    lappend lines [list shares {*}$shares] [list edge rise {*}$rise] [list edge fall {*}$fall]
     set catalogue [char::cell_info $cell]
     foreach pin [dict get $catalogue inputs] {
         lappend lines [list input $pin]
@@ -329,7 +256,7 @@ proc write_tables {unit} {
                     lassign [lrange $values $offset [expr {$offset + 3}]] d s q e
                     set load [lindex $loads $column]
                     lassign [char::timing [lindex $slews $row] $load $netlist \
-                        out_$output $corner] ramp window
+                        $output $corner] edge_length window
                     set joules [expr {-$vdd * $e - $vdd * $leakage * $window}]
                     if {$edge eq "rise"} {
                         set joules [expr {$joules - $load * 1e-12 * $vdd * $vdd}]
@@ -412,15 +339,7 @@ if {$corners eq "" || $cells eq ""} {
     usage
 }
 
-if {[info exists env(CHAR_JOBS)]} {
-    set pool::workers $env(CHAR_JOBS)
-} else {
-    set pool::workers [exec nproc]
-}
-if {![string is integer -strict $pool::workers] || $pool::workers < 1} {
-    puts stderr "char: CHAR_JOBS must be a whole number of workers, not '$pool::workers'"
-    exit 2
-}
+pool::workers_from_env
 
 set start [clock milliseconds]
 foreach corner $corners {
@@ -434,9 +353,7 @@ foreach corner $corners {
         }
     }
 }
-if {$pool::running > 0} {
-    vwait pool::done
-}
+pool::wait
 
 set status 0
 set report {}

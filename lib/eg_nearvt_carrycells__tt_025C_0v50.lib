@@ -43,6 +43,32 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
         index_1 ("15, 30, 60, 120, 240");
         index_2 ("0.0013, 0.0026, 0.0052, 0.0104, 0.0208");
     }
+    lu_table_template ("waveform_5x21") {
+        variable_1 : input_net_transition;
+        variable_2 : normalized_voltage;
+        index_1 ("15, 30, 60, 120, 240");
+        index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.925, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+    }
+    normalized_driver_waveform ("waveform_5x21") {
+        driver_waveform_name : "eg_edge_rise";
+        index_1 ("15, 30, 60, 120, 240");
+        index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.925, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+        values ("0, 0.7785, 1.4685, 3.0045, 4.8315, 7.614, 10.041, 12.276, 14.5305, 16.9275, 19.557, 22.614, 24.519, 27.1275, 29.1855, 32.5545, 34.38, 35.586, 37.863, 41.2305, 55.161", \
+                "0, 1.557, 2.937, 6.009, 9.663, 15.228, 20.082, 24.552, 29.061, 33.855, 39.114, 45.228, 49.038, 54.255, 58.371, 65.109, 68.76, 71.172, 75.726, 82.461, 110.322", \
+                "0, 3.114, 5.874, 12.018, 19.326, 30.456, 40.164, 49.104, 58.122, 67.71, 78.228, 90.456, 98.076, 108.51, 116.742, 130.218, 137.52, 142.344, 151.452, 164.922, 220.644", \
+                "0, 6.228, 11.748, 24.036, 38.652, 60.912, 80.328, 98.208, 116.244, 135.42, 156.456, 180.912, 196.152, 217.02, 233.484, 260.436, 275.04, 284.688, 302.904, 329.844, 441.288", \
+                "0, 12.456, 23.496, 48.072, 77.304, 121.824, 160.656, 196.416, 232.488, 270.84, 312.912, 361.824, 392.304, 434.04, 466.968, 520.872, 550.08, 569.376, 605.808, 659.688, 882.576");
+    }
+    normalized_driver_waveform ("waveform_5x21") {
+        driver_waveform_name : "eg_edge_fall";
+        index_1 ("15, 30, 60, 120, 240");
+        index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.925, 0.95, 0.97, 0.98, 0.99, 0.995, 1");
+        values ("0, 0.915, 1.7325, 3.588, 5.85, 9.345, 12.2085, 14.547, 16.743, 18.99, 21.441, 24.345, 26.1075, 28.338, 29.8365, 32.04, 34.5735, 35.7525, 37.614, 39.8025, 57.258", \
+                "0, 1.83, 3.465, 7.176, 11.7, 18.69, 24.417, 29.094, 33.486, 37.98, 42.882, 48.69, 52.215, 56.676, 59.673, 64.08, 69.147, 71.505, 75.228, 79.605, 114.516", \
+                "0, 3.66, 6.93, 14.352, 23.4, 37.38, 48.834, 58.188, 66.972, 75.96, 85.764, 97.38, 104.43, 113.352, 119.346, 128.16, 138.294, 143.01, 150.456, 159.21, 229.032", \
+                "0, 7.32, 13.86, 28.704, 46.8, 74.76, 97.668, 116.376, 133.944, 151.92, 171.528, 194.76, 208.86, 226.704, 238.692, 256.32, 276.588, 286.02, 300.912, 318.42, 458.064", \
+                "0, 14.64, 27.72, 57.408, 93.6, 149.52, 195.336, 232.752, 267.888, 303.84, 343.056, 389.52, 417.72, 453.408, 477.384, 512.64, 553.176, 572.04, 601.824, 636.84, 916.128");
+    }
 
     cell ("eg_inv_1") {
         area : 3.7536;
@@ -73,11 +99,13 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
         }
         pin ("A") {
             direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00129702;
-            rise_capacitance : 0.00129795;
-            fall_capacitance : 0.0012961;
+            capacitance : 0.001298;
+            rise_capacitance : 0.00129827;
+            fall_capacitance : 0.00129772;
             max_transition : 240;
         }
         pin ("Y") {
@@ -91,49 +119,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("30.9052, 41.8085, 63.4303, 106.47, 192.288", \
-                            "39.7889, 50.7252, 72.4336, 115.597, 201.459", \
-                            "57.6459, 68.5819, 90.3407, 133.654, 219.894", \
-                            "92.35, 104.4, 126.154, 169.55, 256.068", \
-                            "144.605, 168.346, 197.8, 241.276, 327.951");
+                    values ("34.0046, 44.9924, 66.7591, 110.195, 196.976", \
+                            "45.4535, 56.7413, 78.8264, 122.267, 209.075", \
+                            "65.6755, 79.1152, 102.105, 146.406, 233.273", \
+                            "97.6283, 116.073, 145.503, 192.762, 281.504", \
+                            "144.937, 173.683, 215.243, 277.453, 374.03");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("27.3444, 43.1168, 74.6627, 137.754, 263.936", \
-                            "27.3444, 43.1177, 74.6637, 137.751, 263.937", \
-                            "28.5827, 43.1485, 74.6595, 137.752, 263.938", \
-                            "41.1027, 50.0821, 75.8895, 137.753, 263.931", \
-                            "80.8501, 83.9674, 95.9266, 142.638, 263.942");
+                    values ("27.7586, 43.3576, 74.7199, 137.754, 263.935", \
+                            "30.022, 44.69, 75.3435, 137.969, 263.936", \
+                            "37.8566, 50.9362, 79.3091, 139.449, 264.486", \
+                            "55.4591, 68.9034, 93.859, 148.936, 267.838", \
+                            "91.0366, 104.957, 131.409, 180.572, 288.495");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("26.4688, 34.4953, 50.3316, 81.8025, 144.581", \
-                            "36.6649, 44.7472, 60.7058, 92.2807, 154.897", \
-                            "57.2122, 65.3103, 81.3468, 113.134, 176.188", \
-                            "98.4366, 106.613, 122.672, 154.579, 217.994", \
-                            "172.902, 187.277, 205.482, 237.437, 301.12");
+                    values ("32.5194, 40.7335, 56.7598, 88.705, 152.497", \
+                            "47.8061, 56.5105, 73.1271, 105.162, 168.968", \
+                            "75.0694, 86.3274, 104.422, 137.824, 201.957", \
+                            "118.953, 136.272, 162.516, 200.114, 267.163", \
+                            "194.227, 219.113, 257.12, 314.02, 391.441");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("19.7164, 31.0542, 53.7294, 99.082, 189.772", \
-                            "19.7152, 31.0552, 53.7281, 99.079, 189.788", \
-                            "19.9487, 31.0553, 53.7298, 99.0832, 189.762", \
-                            "25.6536, 33.4406, 53.8104, 99.0764, 189.775", \
-                            "48.1371, 50.2399, 62.117, 99.95, 189.773");
+                    values ("20.4453, 31.4789, 53.872, 99.0837, 189.775", \
+                            "23.3482, 33.4313, 54.9632, 99.5373, 189.777", \
+                            "32.6323, 41.464, 60.1619, 102.124, 190.893", \
+                            "48.9883, 60.6602, 78.329, 114.425, 196.591", \
+                            "75.4573, 90.4933, 116.307, 152.413, 223.377");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000307334, 0.00030791, 0.000306873, 0.000301674, 0.000281872", \
-                            "0.000304901, 0.000306502, 0.00030668, 0.000303572, 0.000292869", \
-                            "0.000301885, 0.000304067, 0.00030545, 0.000304486, 0.000297013", \
-                            "0.000299259, 0.00030134, 0.000303563, 0.000304314, 0.000299852", \
-                            "0.000298581, 0.000299793, 0.000301566, 0.000303297, 0.000302429");
+                    values ("0.000306331, 0.000307793, 0.000308881, 0.000309732, 0.000309809", \
+                            "0.00030377, 0.000305556, 0.000307259, 0.000308286, 0.000308903", \
+                            "0.000301042, 0.000303038, 0.000304891, 0.000306643, 0.00030739", \
+                            "0.000299036, 0.000300777, 0.00030279, 0.000304511, 0.000305614", \
+                            "0.000298969, 0.00029998, 0.000301423, 0.000302969, 0.000304211");
                 }
                 fall_power ("energy_5x5") {
-                    values ("-1.28844e-05, -1.05089e-05, -8.68931e-06, -8.1445e-06, -6.85932e-06", \
-                            "-1.76058e-05, -1.42993e-05, -1.12315e-05, -9.09743e-06, -8.1659e-06", \
-                            "-2.30103e-05, -1.93454e-05, -1.52881e-05, -1.18097e-05, -9.56981e-06", \
-                            "-2.78758e-05, -2.46456e-05, -2.0487e-05, -1.60675e-05, -1.24414e-05", \
-                            "-3.09658e-05, -2.87838e-05, -2.55235e-05, -2.13584e-05, -1.69204e-05");
+                    values ("-1.31779e-05, -1.07467e-05, -8.77077e-06, -7.41963e-06, -6.73285e-06", \
+                            "-1.77595e-05, -1.45675e-05, -1.14229e-05, -9.1497e-06, -7.78907e-06", \
+                            "-2.28642e-05, -1.9368e-05, -1.54817e-05, -1.19912e-05, -9.63692e-06", \
+                            "-2.73493e-05, -2.42897e-05, -2.04111e-05, -1.62081e-05, -1.2678e-05", \
+                            "-3.00236e-05, -2.79247e-05, -2.49146e-05, -2.11096e-05, -1.70319e-05");
                 }
             }
         }
@@ -192,29 +220,35 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
         }
         pin ("A") {
             direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00134962;
-            rise_capacitance : 0.0013508;
-            fall_capacitance : 0.00134843;
+            capacitance : 0.0013507;
+            rise_capacitance : 0.00135073;
+            fall_capacitance : 0.00135067;
             max_transition : 240;
         }
         pin ("B") {
             direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00132015;
-            rise_capacitance : 0.00133511;
-            fall_capacitance : 0.00130519;
+            capacitance : 0.001322;
+            rise_capacitance : 0.00133565;
+            fall_capacitance : 0.00130834;
             max_transition : 240;
         }
         pin ("C") {
             direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00127021;
-            rise_capacitance : 0.00128802;
-            fall_capacitance : 0.00125241;
+            capacitance : 0.00127181;
+            rise_capacitance : 0.00128784;
+            fall_capacitance : 0.00125578;
             max_transition : 240;
         }
         pin ("Y") {
@@ -228,49 +262,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("38.7436, 49.6239, 71.238, 114.278, 200.087", \
-                            "47.6198, 58.545, 80.2484, 123.401, 209.263", \
-                            "65.4094, 76.3604, 98.129, 141.441, 227.669", \
-                            "101.129, 112.071, 133.866, 177.281, 263.793", \
-                            "161.993, 180.376, 205.457, 248.898, 335.583");
+                    values ("41.9003, 52.8184, 74.5767, 117.995, 204.743", \
+                            "53.5228, 64.7193, 86.6453, 130.077, 216.851", \
+                            "75.4278, 87.5242, 110.096, 154.234, 241.028", \
+                            "110.869, 127.133, 154.528, 200.722, 289.286", \
+                            "165.575, 189.612, 227.346, 286.931, 381.887");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("38.3076, 54.0723, 85.6052, 148.679, 274.82", \
-                            "38.3071, 54.0721, 85.6057, 148.675, 274.815", \
-                            "38.4606, 54.0712, 85.6042, 148.675, 274.816", \
-                            "46.7636, 58.1092, 86.0221, 148.669, 274.824", \
-                            "83.2586, 86.4382, 102.424, 152.121, 274.814");
+                    values ("38.574, 54.2239, 85.6231, 148.672, 274.813", \
+                            "40.1011, 55.1235, 86.1653, 148.832, 274.814", \
+                            "46.6959, 60.4417, 89.3651, 150.171, 275.298", \
+                            "64.7811, 77.4207, 102.782, 158.821, 278.442", \
+                            "100.896, 114.295, 140.217, 189.103, 298.242");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("74.0797, 97.9243, 145.302, 239.642, 427.786", \
-                            "81.9808, 105.944, 153.515, 248.108, 436.572", \
-                            "98.3244, 122.357, 170.075, 264.949, 453.891", \
-                            "131.935, 155.86, 203.567, 298.578, 487.901", \
-                            "200.825, 224.26, 271.552, 366.334, 555.727");
+                    values ("77.0618, 100.931, 148.423, 243.128, 432.28", \
+                            "88.007, 111.936, 159.519, 254.309, 443.535", \
+                            "110.344, 134.484, 182.142, 276.957, 466.221", \
+                            "153.737, 179.336, 227.666, 322.883, 511.97", \
+                            "227.339, 259.195, 316.029, 414.303, 604.504");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.743, 103.777, 163.836, 283.94, 524.13", \
-                            "73.7436, 103.778, 163.836, 283.939, 524.13", \
-                            "73.7442, 103.779, 163.837, 283.94, 524.134", \
-                            "73.6853, 103.776, 163.838, 283.942, 524.133", \
-                            "82.4095, 107.448, 163.949, 283.939, 524.136");
+                    values ("73.7415, 103.78, 163.837, 283.939, 524.13", \
+                            "73.9513, 103.87, 163.833, 283.942, 524.133", \
+                            "76.2035, 104.98, 164.326, 284.002, 524.136", \
+                            "87.4466, 113.927, 169.132, 285.514, 524.423", \
+                            "113.59, 140.768, 191.718, 299.346, 528.293");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000377142, 0.000377522, 0.000376563, 0.000371795, 0.000352744", \
-                            "0.000374898, 0.000376374, 0.00037663, 0.000373792, 0.00036359", \
-                            "0.000371216, 0.000373527, 0.000375193, 0.00037458, 0.000367433", \
-                            "0.000367107, 0.000369603, 0.000372454, 0.000373891, 0.000369919", \
-                            "0.000365064, 0.0003667, 0.000369221, 0.000371928, 0.000371891");
+                    values ("0.000376415, 0.00037767, 0.000378826, 0.000379488, 0.000379517", \
+                            "0.000373537, 0.000375412, 0.000377228, 0.00037847, 0.000378859", \
+                            "0.000369776, 0.000372036, 0.000374497, 0.000376559, 0.000377343", \
+                            "0.000366424, 0.000368484, 0.000371175, 0.000373627, 0.000375511", \
+                            "0.00036565, 0.000366945, 0.000368956, 0.000371343, 0.000373246");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000154481, 0.000155848, 0.000156758, 0.00015626, 0.000155814", \
-                            "0.000150058, 0.000152206, 0.000154256, 0.000155296, 0.00015462", \
-                            "0.000144256, 0.000146926, 0.00014994, 0.000152328, 0.000152841", \
-                            "0.000138188, 0.000140678, 0.000143992, 0.000147347, 0.000149311", \
-                            "0.000133117, 0.000134868, 0.000137456, 0.000140648, 0.000143437");
+                    values ("0.000154098, 0.000155479, 0.000156564, 0.000156927, 0.000155944", \
+                            "0.000149674, 0.000151756, 0.000153829, 0.000155016, 0.000154681", \
+                            "0.000144093, 0.000146606, 0.000149461, 0.000151783, 0.000152411", \
+                            "0.000138363, 0.000140674, 0.000143683, 0.00014676, 0.000148571", \
+                            "0.000133608, 0.000135181, 0.000137501, 0.000140276, 0.000142644");
                 }
             }
             timing () {
@@ -278,49 +312,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("42.1136, 53.1614, 75.0148, 118.345, 204.461", \
-                            "51.0039, 62.0856, 84.0195, 127.463, 213.618", \
-                            "68.8133, 79.92, 101.917, 145.509, 232.046", \
-                            "104.581, 115.661, 137.684, 181.378, 268.185", \
-                            "169.187, 185.645, 209.323, 253.033, 340.015");
+                    values ("45.2697, 56.3551, 78.3506, 122.067, 209.153", \
+                            "57.02, 68.3319, 90.422, 134.143, 221.243", \
+                            "79.4627, 91.3237, 114.012, 158.33, 245.418", \
+                            "116.731, 132.341, 158.973, 204.986, 293.745", \
+                            "175.087, 197.423, 233.734, 292.171, 386.524");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("40.8754, 56.7811, 88.5164, 151.852, 278.321", \
-                            "40.8756, 56.7816, 88.5192, 151.855, 278.333", \
-                            "40.8613, 56.7822, 88.518, 151.852, 278.329", \
-                            "46.4578, 59.2403, 88.6287, 151.855, 278.314", \
-                            "77.8316, 83.3822, 102.239, 154.364, 278.325");
+                    values ("41.075, 56.8831, 88.5235, 151.853, 278.33", \
+                            "42.1856, 57.6177, 89.0029, 151.972, 278.321", \
+                            "47.8529, 62.1669, 91.6952, 153.23, 278.769", \
+                            "64.5769, 77.7195, 104.177, 161.205, 281.753", \
+                            "98.1454, 112.879, 140.093, 190.265, 300.804");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("87.0287, 110.742, 157.979, 252.167, 440.139", \
-                            "96.0387, 119.819, 167.19, 261.595, 449.971", \
-                            "114.476, 138.311, 185.79, 280.444, 469.249", \
-                            "151.831, 175.667, 223.191, 317.954, 507.02", \
-                            "226.124, 249.952, 297.482, 392.307, 581.558");
+                    values ("91.1301, 114.876, 162.249, 256.862, 445.949", \
+                            "104.411, 128.207, 175.639, 270.297, 459.43", \
+                            "130.596, 154.654, 202.193, 296.93, 486.12", \
+                            "180.804, 205.85, 254.448, 349.874, 539.169", \
+                            "267.655, 299.608, 354.495, 453.269, 644.862");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.7432, 103.778, 163.835, 283.94, 524.132", \
-                            "73.7437, 103.778, 163.836, 283.94, 524.129", \
-                            "73.7443, 103.778, 163.836, 283.94, 524.135", \
-                            "73.7465, 103.78, 163.837, 283.94, 524.133", \
-                            "74.9649, 103.861, 163.84, 283.941, 524.135");
+                    values ("73.7467, 103.781, 163.837, 283.939, 524.132", \
+                            "73.8536, 103.799, 163.838, 283.939, 524.134", \
+                            "74.9593, 104.58, 164.213, 283.948, 524.136", \
+                            "82.1795, 109.787, 167.104, 285.306, 524.307", \
+                            "103.924, 131.777, 185.114, 294.79, 527.873");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 rise_power ("energy_5x5") {
-                    values ("0.000467759, 0.000475066, 0.000480761, 0.000482325, 0.000469302", \
-                            "0.000466081, 0.000474118, 0.000480763, 0.000484201, 0.000479899", \
-                            "0.00046348, 0.000472022, 0.000479801, 0.00048519, 0.000484043", \
-                            "0.000460562, 0.00046932, 0.000478009, 0.000485183, 0.000486931", \
-                            "0.000459573, 0.00046745, 0.000475974, 0.000484298, 0.000489756");
+                    values ("0.00047124, 0.000477387, 0.000484052, 0.000490671, 0.000496828", \
+                            "0.000469508, 0.000475825, 0.000482785, 0.000489654, 0.000495971", \
+                            "0.000467564, 0.000473826, 0.00048098, 0.000488269, 0.000494707", \
+                            "0.00046658, 0.000472218, 0.000479197, 0.000486461, 0.000493479", \
+                            "0.000468729, 0.000473056, 0.000478895, 0.000485759, 0.000492372");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000158557, 0.000159245, 0.00015958, 0.000158667, 0.000158482", \
-                            "0.000156108, 0.000157129, 0.000158056, 0.000158358, 0.000157515", \
-                            "0.000152796, 0.000154137, 0.000155601, 0.000156604, 0.000156055", \
-                            "0.000148951, 0.000150158, 0.000151698, 0.000152988, 0.000153063", \
-                            "0.000144661, 0.000145639, 0.000146891, 0.000148291, 0.000148975");
+                    values ("0.000158303, 0.000158944, 0.000159354, 0.000159204, 0.00015765", \
+                            "0.000155791, 0.000156776, 0.000157604, 0.000157743, 0.000156677", \
+                            "0.000152487, 0.000153698, 0.00015501, 0.000155844, 0.000155205", \
+                            "0.000148729, 0.000149819, 0.000151183, 0.000152343, 0.000152453", \
+                            "0.000144505, 0.000145368, 0.000146481, 0.000147572, 0.000148026");
                 }
             }
             timing () {
@@ -328,49 +362,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("43.9387, 55.196, 77.339, 121.02, 207.516", \
-                            "52.8319, 64.1176, 86.3364, 130.133, 216.684", \
-                            "70.6749, 81.9747, 104.247, 148.189, 235.122", \
-                            "106.608, 117.8, 140.049, 184.083, 271.287", \
-                            "173.391, 188.823, 211.861, 255.78, 343.149");
+                    values ("47.0946, 58.3836, 80.6693, 124.755, 212.245", \
+                            "58.9472, 70.4156, 92.7491, 136.825, 224.33", \
+                            "81.7406, 93.576, 116.453, 161.036, 248.515", \
+                            "120.209, 135.546, 161.821, 207.848, 296.896", \
+                            "180.935, 202.426, 237.981, 295.764, 389.839");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("42.7792, 58.771, 90.6261, 154.126, 280.809", \
-                            "42.7721, 58.7696, 90.627, 154.129, 280.808", \
-                            "42.6425, 58.7308, 90.6243, 154.125, 280.81", \
-                            "46.6051, 60.1958, 90.5245, 154.123, 280.809", \
-                            "74.3129, 81.3701, 102.04, 155.905, 280.808");
+                    values ("42.9177, 58.8321, 90.6216, 154.124, 280.807", \
+                            "43.7768, 59.4468, 91.0463, 154.214, 280.817", \
+                            "48.822, 63.4585, 93.3749, 155.396, 281.2", \
+                            "64.5565, 78.0238, 105.113, 162.801, 284.072", \
+                            "96.3728, 111.745, 139.701, 190.837, 302.434");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("92.0175, 115.69, 162.849, 257.039, 445.308", \
-                            "102.174, 125.939, 173.295, 267.699, 455.894", \
-                            "122.539, 146.35, 193.786, 288.296, 476.776", \
-                            "162.306, 186.121, 233.629, 328.393, 517.485", \
-                            "239.095, 262.883, 310.371, 405.167, 594.421");
+                    values ("97.933, 121.669, 169.023, 263.579, 452.632", \
+                            "112.918, 136.694, 184.104, 278.745, 467.871", \
+                            "141.132, 165.067, 212.545, 307.259, 496.433", \
+                            "193.488, 218.084, 266.414, 361.598, 550.846", \
+                            "285.764, 315.591, 368.159, 466.018, 657.172");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.7431, 103.778, 163.836, 283.939, 524.135", \
-                            "73.7436, 103.778, 163.835, 283.941, 524.132", \
-                            "73.7446, 103.779, 163.837, 283.939, 524.135", \
-                            "73.7463, 103.78, 163.838, 283.941, 524.134", \
-                            "73.7643, 103.783, 163.84, 283.941, 524.131");
+                    values ("73.7465, 103.78, 163.838, 283.941, 524.133", \
+                            "73.7706, 103.782, 163.839, 283.941, 524.135", \
+                            "74.4807, 104.291, 164.045, 283.943, 524.136", \
+                            "78.5392, 107.408, 166.092, 284.987, 524.224", \
+                            "96.443, 124.835, 179.624, 292.163, 527.261");
                 }
             }
             internal_power () {
                 related_pin : "C";
                 rise_power ("energy_5x5") {
-                    values ("0.000535731, 0.000551434, 0.000565102, 0.000574186, 0.000568175", \
-                            "0.000534508, 0.000550676, 0.000565073, 0.000575993, 0.000578722", \
-                            "0.000533062, 0.00054944, 0.000564592, 0.000577237, 0.000583166", \
-                            "0.000531754, 0.000547993, 0.000563835, 0.0005779, 0.000586554", \
-                            "0.00053266, 0.000547604, 0.000563111, 0.000578121, 0.00059013");
+                    values ("0.000543962, 0.000556191, 0.000569578, 0.000583293, 0.000596702", \
+                            "0.000543505, 0.000555414, 0.000568686, 0.000582321, 0.000595695", \
+                            "0.000543727, 0.000555, 0.000567932, 0.000581502, 0.000594631", \
+                            "0.000545729, 0.000555703, 0.00056789, 0.000580889, 0.000594103", \
+                            "0.000551724, 0.000559487, 0.000569825, 0.000581904, 0.000594198");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000156689, 0.000157316, 0.000157597, 0.000156767, 0.000156198", \
-                            "0.00015441, 0.000155345, 0.000156166, 0.000156247, 0.000155373", \
-                            "0.00015127, 0.000152456, 0.000153679, 0.000154348, 0.000154185", \
-                            "0.000147665, 0.000148778, 0.000150263, 0.000151505, 0.000151621", \
-                            "0.000143505, 0.000144344, 0.000145497, 0.000146725, 0.000147174");
+                    values ("0.000156399, 0.000156914, 0.000157076, 0.000156577, 0.00015528", \
+                            "0.000154061, 0.000154928, 0.000155705, 0.000155788, 0.000154677", \
+                            "0.000150921, 0.000152004, 0.000153156, 0.000153785, 0.000153138", \
+                            "0.000147338, 0.000148335, 0.000149597, 0.000150656, 0.000150677", \
+                            "0.00014313, 0.000143913, 0.000144914, 0.000145841, 0.000146085");
                 }
             }
         }

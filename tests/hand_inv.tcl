@@ -17,9 +17,9 @@ set scratch [file join $root build tests hand_inv]
 # Each comparison takes table / estimate and must catch a table off by a
 # factor of 2, so both bands are tighter than 2. The off device alone gives
 # the cell's leakage, and 1.25 leaves room for the on device's own share.
-# The delay band must also stay under 4/3, the ratio of cell_rise to
+# The delay band must also stay under 1.29, the ratio of cell_rise to
 # cell_fall at the compared point, or exchanged edges pass. 1.15 sits
-# midway between agreement and 4/3 on a log scale.
+# near the middle of agreement and 1.29 on a log scale.
 set leakage_band 1.25
 set delay_band   1.15
 
@@ -371,10 +371,16 @@ foreach {kind role} {cell_fall down cell_rise up} {
     set load [dict get $liberty load $kind]
     set total [expr {$load * 1e-12 + $output_cap + $drain_cap}]
 
-    # The device reaches full drive only once the input ramp is over, half
-    # the ramp after the input crosses VDD/2
-    set ramp [expr {$slew / 0.6}]
-    set estimate [expr {$total * $vdd / 2.0 / $current * 1e9 + $ramp / 2.0}]
+    # The device nears full drive only once the input edge is nearly over,
+    # taken as the edge's time from 50 % to 95 % of its swing
+    set edge [expr {$kind eq "cell_fall" ? "rise" : "fall"}]
+    if {[catch {char::edge_shape $corner $edge} shape]} {
+        stop $shape
+    }
+    lassign $shape shares times
+    set tail [expr {([char::shape_time $shares $times 0.95]
+                     - [char::shape_time $shares $times 0.5]) * $slew}]
+    set estimate [expr {$total * $vdd / 2.0 / $current * 1e9 + $tail}]
     puts [format "     %-10s by %s at slew %g ns, load %g pF: C %.4g fF, I %.4g nA" \
         $kind [lindex [dict get $netlist $role] 2] $slew $load \
         [expr {$total * 1e15}] [expr {$current * 1e9}]]

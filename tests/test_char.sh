@@ -102,16 +102,25 @@ expect 1 "not one per input vector"  tclsh char/liberty.tcl tt_025C_0v50 $lib $s
 sed '/^capacitance A /d' $good >$scratch/no_capacitance.tables
 expect 1 "no capacitance of A"       tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/no_capacitance.tables
 
+# The input edges of every table become the library's driver waveforms
+tclsh char/liberty.tcl tt_025C_0v50 $lib $good >/dev/null
+expect 0 'driver_waveform_name : "eg_edge_fall"'  cat $lib
+expect 0 'driver_waveform_fall : "eg_edge_fall"'  cat $lib
+expect 0 '"0, 14.64, 27.72, 57.408'  cat $lib
+sed 's/^cell eg_inv_1/cell eg_other_1/; s/^edge fall 0.0000 0.0610/edge fall 0.0000 0.0611/' $good >$scratch/other_edge.tables
+expect 1 "eg_other_1 has another edge than eg_inv_1" \
+    tclsh char/liberty.tcl tt_025C_0v50 $lib $good $scratch/other_edge.tables
+
 # ------------------------------------------------------------------------
 # Verilog generator
 # ------------------------------------------------------------------------
 
 tclsh char/liberty.tcl tt_025C_0v50 $lib $good >/dev/null
-expect 0 "(A => Y) = (90.341, 81.347)" sh -c "tclsh char/verilog.tcl $lib $scratch/verilog eg_inv_1 && cat $scratch/verilog/eg_inv_1.v"
+expect 0 "(A => Y) = (102.105, 104.422)" sh -c "tclsh char/verilog.tcl $lib $scratch/verilog eg_inv_1 && cat $scratch/verilog/eg_inv_1.v"
 expect 1 "holds no cell eg_nand3_1"  tclsh char/verilog.tcl $lib $scratch/verilog eg_nand3_1
 sed 's/^\( *cell_rise ("delay_5x5") \){/\1/' $lib >$scratch/unclosed.lib
 expect 1 "closes no group"           tclsh char/verilog.tcl $scratch/unclosed.lib $scratch/verilog eg_inv_1
-sed 's/"57.6459, 68.5819, 90.3407/"57.6459, 68.5819, 9O.3407/' $lib >$scratch/letter.lib
+sed 's/"65.6755, 79.1152, 102.105/"65.6755, 79.1152, 1O2.105/' $lib >$scratch/letter.lib
 expect 1 "is not a number"           tclsh char/verilog.tcl $scratch/letter.lib $scratch/verilog eg_inv_1
 sed 's/function : "!A"/function : "A'"'"'"/' $lib >$scratch/postfix.lib
 expect 1 "does not take"             tclsh char/verilog.tcl $scratch/postfix.lib $scratch/verilog eg_inv_1

@@ -115,9 +115,10 @@ check   weakest_tt_swapped {format %.4g [char::weakest_current $swapped tt_025C_
 check   weakest_ss         {format %.4g [char::weakest_current $netlist ss_n40C_0v50]} 2.665e-10
 check   weakest_ss_swapped {format %.4g [char::weakest_current $swapped ss_n40C_0v50]} 2.665e-10
 
-# 20 x (5.2 fF + 3 fF) x 0.5 V / 30.55 nA, plus the 100 ns ramp
-check   window_tt          {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 1]} 2.784e-06
-check   ramp_tt            {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 0]} 1e-07
+# 20 x (5.2 fF + 3 fF) x 0.5 V / 30.55 nA, plus the longer input edge of
+# tt: the falling one, 3.8172 slews of 60 ns
+check   window_tt          {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 1]} 2.913e-06
+check   edge_tt            {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 0]} 2.29e-07
 check   netlist_instance   {lrange [lindex [dict get $netlist instances] 1] 1 2} \
     {{Y A VGND VNB} sky130_fd_pr__nfet_01v8_lvt}
 check   netlist_parameters {dict get [lindex [dict get $netlist instances] 1 3] ad} 0.12
@@ -152,14 +153,20 @@ set good [read_text [file join $cases eg_inv_1.tables]]
 check   tables_good        {dict get [char::read_tables [file join $cases eg_inv_1.tables]] cell} eg_inv_1
 check   tables_leakage     {llength [dict get [char::read_tables [file join $cases eg_inv_1.tables]] leakage]} 2
 
+set path [write no_fall.tables [regsub {\nedge fall [^\n]*} $good ""]]
+refused tables_no_fall     {char::read_tables $path} "no 'fall' input edge"
+set path [write short_edge.tables [regsub {(\nedge rise [^\n]*) 3.6774} $good {\1}]]
+refused tables_short_edge  {char::read_tables $path} "has 20 times for 21 shares"
+set path [write no_shares.tables [regsub {\nshares [^\n]*} $good ""]]
+refused tables_no_shares   {char::read_tables $path} "no 'shares' line"
 set path [write unbalanced.tables [string map {"timing A Y negative_unate \{\}" "timing A Y negative_unate \{"} $good]]
 refused tables_unbalanced  {char::read_tables $path} "cannot read"
 set path [write unknown.tables "$good\nslope A 1\n"]
 refused tables_unknown     {char::read_tables $path} "unknown line"
 set path [write short.tables [regsub {index_1 15 30 60 120 240} $good {index_1 15 30 60 120}]]
 refused tables_short_index {char::read_tables $path} "'index_1' takes 5 values"
-set path [write letter.tables [regsub {table A Y negative_unate cell_rise 30.9052} $good {table A Y negative_unate cell_rise 30.9O52}]]
-refused tables_letter      {char::read_tables $path} "'30.9O52' is not a number"
+set path [write letter.tables [regsub {table A Y negative_unate cell_rise 34.0046} $good {table A Y negative_unate cell_rise 34.OO46}]]
+refused tables_letter      {char::read_tables $path} "'34.OO46' is not a number"
 set path [write no_area.tables [regsub {\narea [0-9.]+} $good ""]]
 refused tables_no_area     {char::read_tables $path} "no 'area' line"
 set path [write status.tables [regsub {0.0000 resolved} $good {0.0000 ranked}]]
@@ -167,6 +174,77 @@ refused tables_status      {char::read_tables $path} "status 'ranked'"
 set path [write sense.tables [regsub {timing A Y negative_unate} $good {timing A Y non_unate}]]
 refused tables_sense       {char::read_tables $path} "not a unate sense"
 refused tables_missing     {char::read_tables [file join $cases none.tables]} "no table file"
+
+# ------------------------------------------------------------------------
+# Input edge shapes
+# ------------------------------------------------------------------------
+
+# Crossing times of a straight ramp from 0 to 1 s: the shape is the ramp
+# itself in units of its 20 to 80 % time (0.6 s)
+set ramp_times [lmap level $char::edge_levels {expr {$level * 1.0}}]
+set ramp_shape [char::normalise_edge ramp $ramp_times]
+check   normalise_ramp_80  {char::shape_time $char::edge_shares $ramp_shape 0.8} 1.3317
+check   normalise_ramp_end {lindex $ramp_shape end} 1.6633
+check   normalise_offset   {char::normalise_edge later [lmap time $ramp_times {expr {$time + 5.0}}]} $ramp_shape
+refused normalise_short    {char::normalise_edge short [lrange $ramp_times 1 end]} "20 crossing times for 21 shares"
+refused normalise_falling  {char::normalise_edge back [lreverse $ramp_times]} "do not rise"
+refused normalise_garbled  {char::normalise_edge letter [lreplace $ramp_times 3 3 0.O5]} "'0.O5' is not a number"
+
+# Four shares, with one shape bent at 0.8 by a given amount after
+# aligning at 0.5
+set shares {0 0.01 0.2 0.5 0.8 0.99 1}
+set base   {0 0.1 0.5 1.0 1.5 2.0 2.5}
+proc bent {amount} {
+    return [lreplace $::base 4 4 [expr {1.5 + $amount}]]
+}
+check   difference_one     {char::shape_difference $shares $base [bent 0.04]} {0.040000000000000036 0.8}
+check   difference_other   {char::shape_difference $shares [bent 0.04] $base} {0.040000000000000036 0.8}
+check   difference_ends    {lindex [char::shape_difference $shares $base {0 0.1 0.5 1.0 1.5 2.0 9.0}] 0} 0.0
+check   greatest_second    {lrange [char::greatest_difference $shares [dict create a $base b [bent 0.02] c [bent 0.05]]] 1 2} {a c}
+check   greatest_first     {lrange [char::greatest_difference $shares [dict create a [bent 0.05] b [bent 0.02] c $base]] 1 2} {a c}
+refused greatest_alone     {char::greatest_difference $shares [dict create a $base]} "fewer than two shapes"
+check   mean_two           {char::mean_shape $shares [dict create a $base b [bent 0.04]]} \
+    {0.0000 0.1000 0.5000 1.0000 1.5200 2.0000 2.5000}
+
+# Tolerance 0.03: just within keeps one shape, just past keeps each
+check   shared_within      {lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0299]] 0.03] 0} 1
+check   shared_within_mean {dict get [lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0299]] 0.03] 2] a} \
+    {0.0000 0.1000 0.5000 1.0000 1.5150 2.0000 2.5000}
+check   shared_past        {lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0301]] 0.03] 0} 0
+check   shared_past_own    {dict get [lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0301]] 0.03] 2] b} \
+    [bent 0.0301]
+check   shared_past_turned {lindex [char::choose_shapes $shares [dict create a [bent 0.0301] b $base] 0.03] 0} 0
+
+# Shape files
+set shape_file [read_text [file join $root char edge_shapes.txt]]
+check   shapes_committed   {llength [dict get [char::read_shapes [file join $root char edge_shapes.txt]] shares]} 21
+set path [write no_fall.txt [regsub {\nshape ss_n40C_0v50 fall [^\n]*} $shape_file ""]]
+refused shapes_no_fall     {char::read_shapes $path} "no fall shape of ss_n40C_0v50"
+set path [write twice.txt "$shape_file\n[lindex [regexp -inline {shape tt_025C_0v50 rise [^\n]*} $shape_file] 0]\n"]
+refused shapes_twice       {char::read_shapes $path} "a second rise shape of tt_025C_0v50"
+set path [write unknown.txt "$shape_file\nslope 1\n"]
+refused shapes_unknown     {char::read_shapes $path} "unknown line"
+set path [write letter.txt [string map {"rise 0.0000 0.0519" "rise 0.0000 0.O519"} $shape_file]]
+refused shapes_letter      {char::read_shapes $path} "'0.O519' is not a number"
+set path [write few.txt "tolerance 0.03\ndifference 0 a b 0.5\nshares 0 0.2 0.5 0.8 1\nshape c rise 0 0.5 1 1.5 2\nshape c fall 0 0.5 1 1.5 2\n"]
+refused shapes_few         {char::read_shapes $path} "5 shares, fewer than 12"
+set path [write stretched.txt [string map {"0.5076 0.6694" "0.5076 0.6694" "1.5076 1.6346 1.8085" "1.5106 1.6346 1.8085"} $shape_file]]
+refused shapes_unit_past   {char::read_shapes $path} "takes 1.003 from 20 % to 80 %"
+set path [write unit_at.txt [string map {"1.5076 1.6346 1.8085" "1.5096 1.6346 1.8085"} $shape_file]]
+check   shapes_unit_at     {llength [dict get [char::read_shapes $path] shares]} 21
+set path [write back.txt [string map {"2.1703 2.2920" "2.1703 2.1600"} $shape_file]]
+refused shapes_back        {char::read_shapes $path} "do not rise at '2.1600'"
+set path [write no_tolerance.txt [regsub {\ntolerance [^\n]*} $shape_file ""]]
+refused shapes_no_tolerance {char::read_shapes $path} "no 'tolerance' line"
+refused shapes_missing     {char::read_shapes [file join $scratch none.txt]} "no edge shape file"
+
+# PWL points of a falling edge start at VDD and end at 0 V
+set points [char::edge_points tt_025C_0v50 fall 1e-6 60e-9 0.5]
+check   points_fall_first  {lrange $points 0 1} {1e-06 0.5}
+check   points_fall_last   {lindex $points end} 0
+check   points_fall_80     {lindex $points [expr {2 * [lsearch $char::edge_shares 0.8] + 1}]} 0.1
+check   points_rise_80     {lindex [char::edge_points tt_025C_0v50 rise 0 60e-9 0.5] [expr {2 * [lsearch $char::edge_shares 0.8] + 1}]} 0.4
+refused points_corner      {char::edge_points nokit_025C_0v50 rise 0 1 0.5} "has no rise shape of nokit_025C_0v50"
 
 puts "test_char_units: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -22,7 +22,7 @@ module eg_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (90.341, 81.347);
+        (A => Y) = (102.105, 104.422);
     endspecify
 endmodule
 `endcelldefine
