@@ -22,7 +22,7 @@ dict set corners::corners tt_025C_0v50 {
         pfet_01v8_hvt  1.8e-9
     }
     slews      {15 30 60 120 240}
-    loads      {0.0013 0.0026 0.0052 0.0104 0.0208}
+    loads      {0.0011 0.0022 0.0044 0.0088 0.0176}
 }
 
 dict set corners::corners ss_n40C_0v50 {
@@ -35,5 +35,5 @@ dict set corners::corners ss_n40C_0v50 {
         pfet_01v8_hvt  0.58e-12
     }
     slews      {1500 3000 6000 12000 24000}
-    loads      {0.0012 0.0024 0.0048 0.0096 0.0192}
+    loads      {0.001025 0.00205 0.0041 0.0082 0.0164}
 }

@@ -670,6 +670,143 @@ proc char::leakage_deck {cell corner} {
 }
 
 # ------------------------------------------------------------------------
+# Input capacitance by delay
+# ------------------------------------------------------------------------
+
+# A gate near threshold takes less charge before the driver's 50 % point
+# than its average over the swing, so the pin capacitance is the load
+# capacitor that gives an eg_inv_1 driver the same delay as copies of the
+# pin. The driver sees four copies, each copy's outputs carry the middle
+# load, and the capacitors span these shares of the middle load, which is
+# four eg_inv_1 inputs.
+variable char::driver         eg_inv_1
+variable char::copies         4
+variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5}
+
+# One transient per cell and corner: the driver's input takes the rising
+# then the falling edge shape at the middle slew. Each input pin has its
+# own driver and copies, its side inputs in the pin's first sensitising
+# state. The line "match PIN fall rise" gives the driver's delays with the
+# pin falling and rising, and "ladder K fall rise" the same into capacitor K.
+proc char::capacitance_deck {cell corner} {
+    variable driver
+    variable copies
+    variable ladder
+    set info [cell_info $cell]
+    set corner_info [corner_info $corner]
+    set vdd [dict get $corner_info vdd]
+    set slew [expr {[lindex [dict get $corner_info slews] 2] * 1e-9}]
+    set load [lindex [dict get $corner_info loads] 2]
+    set root $char::root
+    set netlist [read_netlist [file join $root build extracted $cell.spice] $cell]
+    set driver_netlist [read_netlist [file join $root build extracted $driver.spice] $driver]
+    lassign [timing [expr {$slew * 1e9}] $load $driver_netlist Y $corner] length window step
+    set start $length
+    set second [expr {$start + $window}]
+    set stop [expr {$second + $window}]
+
+    set lines [header "$cell input capacitance at $corner" $cell $corner]
+    if {$cell ne $driver} {
+        lappend lines ".include \"[file join $root build extracted $driver.spice]\""
+    }
+    lappend lines ".option method=gear"
+    set rise [edge_points $corner rise $start $slew $vdd]
+    set fall [edge_points $corner fall $second $slew $vdd]
+    lappend lines "Vsource source 0 pwl(0 0 [join $rise] [join $fall])"
+
+    set names {}
+    set loads {}
+    foreach pin [dict get $info inputs] {
+        lappend lines [driver_line X${pin}_driver source drive_$pin $driver_netlist]
+        set output [lindex [dict keys [dict get $info outputs]] 0]
+        set senses [sensitising [dict get $info outputs $output] [dict get $info inputs] $pin]
+        if {[dict size $senses] == 0} {
+            fail "$cell: no side state makes $output follow $pin"
+        }
+        set state [lindex [dict values $senses] 0 0]
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            set nodes {}
+            foreach port [dict get $netlist ports] {
+                switch -- $port {
+                    VPWR - VPB { lappend nodes vpwr }
+                    VGND - VNB { lappend nodes 0 }
+                    default {
+                        if {$port eq $pin} {
+                            lappend nodes drive_$pin
+                        } elseif {[dict exists $state $port]} {
+                            lappend nodes [expr {[dict get $state $port] ? "vpwr" : 0}]
+                        } elseif {[dict exists [dict get $info outputs] $port]} {
+                            lappend nodes ${pin}_${copy}_$port
+                            lappend loads "C${pin}_${copy}_$port ${pin}_${copy}_$port 0 ${load}p"
+                        } else {
+                            fail "$cell: port $port is neither a rail nor a pin of cells/library.tcl"
+                        }
+                    }
+                }
+            }
+            lappend lines "X${pin}_$copy [join $nodes] $cell"
+        }
+        lappend names match $pin drive_$pin
+    }
+    lappend lines {*}$loads
+    set index 0
+    foreach share $ladder {
+        lappend lines [driver_line Xladder$index source ladder_$index $driver_netlist]
+        lappend lines [format "Cladder%d ladder_%d 0 %.6gp" $index $index [expr {$share * $load}]]
+        lappend names ladder $index ladder_$index
+        incr index
+    }
+
+    set half [expr {$vdd / 2.0}]
+    lappend lines ".control"
+    lappend lines "tran [format %.4g [expr {$stop / 2000}]] [format %.6g $stop] 0 [format %.4g $step]"
+    foreach {word key node} $names {
+        lappend lines "meas tran f_$node trig v(source) val=$half td=$start rise=1 targ v($node) val=$half td=$start fall=1"
+        lappend lines "meas tran r_$node trig v(source) val=$half td=$second fall=1 targ v($node) val=$half td=$second rise=1"
+        lappend lines "echo \"$word $key \$&f_$node \$&r_$node\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The driver, its rails tied as the tap cell ties them
+proc char::driver_line {name input output netlist} {
+    set nodes {}
+    foreach port [dict get $netlist ports] {
+        switch -- $port {
+            VPWR - VPB { lappend nodes vpwr }
+            VGND - VNB { lappend nodes 0 }
+            A          { lappend nodes $input }
+            Y          { lappend nodes $output }
+            default    { fail "$char::driver: port $port is neither a rail nor A or Y" }
+        }
+    }
+    return "$name [join $nodes] $char::driver"
+}
+
+# Capacitance, in pF, at which the ladder's delays reach delay, between
+# the two ladder points around it. capacitances and delays are in order
+# of capacitance, and the delays must rise with it.
+proc char::matched_capacitance {what capacitances delays delay} {
+    if {[llength $capacitances] != [llength $delays] || [llength $delays] < 2} {
+        fail "$what: [llength $capacitances] capacitors for [llength $delays] delays"
+    }
+    number_check $what 0 [concat $delays [list $delay]]
+    rising_check $what "ladder delays" $delays
+    for {set k 1} {$k < [llength $delays]} {incr k} {
+        set low [lindex $delays [expr {$k - 1}]]
+        set high [lindex $delays $k]
+        if {$delay >= $low && $delay <= $high} {
+            set c_low [lindex $capacitances [expr {$k - 1}]]
+            set c_high [lindex $capacitances $k]
+            return [expr {$c_low + ($delay - $low) / ($high - $low) * ($c_high - $c_low)}]
+        }
+    }
+    fail [format "%s: delay %.4g s lies outside the ladder's %.4g s to %.4g s" \
+        $what $delay [lindex $delays 0] [lindex $delays end]]
+}
+
+# ------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------
 

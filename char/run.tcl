@@ -46,6 +46,9 @@ proc plan {corner cell} {
     pool::add [file join $unit leakage] [char::leakage_deck $cell $corner] \
         [list leakage_done $unit]
     dict incr ::results($unit) pending
+    pool::add [file join $unit capacitance] [char::capacitance_deck $cell $corner] \
+        [list capacitance_done $unit]
+    dict incr ::results($unit) pending
 
     set inputs [dict get $info inputs]
     dict for {output function} [dict get $info outputs] {
@@ -158,6 +161,32 @@ proc leakage_done {unit folder} {
         }
     }
     dict set ::results($unit) leakage [list $gmin $gmin_low]
+    pending_done $unit
+}
+
+# Each pin's capacitance by edge, in pF, from the driver's delays
+proc capacitance_done {unit folder} {
+    set cell [dict get $::results($unit) cell]
+    set corner [dict get $::results($unit) corner]
+    set pins [dict get [char::cell_info $cell] inputs]
+    set rungs {}
+    for {set k 0} {$k < [llength $char::ladder]} {incr k} {
+        lappend rungs $k
+    }
+    set log [file join $folder ngspice.log]
+    set matches [char::results $log match $pins 2]
+    set ladder [char::results $log ladder $rungs 2]
+    set load [lindex [dict get [char::corner_info $corner] loads] 2]
+    set capacitances [lmap share $char::ladder {expr {$share * $load}}]
+    foreach pin $pins {
+        foreach edge {fall rise} column {0 1} {
+            set delays [lmap rung $rungs {lindex [dict get $ladder $rung] $column}]
+            set total [char::matched_capacitance "$cell $pin $edge at $corner" \
+                $capacitances $delays [lindex [dict get $matches $pin] $column]]
+            dict set ::results($unit) capacitance $pin $edge \
+                [format %.6g [expr {$total / $char::copies}]]
+        }
+    }
     pending_done $unit
 }
 
@@ -280,9 +309,11 @@ proc write_tables {unit} {
             }
         }
     }
-    dict for {pin edges} $capacitance {
-        lappend lines [list capacitance $pin [dict get $edges rise] [dict get $edges fall]]
-        lappend report "  $pin capacitance rise [dict get $edges rise] pF, fall [dict get $edges fall] pF"
+    dict for {pin edges} [dict get $::results($unit) capacitance] {
+        lassign [list [dict get $edges rise] [dict get $edges fall]] rise fall
+        lappend lines [list capacitance $pin $rise $fall]
+        lappend report [format "  %s capacitance rise %s pF, fall %s pF (charge over swing %s, %s)" \
+            $pin $rise $fall [dict get $capacitance $pin rise] [dict get $capacitance $pin fall]]
     }
 
     lassign [dict get $::results($unit) leakage] normal low

@@ -35,13 +35,13 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("1500, 3000, 6000, 12000, 24000");
-        index_2 ("0.0012, 0.0024, 0.0048, 0.0096, 0.0192");
+        index_2 ("0.001025, 0.00205, 0.0041, 0.0082, 0.0164");
     }
     power_lut_template ("energy_5x5") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("1500, 3000, 6000, 12000, 24000");
-        index_2 ("0.0012, 0.0024, 0.0048, 0.0096, 0.0192");
+        index_2 ("0.001025, 0.00205, 0.0041, 0.0082, 0.0164");
     }
     lu_table_template ("waveform_5x21") {
         variable_1 : input_net_transition;
@@ -103,9 +103,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00121503;
-            rise_capacitance : 0.00121433;
-            fall_capacitance : 0.00121573;
+            capacitance : 0.00103107;
+            rise_capacitance : 0.00101638;
+            fall_capacitance : 0.00104576;
             max_transition : 24000;
         }
         pin ("Y") {
@@ -113,55 +113,55 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.0192;
+            max_capacitance : 0.0164;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("3480.57, 4509.39, 6547.53, 10618.3, 18754.1", \
-                            "4783.21, 5845.22, 7921.5, 11993.1, 20131.1", \
-                            "7107.26, 8391.15, 10563.2, 14735.7, 22883.6", \
-                            "11014.5, 12688.5, 15488.4, 19993.2, 28358", \
-                            "17542.7, 19992.9, 23729.3, 29601.1, 38849.6");
+                    values ("3327.87, 4211.62, 5953.14, 9431.16, 16382", \
+                            "4625.14, 5537.19, 7321.61, 10806.6, 17757.8", \
+                            "6899.65, 8039.33, 9945.18, 13529.5, 20511.3", \
+                            "10737.7, 12232.3, 14724.6, 18753.2, 25938.7", \
+                            "17116.1, 19340.4, 22733, 28005.4, 36349");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("2755.92, 4218.83, 7161.56, 13082.4, 24942.4", \
-                            "3002.9, 4378, 7237.81, 13113, 24942.3", \
-                            "3733.16, 5000.24, 7688.73, 13293.4, 25018.5", \
-                            "5166.58, 6581.79, 9089.15, 14343.1, 25428.8", \
-                            "7959.87, 9465.35, 12280.7, 17336, 27671.9");
+                    values ("2545.19, 3790.92, 6301.94, 11353.2, 21482.9", \
+                            "2805.19, 3974.22, 6389.02, 11396.3, 21483.8", \
+                            "3548, 4623.54, 6895.61, 11620.3, 21588.5", \
+                            "4951.83, 6181.03, 8371.03, 12774.9, 22118.2", \
+                            "7725.96, 9041.99, 11472.3, 15928, 24555.6");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("3163.47, 3855.69, 5215.81, 7929.92, 13355.5", \
-                            "4825.16, 5566.86, 6980.39, 9698.21, 15123.6", \
-                            "7802.5, 8804.91, 10359, 13218.7, 18662", \
-                            "12843.2, 14315.8, 16648.1, 19934.7, 25687.4", \
-                            "21781.5, 23899.9, 27195.2, 32220.3, 39072.1");
+                    values ("3059.35, 3656.53, 4819.47, 7139.14, 11773.7", \
+                            "4711.06, 5353.97, 6576.2, 8906.83, 13542.6", \
+                            "7627.81, 8542.96, 9927.79, 12400.7, 17080.7", \
+                            "12598.4, 13912.8, 16041.7, 19050.1, 24041.7", \
+                            "21427.6, 23324.6, 26323.1, 30899.7, 37274");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("1922.46, 2906.3, 4904.29, 8948.35, 17057.3", \
-                            "2238.58, 3115.09, 5013.5, 8988.97, 17059.7", \
-                            "3107.79, 3910.35, 5594.58, 9247.53, 17163.2", \
-                            "4559.26, 5703.32, 7322.47, 10596.9, 17740.7", \
-                            "6815.89, 8264.14, 10783, 14199.3, 20624.6");
+                    values ("1781.84, 2617.05, 4319.51, 7765.04, 14693", \
+                            "2113.66, 2855.51, 4444.65, 7823.61, 14695.6", \
+                            "2988.91, 3674.17, 5094.75, 8135.32, 14836.2", \
+                            "4364.82, 5413.97, 6869.97, 9617.58, 15550", \
+                            "6587.31, 7852.07, 10102.1, 13302.3, 18688.1");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000296904, 0.000297698, 0.000298145, 0.000298406, 0.000298383", \
-                            "0.000295248, 0.000296332, 0.000297105, 0.000297691, 0.000297733", \
-                            "0.000293423, 0.000294592, 0.00029558, 0.000296451, 0.000296633", \
-                            "0.000291483, 0.000292772, 0.000294075, 0.00029523, 0.000295282", \
-                            "0.000289622, 0.000290876, 0.000292288, 0.000293444, 0.000294631");
+                    values ("0.000296669, 0.000297398, 0.000298021, 0.000298028, 0.000298465", \
+                            "0.000295069, 0.000296088, 0.000296921, 0.000297567, 0.000297745", \
+                            "0.000293138, 0.000294362, 0.000295651, 0.000296372, 0.00029656", \
+                            "0.000291258, 0.000292512, 0.000293775, 0.000294972, 0.000295389", \
+                            "0.000289327, 0.000290546, 0.000292099, 0.00029313, 0.000294008");
                 }
                 fall_power ("energy_5x5") {
-                    values ("-5.73176e-06, -4.53628e-06, -3.59148e-06, -2.83567e-06, -2.37154e-06", \
-                            "-7.96959e-06, -6.32514e-06, -4.7511e-06, -3.59674e-06, -2.75876e-06", \
-                            "-1.067e-05, -8.83055e-06, -6.78359e-06, -4.93466e-06, -3.66017e-06", \
-                            "-1.33528e-05, -1.15398e-05, -9.35016e-06, -7.03324e-06, -5.02432e-06", \
-                            "-1.58954e-05, -1.41697e-05, -1.20475e-05, -9.65383e-06, -7.28024e-06");
+                    values ("-6.00042e-06, -4.80775e-06, -3.79792e-06, -2.98236e-06, -2.46077e-06", \
+                            "-8.31255e-06, -6.71831e-06, -5.06948e-06, -3.83069e-06, -2.91815e-06", \
+                            "-1.10194e-05, -9.28002e-06, -7.34504e-06, -5.29467e-06, -3.91194e-06", \
+                            "-1.3695e-05, -1.19876e-05, -9.88646e-06, -7.54119e-06, -5.44606e-06", \
+                            "-1.622e-05, -1.46087e-05, -1.25775e-05, -1.02206e-05, -7.70675e-06");
                 }
             }
         }
@@ -224,9 +224,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0012611;
-            rise_capacitance : 0.00126072;
-            fall_capacitance : 0.00126148;
+            capacitance : 0.00106071;
+            rise_capacitance : 0.00104366;
+            fall_capacitance : 0.00107776;
             max_transition : 24000;
         }
         pin ("B") {
@@ -235,9 +235,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00122649;
-            rise_capacitance : 0.00124583;
-            fall_capacitance : 0.00120714;
+            capacitance : 0.00107215;
+            rise_capacitance : 0.00104658;
+            fall_capacitance : 0.00109772;
             max_transition : 24000;
         }
         pin ("C") {
@@ -246,9 +246,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00117724;
-            rise_capacitance : 0.00119749;
-            fall_capacitance : 0.001157;
+            capacitance : 0.00104275;
+            rise_capacitance : 0.00101704;
+            fall_capacitance : 0.00106846;
             max_transition : 24000;
         }
         pin ("Y") {
@@ -256,55 +256,55 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             function : "!(A & B & C)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.0192;
+            max_capacitance : 0.0164;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("4286.07, 5306.82, 7345.44, 11417.4, 19554.7", \
-                            "5610.38, 6662.29, 8719.98, 12792, 20931.1", \
-                            "8118.15, 9261.03, 11385.1, 15540.8, 23683.2", \
-                            "12325.6, 13829.6, 16445.3, 20816.8, 29166.8", \
-                            "19466.3, 21538.9, 24956, 30614.1, 39673.2");
+                    values ("4136.52, 5009.17, 6751.33, 10230.3, 17181.6", \
+                            "5455.5, 6357.44, 8124.87, 11604.7, 18557.2", \
+                            "7936.91, 8941.04, 10769.9, 14339.4, 21310.5", \
+                            "12092.2, 13406.5, 15728.9, 19581.3, 26751.7", \
+                            "19127.4, 20971.8, 24031.4, 29070.8, 37192.2");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("3882.07, 5350.81, 8299.24, 14225.1, 26084.7", \
-                            "4056.83, 5457.61, 8366.21, 14247.9, 26085.5", \
-                            "4698.67, 6018.58, 8738.5, 14410.5, 26153.5", \
-                            "6265.3, 7573.67, 10054.9, 15380.1, 26532.3", \
-                            "9140.32, 10562.4, 13317.1, 18266.7, 28704");
+                    values ("3668.18, 4922.17, 7437.71, 12495.9, 22626", \
+                            "3855.4, 5044.08, 7511.31, 12529.7, 22626.8", \
+                            "4512.44, 5627.93, 7939.29, 12720.3, 22720.9", \
+                            "6062.52, 7208.4, 9316, 13803.7, 23199.8", \
+                            "8926.48, 10149.3, 12532.6, 16851, 25574.6");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("6981.98, 8970.47, 12937.7, 20860.9, 36695.3", \
-                            "8211.56, 10200.9, 14169.6, 22094.4, 37931.1", \
-                            "10691.5, 12695.8, 16661.6, 24579.2, 40412", \
-                            "15453.3, 17630.8, 21663.4, 29603.3, 45405.4", \
-                            "23894.7, 26515.5, 31269.6, 39608.9, 55497.3");
+                    values ("6691.4, 8391.06, 11781.4, 18550.8, 32077.6", \
+                            "7920.9, 9621.08, 13012.7, 19783.4, 33312.7", \
+                            "10397.8, 12113, 15507, 22269.8, 35793.7", \
+                            "15115.7, 17019.1, 20497.2, 27299.5, 40793.7", \
+                            "23488.2, 25778.1, 29931, 37263.5, 50881.9");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("6575.07, 9095.04, 14134.3, 24212, 44367.5", \
-                            "6594.1, 9102.7, 14134.1, 24212.2, 44367.3", \
-                            "6836.08, 9223.6, 14180.3, 24217.1, 44367.7", \
-                            "7838.61, 10068.5, 14706.4, 24371.1, 44393.5", \
-                            "9923.14, 12343.8, 16761.4, 25793, 44815.1");
+                    values ("6207.33, 8360.1, 12664.5, 21272.8, 38489", \
+                            "6228.89, 8370.76, 12664.6, 21272.8, 38488.9", \
+                            "6492.88, 8519.7, 12723.7, 21285.1, 38488.9", \
+                            "7517.42, 9409.01, 13342.9, 21494.7, 38536.8", \
+                            "9565.46, 11649.6, 15487.3, 23101.6, 39148.7");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000363832, 0.000364724, 0.00036522, 0.000365686, 0.000365763", \
-                            "0.000361981, 0.000363039, 0.00036415, 0.000364926, 0.000365163", \
-                            "0.000359346, 0.000360713, 0.000362149, 0.000363395, 0.000363962", \
-                            "0.00035654, 0.000357867, 0.000359633, 0.000360934, 0.000362161", \
-                            "0.000353942, 0.00035526, 0.000356915, 0.000358757, 0.000360109");
+                    values ("0.000363677, 0.00036439, 0.000365231, 0.000365718, 0.000365913", \
+                            "0.000361782, 0.000362785, 0.000363911, 0.000364763, 0.000365113", \
+                            "0.000359091, 0.000360424, 0.000361705, 0.000363048, 0.000363717", \
+                            "0.000356285, 0.000357533, 0.000359224, 0.000361066, 0.000361846", \
+                            "0.000353713, 0.000354926, 0.000356567, 0.000358364, 0.000359844");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000165779, 0.000166486, 0.000167153, 0.000167791, 0.000168232", \
-                            "0.000163761, 0.000164908, 0.000166093, 0.000167043, 0.000167824", \
-                            "0.000161114, 0.000162474, 0.000164138, 0.000165691, 0.0001669", \
-                            "0.000158252, 0.00015967, 0.000161525, 0.000163622, 0.000165451", \
-                            "0.000155481, 0.000156822, 0.000158614, 0.00016093, 0.000163312");
+                    values ("0.000165613, 0.000166281, 0.000166987, 0.000167657, 0.000168131", \
+                            "0.000163551, 0.000164619, 0.000165698, 0.000166833, 0.000167674", \
+                            "0.000160837, 0.000162131, 0.000163758, 0.00016539, 0.000166659", \
+                            "0.000157999, 0.000159309, 0.000161058, 0.000163125, 0.000165129", \
+                            "0.000155237, 0.000156468, 0.000158201, 0.000160401, 0.000162783");
                 }
             }
             timing () {
@@ -312,49 +312,49 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("4531, 5564.77, 7622.4, 11717.4, 19882.1", \
-                            "5867, 6927.13, 8996.89, 13092, 21258.8", \
-                            "8420.63, 9540.62, 11674.1, 15843.8, 24010.1", \
-                            "12741.8, 14217.3, 16783.2, 21135.4, 29500.2", \
-                            "20098.5, 22084.4, 25419.6, 31015.6, 40022.2");
+                    values ("4379.68, 5263.6, 7023.29, 10524.8, 17503.3", \
+                            "5710.58, 6620.32, 8397.53, 11899.6, 18878.8", \
+                            "8245.35, 9223.64, 11056.5, 14639.1, 21631.8", \
+                            "12513.4, 13802.3, 16080.2, 19895.2, 27081.5", \
+                            "19777.9, 21534.2, 24507.5, 29489.4, 37541");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("4049.25, 5526.93, 8489.28, 14432.2, 26311.1", \
-                            "4184.08, 5615.36, 8551.07, 14450.6, 26312.1", \
-                            "4762.23, 6116.46, 8873.9, 14604.5, 26373.4", \
-                            "6250.27, 7577.68, 10121.6, 15510.7, 26734.9", \
-                            "8942.03, 10446.3, 13290, 18308.9, 28838.8");
+                    values ("3833.85, 5095.77, 7624.04, 12699.2, 22847.3", \
+                            "3978.15, 5193.45, 7692.38, 12727.9, 22848.2", \
+                            "4568.29, 5719.18, 8064.8, 12903.3, 22935.2", \
+                            "6041.53, 7206.37, 9365.07, 13922, 23386.5", \
+                            "8713.43, 10012.2, 12487.1, 16869.5, 25696.7");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("8194.5, 10176.3, 14137.2, 22054.5, 37885.2", \
-                            "9658.91, 11642.7, 15605.8, 23524.2, 39356", \
-                            "12561.1, 14565.6, 18531.9, 26451.9, 42285", \
-                            "18142.2, 20244, 24320.3, 32299.3, 48138.9", \
-                            "27964.9, 30658.8, 35415.1, 43751.6, 59805.8");
+                    values ("7905.63, 9598.55, 12981.8, 19745.5, 33268.1", \
+                            "9369.03, 11064.8, 14450.2, 21215.1, 34738.5", \
+                            "12266.3, 13983.9, 17375.3, 24142.7, 37667.2", \
+                            "17823.4, 19640.3, 23138, 29987, 43520.3", \
+                            "27551.7, 29896.2, 34109.2, 41365.9, 55171.5");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("6575.19, 9095.01, 14134.3, 24212.1, 44367.8", \
-                            "6582.51, 9095.39, 14134.2, 24212.2, 44367.3", \
-                            "6693.49, 9171.91, 14167.9, 24212.3, 44367.5", \
-                            "7433.04, 9752.21, 14478.5, 24349.2, 44378.8", \
-                            "9367.07, 11794.9, 16286.4, 25441.3, 44750.5");
+                    values ("6207.7, 8360.08, 12664.5, 21272.8, 38488.8", \
+                            "6216.75, 8361.62, 12664.5, 21272.9, 38488.6", \
+                            "6334.49, 8446.5, 12708.9, 21275.7, 38488.7", \
+                            "7097.22, 9072.98, 13080.7, 21443.7, 38522.3", \
+                            "8977.27, 11117.8, 14974.5, 22747.7, 38987.7");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 rise_power ("energy_5x5") {
-                    values ("0.000433552, 0.000438295, 0.000443266, 0.000448403, 0.000453517", \
-                            "0.000432487, 0.00043714, 0.000442361, 0.000447793, 0.000452867", \
-                            "0.000431106, 0.000435759, 0.000441035, 0.000446572, 0.000451716", \
-                            "0.000429965, 0.000434243, 0.000439584, 0.000444891, 0.000450515", \
-                            "0.000429753, 0.000433356, 0.000438177, 0.000443799, 0.000449363");
+                    values ("0.000432617, 0.000437026, 0.000442202, 0.000447295, 0.000452527", \
+                            "0.000431557, 0.000436015, 0.000441117, 0.000446585, 0.000451642", \
+                            "0.000430201, 0.000434655, 0.000439736, 0.000445175, 0.000450601", \
+                            "0.000429185, 0.000433144, 0.00043831, 0.000444084, 0.000449205", \
+                            "0.000429113, 0.000432467, 0.000437098, 0.000442516, 0.000448163");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000168961, 0.000169324, 0.000169727, 0.00016994, 0.000169965", \
-                            "0.000168125, 0.000168574, 0.000169012, 0.000169337, 0.000169657", \
-                            "0.000167066, 0.000167589, 0.000168219, 0.000168866, 0.000169285", \
-                            "0.000165948, 0.000166486, 0.00016718, 0.000168049, 0.000168759", \
-                            "0.000164879, 0.000165375, 0.000166012, 0.000166932, 0.000167815");
+                    values ("0.000168867, 0.000169204, 0.000169625, 0.000170052, 0.000169946", \
+                            "0.000168043, 0.00016845, 0.000168775, 0.000169247, 0.000169595", \
+                            "0.000166945, 0.00016746, 0.000168093, 0.000168771, 0.0001692", \
+                            "0.000165851, 0.000166348, 0.000166994, 0.000167847, 0.000168672", \
+                            "0.000164787, 0.000165244, 0.000165882, 0.000166721, 0.000167621");
                 }
             }
             timing () {
@@ -362,49 +362,49 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("4672.63, 5720.16, 7797.29, 11918.5, 20113.4", \
-                            "6017.53, 7087.71, 9172.66, 13292.3, 21487.5", \
-                            "8600.19, 9714.47, 11861, 16046.6, 24241.2", \
-                            "13003.8, 14465.2, 17004.4, 21352.5, 29735.1", \
-                            "20504.6, 22445.9, 25735.7, 31294.8, 40271.9");
+                    values ("4518.76, 5415.17, 7193.28, 10718.9, 17727.1", \
+                            "5859.37, 6778.31, 8569.38, 12094, 19101.3", \
+                            "8427.58, 9397.42, 11239.8, 14839.3, 21855", \
+                            "12777.5, 14054.3, 16308.8, 20108.8, 27313.3", \
+                            "20194.6, 21905.7, 24829.7, 29778.9, 37789");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("4176.58, 5660.95, 8632.55, 14586.3, 26476", \
-                            "4287.01, 5737.42, 8688.76, 14601, 26477", \
-                            "4826.31, 6196.15, 8976.96, 14746.6, 26533.6", \
-                            "6258.96, 7595.14, 10174.6, 15602.4, 26881.2", \
-                            "8822.63, 10373.3, 13269.6, 18331.7, 28927.6");
+                    values ("3959.92, 5228.11, 7765.1, 12850.8, 23009.6", \
+                            "4078.88, 5310.25, 7827.31, 12875, 23010.2", \
+                            "4628.07, 5794.82, 8161.3, 13037.8, 23091.9", \
+                            "6049.07, 7219.27, 9406.96, 14004.9, 23516.4", \
+                            "8590.44, 9926.94, 12456.6, 16877, 25774.5");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("8776.62, 10759.9, 14717.5, 22628.4, 38458", \
-                            "10401.8, 12386.4, 16346.9, 24264.6, 40097.4", \
-                            "13497, 15490, 19457, 27374.3, 43203.1", \
-                            "19305.9, 21369.1, 25425.5, 33382.1, 49215", \
-                            "29671.7, 32233.2, 36761.8, 45013.3, 61029.9");
+                    values ("8486.36, 10183.1, 13563.5, 20321.5, 33841.1", \
+                            "10111.1, 11808, 15193.8, 21955.8, 35480.1", \
+                            "13203.8, 14911.1, 18301.6, 25064.1, 38587.4", \
+                            "18999.9, 20771.7, 24249.9, 31071.9, 44599.7", \
+                            "29281.2, 31505.6, 35503.2, 42634.5, 56404.1");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("6575.2, 9094.98, 14134.2, 24212.2, 44367.5", \
-                            "6575.85, 9095.06, 14134.3, 24212.2, 44367.4", \
-                            "6647.03, 9144.01, 14150.8, 24212.3, 44367.8", \
-                            "7107.24, 9497.51, 14367.3, 24316.6, 44371.8", \
-                            "8768.73, 11191.7, 15808.2, 25138.2, 44690.5");
+                    values ("6207.69, 8360.08, 12664.5, 21272.7, 38488.7", \
+                            "6208.91, 8360.17, 12664.5, 21272.9, 38488.8", \
+                            "6283.46, 8415.26, 12688.6, 21272.8, 38489.2", \
+                            "6760.46, 8797.11, 12934.9, 21403.6, 38508.2", \
+                            "8390.76, 10506.8, 14463.8, 22398.8, 38902.7");
                 }
             }
             internal_power () {
                 related_pin : "C";
                 rise_power ("energy_5x5") {
-                    values ("0.000487407, 0.00049645, 0.000506321, 0.000516708, 0.000527317", \
-                            "0.000487207, 0.00049586, 0.000505696, 0.000516233, 0.000526517", \
-                            "0.000487126, 0.000495549, 0.00050512, 0.000515317, 0.000525716", \
-                            "0.000487985, 0.000495478, 0.000504739, 0.000514541, 0.000524815", \
-                            "0.000490533, 0.000496656, 0.000504867, 0.000514539, 0.000524413");
+                    values ("0.000485587, 0.000494156, 0.000504122, 0.00051444, 0.000525087", \
+                            "0.000485447, 0.00049377, 0.000503397, 0.000513805, 0.000524132", \
+                            "0.000485496, 0.00049349, 0.000502821, 0.00051291, 0.000523301", \
+                            "0.00048659, 0.000493574, 0.000502525, 0.000512629, 0.000522535", \
+                            "0.000489443, 0.000495107, 0.000502953, 0.000512291, 0.000522323");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000167085, 0.000167243, 0.000167207, 0.000167481, 0.00016775", \
-                            "0.000166419, 0.000166879, 0.00016738, 0.000167677, 0.000167939", \
-                            "0.000165468, 0.000165899, 0.000166437, 0.000166765, 0.000167364", \
-                            "0.000164538, 0.000164984, 0.000165516, 0.000166139, 0.000166858", \
-                            "0.00016362, 0.000164023, 0.000164522, 0.00016526, 0.000166165");
+                    values ("0.000167014, 0.0001672, 0.000167243, 0.000167212, 0.000167679", \
+                            "0.000166342, 0.000166758, 0.000167175, 0.000167606, 0.000167889", \
+                            "0.000165362, 0.000165787, 0.000166298, 0.000166751, 0.000167251", \
+                            "0.000164457, 0.000164882, 0.000165399, 0.000166004, 0.000166784", \
+                            "0.000163557, 0.000163926, 0.000164441, 0.000165096, 0.000165899");
                 }
             }
         }

@@ -35,13 +35,13 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("15, 30, 60, 120, 240");
-        index_2 ("0.0013, 0.0026, 0.0052, 0.0104, 0.0208");
+        index_2 ("0.0011, 0.0022, 0.0044, 0.0088, 0.0176");
     }
     power_lut_template ("energy_5x5") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("15, 30, 60, 120, 240");
-        index_2 ("0.0013, 0.0026, 0.0052, 0.0104, 0.0208");
+        index_2 ("0.0011, 0.0022, 0.0044, 0.0088, 0.0176");
     }
     lu_table_template ("waveform_5x21") {
         variable_1 : input_net_transition;
@@ -103,9 +103,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001298;
-            rise_capacitance : 0.00129827;
-            fall_capacitance : 0.00129772;
+            capacitance : 0.00110502;
+            rise_capacitance : 0.00109657;
+            fall_capacitance : 0.00111348;
             max_transition : 240;
         }
         pin ("Y") {
@@ -113,55 +113,55 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.0208;
+            max_capacitance : 0.0176;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("34.0046, 44.9924, 66.7591, 110.195, 196.976", \
-                            "45.4535, 56.7413, 78.8264, 122.267, 209.075", \
-                            "65.6755, 79.1152, 102.105, 146.406, 233.273", \
-                            "97.6283, 116.073, 145.503, 192.762, 281.504", \
-                            "144.937, 173.683, 215.243, 277.453, 374.03");
+                    values ("32.2852, 41.6345, 60.0682, 96.8361, 170.285", \
+                            "43.6697, 53.2899, 72.094, 108.914, 182.375", \
+                            "63.3518, 75.254, 95.1889, 132.892, 206.568", \
+                            "94.3288, 110.799, 137.103, 178.88, 254.427", \
+                            "139.56, 165.687, 203.789, 259.895, 346.091");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("27.7586, 43.3576, 74.7199, 137.754, 263.935", \
-                            "30.022, 44.69, 75.3435, 137.969, 263.936", \
-                            "37.8566, 50.9362, 79.3091, 139.449, 264.486", \
-                            "55.4591, 68.9034, 93.859, 148.936, 267.838", \
-                            "91.0366, 104.957, 131.409, 180.572, 288.495");
+                    values ("25.3809, 38.5445, 65.0541, 118.339, 225.105", \
+                            "27.8144, 40.1356, 65.7813, 118.665, 225.119", \
+                            "35.8965, 46.7968, 70.3933, 120.534, 225.92", \
+                            "53.3132, 64.8623, 86.076, 131.445, 230.328", \
+                            "88.6458, 100.819, 123.39, 165.574, 253.953");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("32.5194, 40.7335, 56.7598, 88.705, 152.497", \
-                            "47.8061, 56.5105, 73.1271, 105.162, 168.968", \
-                            "75.0694, 86.3274, 104.422, 137.824, 201.957", \
-                            "118.953, 136.272, 162.516, 200.114, 267.163", \
-                            "194.227, 219.113, 257.12, 314.02, 391.441");
+                    values ("31.2214, 38.245, 51.8367, 78.8813, 132.869", \
+                            "46.3983, 53.89, 68.085, 95.3288, 149.342", \
+                            "72.9367, 83.1967, 99.0782, 127.678, 182.318", \
+                            "115.948, 131.292, 155.5, 189.28, 246.843", \
+                            "189.616, 212.084, 246.37, 298.792, 369.544");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("20.4453, 31.4789, 53.872, 99.0837, 189.775", \
-                            "23.3482, 33.4313, 54.9632, 99.5373, 189.777", \
-                            "32.6323, 41.464, 60.1619, 102.124, 190.893", \
-                            "48.9883, 60.6602, 78.329, 114.425, 196.591", \
-                            "75.4573, 90.4933, 116.307, 152.413, 223.377");
+                    values ("18.78, 28.0631, 46.9619, 85.1301, 161.881", \
+                            "21.9022, 30.2265, 48.2208, 85.7577, 161.892", \
+                            "31.2286, 38.7459, 54.1785, 88.8555, 163.381", \
+                            "46.8245, 57.5074, 73.0061, 102.902, 170.373", \
+                            "73.0151, 85.9572, 109.24, 142.008, 200.747");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000306331, 0.000307793, 0.000308881, 0.000309732, 0.000309809", \
-                            "0.00030377, 0.000305556, 0.000307259, 0.000308286, 0.000308903", \
-                            "0.000301042, 0.000303038, 0.000304891, 0.000306643, 0.00030739", \
-                            "0.000299036, 0.000300777, 0.00030279, 0.000304511, 0.000305614", \
-                            "0.000298969, 0.00029998, 0.000301423, 0.000302969, 0.000304211");
+                    values ("0.000305964, 0.000307463, 0.000308646, 0.000309607, 0.000309929", \
+                            "0.000303347, 0.000305051, 0.000306899, 0.00030814, 0.000308822", \
+                            "0.000300639, 0.000302538, 0.000304581, 0.000306267, 0.000307199", \
+                            "0.000298658, 0.000300307, 0.000302265, 0.000304196, 0.000305403", \
+                            "0.000298761, 0.000299715, 0.000301083, 0.000302454, 0.000303971");
                 }
                 fall_power ("energy_5x5") {
-                    values ("-1.31779e-05, -1.07467e-05, -8.77077e-06, -7.41963e-06, -6.73285e-06", \
-                            "-1.77595e-05, -1.45675e-05, -1.14229e-05, -9.1497e-06, -7.78907e-06", \
-                            "-2.28642e-05, -1.9368e-05, -1.54817e-05, -1.19912e-05, -9.63692e-06", \
-                            "-2.73493e-05, -2.42897e-05, -2.04111e-05, -1.62081e-05, -1.2678e-05", \
-                            "-3.00236e-05, -2.79247e-05, -2.49146e-05, -2.11096e-05, -1.70319e-05");
+                    values ("-1.37603e-05, -1.1307e-05, -9.18736e-06, -7.68819e-06, -6.84977e-06", \
+                            "-1.84912e-05, -1.5347e-05, -1.21092e-05, -9.61156e-06, -8.0472e-06", \
+                            "-2.35737e-05, -2.03004e-05, -1.64162e-05, -1.27245e-05, -1.011e-05", \
+                            "-2.79486e-05, -2.51145e-05, -2.1395e-05, -1.72057e-05, -1.34754e-05", \
+                            "-3.03963e-05, -2.8511e-05, -2.57176e-05, -2.20661e-05, -1.79683e-05");
                 }
             }
         }
@@ -224,9 +224,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0013507;
-            rise_capacitance : 0.00135073;
-            fall_capacitance : 0.00135067;
+            capacitance : 0.00113949;
+            rise_capacitance : 0.00112512;
+            fall_capacitance : 0.00115387;
             max_transition : 240;
         }
         pin ("B") {
@@ -235,9 +235,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001322;
-            rise_capacitance : 0.00133565;
-            fall_capacitance : 0.00130834;
+            capacitance : 0.0011491;
+            rise_capacitance : 0.00112377;
+            fall_capacitance : 0.00117442;
             max_transition : 240;
         }
         pin ("C") {
@@ -246,9 +246,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00127181;
-            rise_capacitance : 0.00128784;
-            fall_capacitance : 0.00125578;
+            capacitance : 0.00112028;
+            rise_capacitance : 0.00109507;
+            fall_capacitance : 0.00114549;
             max_transition : 240;
         }
         pin ("Y") {
@@ -256,55 +256,55 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             function : "!(A & B & C)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_capacitance : 0.0208;
+            max_capacitance : 0.0176;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("41.9003, 52.8184, 74.5767, 117.995, 204.743", \
-                            "53.5228, 64.7193, 86.6453, 130.077, 216.851", \
-                            "75.4278, 87.5242, 110.096, 154.234, 241.028", \
-                            "110.869, 127.133, 154.528, 200.722, 289.286", \
-                            "165.575, 189.612, 227.346, 286.931, 381.887");
+                    values ("40.2132, 49.4645, 67.8882, 104.643, 178.061", \
+                            "51.7831, 61.2948, 79.95, 116.722, 190.16", \
+                            "73.4062, 83.9345, 103.206, 140.772, 214.331", \
+                            "108.114, 122.396, 146.67, 186.893, 262.263", \
+                            "161.314, 182.799, 216.617, 269.952, 354.106");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("38.574, 54.2239, 85.6231, 148.672, 274.813", \
-                            "40.1011, 55.1235, 86.1653, 148.832, 274.814", \
-                            "46.6959, 60.4417, 89.3651, 150.171, 275.298", \
-                            "64.7811, 77.4207, 102.782, 158.821, 278.442", \
-                            "100.896, 114.295, 140.217, 189.103, 298.242");
+                    values ("36.1703, 49.4042, 75.9474, 129.269, 236.009", \
+                            "37.8325, 50.4427, 76.5517, 129.521, 236.009", \
+                            "44.6753, 56.1366, 80.3576, 131.122, 236.723", \
+                            "62.7182, 73.6234, 94.7177, 141.143, 240.738", \
+                            "98.8158, 110.167, 132.345, 173.846, 263.467");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("77.0618, 100.931, 148.423, 243.128, 432.28", \
-                            "88.007, 111.936, 159.519, 254.309, 443.535", \
-                            "110.344, 134.484, 182.142, 276.957, 466.221", \
-                            "153.737, 179.336, 227.666, 322.883, 511.97", \
-                            "227.339, 259.195, 316.029, 414.303, 604.504");
+                    values ("73.3739, 93.6005, 133.832, 214.007, 374.093", \
+                            "84.3105, 104.588, 144.902, 225.172, 385.331", \
+                            "106.614, 127.083, 167.527, 247.81, 408.014", \
+                            "149.498, 171.675, 212.914, 293.726, 453.791", \
+                            "222.106, 249.675, 299.515, 384.719, 546.192");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.7415, 103.78, 163.837, 283.939, 524.13", \
-                            "73.9513, 103.87, 163.833, 283.942, 524.133", \
-                            "76.2035, 104.98, 164.326, 284.002, 524.136", \
-                            "87.4466, 113.927, 169.132, 285.514, 524.423", \
-                            "113.59, 140.768, 191.718, 299.346, 528.293");
+                    values ("69.1161, 94.5397, 145.359, 246.986, 450.23", \
+                            "69.3564, 94.6624, 145.363, 246.987, 450.231", \
+                            "71.8858, 95.9956, 145.986, 247.133, 450.232", \
+                            "83.4753, 105.645, 151.944, 249.115, 450.763", \
+                            "109.133, 132.789, 175.886, 265.574, 456.109");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_5x5") {
-                    values ("0.000376415, 0.00037767, 0.000378826, 0.000379488, 0.000379517", \
-                            "0.000373537, 0.000375412, 0.000377228, 0.00037847, 0.000378859", \
-                            "0.000369776, 0.000372036, 0.000374497, 0.000376559, 0.000377343", \
-                            "0.000366424, 0.000368484, 0.000371175, 0.000373627, 0.000375511", \
-                            "0.00036565, 0.000366945, 0.000368956, 0.000371343, 0.000373246");
+                    values ("0.000376144, 0.000377384, 0.000378573, 0.000379251, 0.000379573", \
+                            "0.000373131, 0.000374936, 0.000376835, 0.000378143, 0.000378955", \
+                            "0.00036931, 0.000371455, 0.000373834, 0.000376137, 0.000377434", \
+                            "0.000366033, 0.000367928, 0.000370502, 0.00037333, 0.000375162", \
+                            "0.000365434, 0.000366553, 0.000368368, 0.000370686, 0.000373033");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000154098, 0.000155479, 0.000156564, 0.000156927, 0.000155944", \
-                            "0.000149674, 0.000151756, 0.000153829, 0.000155016, 0.000154681", \
-                            "0.000144093, 0.000146606, 0.000149461, 0.000151783, 0.000152411", \
-                            "0.000138363, 0.000140674, 0.000143683, 0.00014676, 0.000148571", \
-                            "0.000133608, 0.000135181, 0.000137501, 0.000140276, 0.000142644");
+                    values ("0.000153785, 0.000155152, 0.000156366, 0.000156936, 0.000156344", \
+                            "0.000149221, 0.000151233, 0.000153377, 0.000154853, 0.000154938", \
+                            "0.000143608, 0.000145948, 0.000148766, 0.000151347, 0.000152465", \
+                            "0.000137929, 0.000140037, 0.000142908, 0.000146074, 0.000148349", \
+                            "0.000133325, 0.000134735, 0.000136889, 0.000139601, 0.0001422");
                 }
             }
             timing () {
@@ -312,49 +312,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("45.2697, 56.3551, 78.3506, 122.067, 209.153", \
-                            "57.02, 68.3319, 90.422, 134.143, 221.243", \
-                            "79.4627, 91.3237, 114.012, 158.33, 245.418", \
-                            "116.731, 132.341, 158.973, 204.986, 293.745", \
-                            "175.087, 197.423, 233.734, 292.171, 386.524");
+                    values ("43.555, 52.9531, 71.599, 108.641, 182.382", \
+                            "55.2589, 64.8754, 83.6669, 120.713, 194.472", \
+                            "77.5283, 87.7575, 107.077, 144.828, 218.658", \
+                            "114.111, 127.74, 151.299, 191.112, 266.683", \
+                            "171.19, 190.981, 223.307, 275.475, 358.744");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("41.075, 56.8831, 88.5235, 151.853, 278.33", \
-                            "42.1856, 57.6177, 89.0029, 151.972, 278.321", \
-                            "47.8529, 62.1669, 91.6952, 153.23, 278.769", \
-                            "64.5769, 77.7195, 104.177, 161.205, 281.753", \
-                            "98.1454, 112.879, 140.093, 190.265, 300.804");
+                    values ("38.6419, 52.0189, 78.781, 132.376, 239.426", \
+                            "39.8429, 52.8331, 79.3282, 132.583, 239.429", \
+                            "45.7046, 57.7064, 82.5447, 134.048, 240.094", \
+                            "62.426, 73.7613, 95.8119, 143.313, 243.854", \
+                            "95.7738, 108.5, 131.991, 174.61, 265.739");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("91.1301, 114.876, 162.249, 256.862, 445.949", \
-                            "104.411, 128.207, 175.639, 270.297, 459.43", \
-                            "130.596, 154.654, 202.193, 296.93, 486.12", \
-                            "180.804, 205.85, 254.448, 349.874, 539.169", \
-                            "267.655, 299.608, 354.495, 453.269, 644.862");
+                    values ("87.469, 107.576, 147.684, 227.761, 387.777", \
+                            "100.741, 120.894, 161.058, 241.185, 401.245", \
+                            "126.864, 147.285, 187.591, 267.801, 427.926", \
+                            "176.821, 198.238, 239.579, 320.7, 480.956", \
+                            "262.44, 290.124, 338.471, 423.376, 586.345");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.7467, 103.781, 163.837, 283.939, 524.132", \
-                            "73.8536, 103.799, 163.838, 283.939, 524.134", \
-                            "74.9593, 104.58, 164.213, 283.948, 524.136", \
-                            "82.1795, 109.787, 167.104, 285.306, 524.307", \
-                            "103.924, 131.777, 185.114, 294.79, 527.873");
+                    values ("69.1256, 94.5396, 145.36, 246.987, 450.23", \
+                            "69.2529, 94.5784, 145.359, 246.986, 450.23", \
+                            "70.431, 95.4441, 145.843, 247.047, 450.23", \
+                            "77.9877, 101.219, 149.255, 248.716, 450.652", \
+                            "99.2871, 123.434, 168.722, 260.438, 455.074");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 rise_power ("energy_5x5") {
-                    values ("0.00047124, 0.000477387, 0.000484052, 0.000490671, 0.000496828", \
-                            "0.000469508, 0.000475825, 0.000482785, 0.000489654, 0.000495971", \
-                            "0.000467564, 0.000473826, 0.00048098, 0.000488269, 0.000494707", \
-                            "0.00046658, 0.000472218, 0.000479197, 0.000486461, 0.000493479", \
-                            "0.000468729, 0.000473056, 0.000478895, 0.000485759, 0.000492372");
+                    values ("0.000469908, 0.000475839, 0.000482424, 0.000488991, 0.000495403", \
+                            "0.000468151, 0.000474206, 0.000481082, 0.000487943, 0.000494626", \
+                            "0.000466252, 0.000472197, 0.000479153, 0.000486539, 0.000493382", \
+                            "0.000465459, 0.000470724, 0.000477435, 0.000484921, 0.000491874", \
+                            "0.000467942, 0.000471847, 0.000477368, 0.000484029, 0.000491067");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000158303, 0.000158944, 0.000159354, 0.000159204, 0.00015765", \
-                            "0.000155791, 0.000156776, 0.000157604, 0.000157743, 0.000156677", \
-                            "0.000152487, 0.000153698, 0.00015501, 0.000155844, 0.000155205", \
-                            "0.000148729, 0.000149819, 0.000151183, 0.000152343, 0.000152453", \
-                            "0.000144505, 0.000145368, 0.000146481, 0.000147572, 0.000148026");
+                    values ("0.000158164, 0.000158792, 0.000159309, 0.000159317, 0.000158159", \
+                            "0.000155569, 0.000156523, 0.00015745, 0.000157799, 0.000157076", \
+                            "0.000152261, 0.000153387, 0.000154698, 0.000155767, 0.000155524", \
+                            "0.000148514, 0.000149525, 0.000150834, 0.000152123, 0.000152614", \
+                            "0.000144353, 0.000145128, 0.000146197, 0.000147343, 0.000148035");
                 }
             }
             timing () {
@@ -362,49 +362,49 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    values ("47.0946, 58.3836, 80.6693, 124.755, 212.245", \
-                            "58.9472, 70.4156, 92.7491, 136.825, 224.33", \
-                            "81.7406, 93.576, 116.453, 161.036, 248.515", \
-                            "120.209, 135.546, 161.821, 207.848, 296.896", \
-                            "180.935, 202.426, 237.981, 295.764, 389.839");
+                    values ("45.3431, 54.9239, 73.8391, 111.231, 185.38", \
+                            "57.1561, 66.9152, 85.9211, 123.3, 197.455", \
+                            "79.826, 90.0076, 109.461, 147.466, 221.648", \
+                            "117.656, 131.013, 154.212, 193.914, 269.755", \
+                            "177.231, 196.186, 227.73, 279.237, 362.034");
                 }
                 rise_transition ("delay_5x5") {
-                    values ("42.9177, 58.8321, 90.6216, 154.124, 280.807", \
-                            "43.7768, 59.4468, 91.0463, 154.214, 280.817", \
-                            "48.822, 63.4585, 93.3749, 155.396, 281.2", \
-                            "64.5565, 78.0238, 105.113, 162.801, 284.072", \
-                            "96.3728, 111.745, 139.701, 190.837, 302.434");
+                    values ("40.4642, 53.9393, 80.8388, 134.606, 241.851", \
+                            "41.3886, 54.5979, 81.3237, 134.772, 241.852", \
+                            "46.6157, 58.9112, 84.1123, 136.118, 242.46", \
+                            "62.3733, 73.9511, 96.5763, 144.769, 246.002", \
+                            "93.8397, 107.186, 131.496, 174.929, 267.145");
                 }
                 cell_fall ("delay_5x5") {
-                    values ("97.933, 121.669, 169.023, 263.579, 452.632", \
-                            "112.918, 136.694, 184.104, 278.745, 467.871", \
-                            "141.132, 165.067, 212.545, 307.259, 496.433", \
-                            "193.488, 218.084, 266.414, 361.598, 550.846", \
-                            "285.764, 315.591, 368.159, 466.018, 657.172");
+                    values ("94.2735, 114.373, 154.462, 234.494, 394.464", \
+                            "109.251, 129.387, 169.53, 249.636, 409.688", \
+                            "137.422, 157.734, 197.952, 278.137, 438.246", \
+                            "189.648, 210.577, 251.607, 332.446, 492.643", \
+                            "280.888, 306.779, 352.517, 436.243, 598.761");
                 }
                 fall_transition ("delay_5x5") {
-                    values ("73.7465, 103.78, 163.838, 283.941, 524.133", \
-                            "73.7706, 103.782, 163.839, 283.941, 524.135", \
-                            "74.4807, 104.291, 164.045, 283.943, 524.136", \
-                            "78.5392, 107.408, 166.092, 284.987, 524.224", \
-                            "96.443, 124.835, 179.624, 292.163, 527.261");
+                    values ("69.1255, 94.5398, 145.36, 246.988, 450.228", \
+                            "69.1589, 94.542, 145.359, 246.988, 450.231", \
+                            "69.9047, 95.1107, 145.645, 246.996, 450.232", \
+                            "74.1618, 98.462, 147.984, 248.283, 450.501", \
+                            "91.8516, 116.279, 162.764, 256.942, 454.231");
                 }
             }
             internal_power () {
                 related_pin : "C";
                 rise_power ("energy_5x5") {
-                    values ("0.000543962, 0.000556191, 0.000569578, 0.000583293, 0.000596702", \
-                            "0.000543505, 0.000555414, 0.000568686, 0.000582321, 0.000595695", \
-                            "0.000543727, 0.000555, 0.000567932, 0.000581502, 0.000594631", \
-                            "0.000545729, 0.000555703, 0.00056789, 0.000580889, 0.000594103", \
-                            "0.000551724, 0.000559487, 0.000569825, 0.000581904, 0.000594198");
+                    values ("0.0005413, 0.000553102, 0.000566285, 0.000579881, 0.000593533", \
+                            "0.000540928, 0.00055237, 0.000565403, 0.000578939, 0.000592611", \
+                            "0.000541344, 0.000552116, 0.000564654, 0.00057822, 0.000591677", \
+                            "0.000543742, 0.000553053, 0.000564806, 0.000577868, 0.000590965", \
+                            "0.000550302, 0.000557368, 0.000567171, 0.000578877, 0.00059152");
                 }
                 fall_power ("energy_5x5") {
-                    values ("0.000156399, 0.000156914, 0.000157076, 0.000156577, 0.00015528", \
-                            "0.000154061, 0.000154928, 0.000155705, 0.000155788, 0.000154677", \
-                            "0.000150921, 0.000152004, 0.000153156, 0.000153785, 0.000153138", \
-                            "0.000147338, 0.000148335, 0.000149597, 0.000150656, 0.000150677", \
-                            "0.00014313, 0.000143913, 0.000144914, 0.000145841, 0.000146085");
+                    values ("0.000156282, 0.000156804, 0.000157098, 0.00015679, 0.000155757", \
+                            "0.000153858, 0.000154723, 0.000155577, 0.000155853, 0.000155085", \
+                            "0.000150719, 0.000151735, 0.000152879, 0.000153742, 0.000153466", \
+                            "0.000147147, 0.000148065, 0.000149275, 0.00015043, 0.000150873", \
+                            "0.000142991, 0.0001437, 0.000144668, 0.000145671, 0.000146158");
                 }
             }
         }

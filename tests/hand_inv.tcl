@@ -17,9 +17,9 @@ set scratch [file join $root build tests hand_inv]
 # Each comparison takes table / estimate and must catch a table off by a
 # factor of 2, so both bands are tighter than 2. The off device alone gives
 # the cell's leakage, and 1.25 leaves room for the on device's own share.
-# The delay band must also stay under 1.29, the ratio of cell_rise to
+# The delay band must also stay under 1.28, the ratio of cell_rise to
 # cell_fall at the compared point, or exchanged edges pass. 1.15 sits
-# near the middle of agreement and 1.29 on a log scale.
+# near the middle of agreement and 1.28 on a log scale.
 set leakage_band 1.25
 set delay_band   1.15
 

@@ -73,6 +73,14 @@ expect 0 "A1 to Y negative_unate rise: side state A2 & !B1," cat $unit/report.tx
 expect 0 "wrote $scratch/three_states.lib" \
     tclsh char/liberty.tcl tt_025C_0v50 $scratch/three_states.lib $unit/eg_test_a21oi.tables
 
+# A ladder of capacitors all heavier than the pin cannot match it
+tree=$(copy heavy_ladder)
+sed -i 's/^\(variable char::ladder *\){0.4 0.6 0.8 1.0 1.2 1.5}$/\1{1.2 1.5}/' $tree/char/lib.tcl
+expect 0 "char::ladder         {1.2 1.5}" grep "variable char::ladder" $tree/char/lib.tcl
+expect 1 "eg_inv_1 A fall at tt_025C_0v50: delay .* lies outside the ladder" \
+    env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
+expect 0 ""                          test ! -e $tree/build/char/tt_025C_0v50/eg_inv_1/eg_inv_1.tables
+
 tree=$(copy no_models)
 expect 1 "ngspice failed: Error: Could not find library file" \
     env PDK_ROOT=$scratch/nokit CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1
@@ -116,11 +124,11 @@ expect 1 "eg_other_1 has another edge than eg_inv_1" \
 # ------------------------------------------------------------------------
 
 tclsh char/liberty.tcl tt_025C_0v50 $lib $good >/dev/null
-expect 0 "(A => Y) = (102.105, 104.422)" sh -c "tclsh char/verilog.tcl $lib $scratch/verilog eg_inv_1 && cat $scratch/verilog/eg_inv_1.v"
+expect 0 "(A => Y) = (95.189, 99.078)" sh -c "tclsh char/verilog.tcl $lib $scratch/verilog eg_inv_1 && cat $scratch/verilog/eg_inv_1.v"
 expect 1 "holds no cell eg_nand3_1"  tclsh char/verilog.tcl $lib $scratch/verilog eg_nand3_1
 sed 's/^\( *cell_rise ("delay_5x5") \){/\1/' $lib >$scratch/unclosed.lib
 expect 1 "closes no group"           tclsh char/verilog.tcl $scratch/unclosed.lib $scratch/verilog eg_inv_1
-sed 's/"65.6755, 79.1152, 102.105/"65.6755, 79.1152, 1O2.105/' $lib >$scratch/letter.lib
+sed 's/"63.3518, 75.254, 95.1889/"63.3518, 75.254, 9S.1889/' $lib >$scratch/letter.lib
 expect 1 "is not a number"           tclsh char/verilog.tcl $scratch/letter.lib $scratch/verilog eg_inv_1
 sed 's/function : "!A"/function : "A'"'"'"/' $lib >$scratch/postfix.lib
 expect 1 "does not take"             tclsh char/verilog.tcl $scratch/postfix.lib $scratch/verilog eg_inv_1

@@ -165,8 +165,8 @@ set path [write unknown.tables "$good\nslope A 1\n"]
 refused tables_unknown     {char::read_tables $path} "unknown line"
 set path [write short.tables [regsub {index_1 15 30 60 120 240} $good {index_1 15 30 60 120}]]
 refused tables_short_index {char::read_tables $path} "'index_1' takes 5 values"
-set path [write letter.tables [regsub {table A Y negative_unate cell_rise 34.0046} $good {table A Y negative_unate cell_rise 34.OO46}]]
-refused tables_letter      {char::read_tables $path} "'34.OO46' is not a number"
+set path [write letter.tables [regsub {table A Y negative_unate cell_rise 32.2852} $good {table A Y negative_unate cell_rise 32.2B52}]]
+refused tables_letter      {char::read_tables $path} "'32.2B52' is not a number"
 set path [write no_area.tables [regsub {\narea [0-9.]+} $good ""]]
 refused tables_no_area     {char::read_tables $path} "no 'area' line"
 set path [write status.tables [regsub {0.0000 resolved} $good {0.0000 ranked}]]
@@ -214,6 +214,19 @@ check   shared_past        {lindex [char::choose_shapes $shares [dict create a $
 check   shared_past_own    {dict get [lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0301]] 0.03] 2] b} \
     [bent 0.0301]
 check   shared_past_turned {lindex [char::choose_shapes $shares [dict create a [bent 0.0301] b $base] 0.03] 0} 0
+
+# Ladder of 1 to 4 fF whose delays rise, and a pin between rungs
+set farads {1e-15 2e-15 3e-15 4e-15}
+set seconds {10e-9 20e-9 40e-9 80e-9}
+check   matched_between    {format %.4g [char::matched_capacitance case $farads $seconds 30e-9]} 2.5e-15
+check   matched_rung       {format %.4g [char::matched_capacitance case $farads $seconds 40e-9]} 3e-15
+check   matched_first      {format %.4g [char::matched_capacitance case $farads $seconds 10e-9]} 1e-15
+check   matched_last       {format %.4g [char::matched_capacitance case $farads $seconds 80e-9]} 4e-15
+refused matched_below      {char::matched_capacitance case $farads $seconds 9.99e-9} "lies outside the ladder's 1e-08 s to 8e-08 s"
+refused matched_above      {char::matched_capacitance case $farads $seconds 80.01e-9} "lies outside the ladder"
+refused matched_falling    {char::matched_capacitance case $farads {10e-9 20e-9 15e-9 80e-9} 30e-9} "do not rise"
+refused matched_short      {char::matched_capacitance case $farads {10e-9 20e-9} 15e-9} "4 capacitors for 2 delays"
+refused matched_garbled    {char::matched_capacitance case $farads $seconds 3O-9} "'3O-9' is not a number"
 
 # Shape files
 set shape_file [read_text [file join $root char edge_shapes.txt]]

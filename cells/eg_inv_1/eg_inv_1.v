@@ -22,7 +22,7 @@ module eg_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (102.105, 104.422);
+        (A => Y) = (95.189, 99.078);
     endspecify
 endmodule
 `endcelldefine
