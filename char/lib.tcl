@@ -683,32 +683,28 @@ variable char::driver         eg_inv_1
 variable char::copies         4
 variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5}
 
-# One transient per cell and corner: the driver's input takes the rising
-# then the falling edge shape at the middle slew. Each input pin has its
-# own driver and copies, its side inputs in the pin's first sensitising
-# state. The line "match PIN fall rise" gives the driver's delays with the
-# pin falling and rising, and "ladder K fall rise" the same into capacitor K.
-proc char::capacitance_deck {cell corner} {
+# One transient per corner for every cell, so that the models load once:
+# the driver's input takes the rising then the falling edge shape at the
+# middle slew. Each input pin has its own driver and copies, its side
+# inputs in the pin's first sensitising state. The line "match CELL.PIN
+# fall rise" gives the driver's delays with the pin falling and rising,
+# and "ladder K fall rise" the same into capacitor K.
+proc char::capacitance_deck {cells corner} {
     variable driver
     variable copies
     variable ladder
-    set info [cell_info $cell]
     set corner_info [corner_info $corner]
     set vdd [dict get $corner_info vdd]
     set slew [expr {[lindex [dict get $corner_info slews] 2] * 1e-9}]
     set load [lindex [dict get $corner_info loads] 2]
     set root $char::root
-    set netlist [read_netlist [file join $root build extracted $cell.spice] $cell]
     set driver_netlist [read_netlist [file join $root build extracted $driver.spice] $driver]
     lassign [timing [expr {$slew * 1e9}] $load $driver_netlist Y $corner] length window step
     set start $length
     set second [expr {$start + $window}]
     set stop [expr {$second + $window}]
 
-    set lines [header "$cell input capacitance at $corner" $cell $corner]
-    if {$cell ne $driver} {
-        lappend lines ".include \"[file join $root build extracted $driver.spice]\""
-    }
+    set lines [header "input capacitance at $corner" $driver $corner]
     lappend lines ".option method=gear"
     set rise [edge_points $corner rise $start $slew $vdd]
     set fall [edge_points $corner fall $second $slew $vdd]
@@ -716,37 +712,45 @@ proc char::capacitance_deck {cell corner} {
 
     set names {}
     set loads {}
-    foreach pin [dict get $info inputs] {
-        lappend lines [driver_line X${pin}_driver source drive_$pin $driver_netlist]
-        set output [lindex [dict keys [dict get $info outputs]] 0]
-        set senses [sensitising [dict get $info outputs $output] [dict get $info inputs] $pin]
-        if {[dict size $senses] == 0} {
-            fail "$cell: no side state makes $output follow $pin"
+    foreach cell $cells {
+        set info [cell_info $cell]
+        set netlist [read_netlist [file join $root build extracted $cell.spice] $cell]
+        if {$cell ne $driver} {
+            lappend lines ".include \"[file join $root build extracted $cell.spice]\""
         }
-        set state [lindex [dict values $senses] 0 0]
-        for {set copy 1} {$copy <= $copies} {incr copy} {
-            set nodes {}
-            foreach port [dict get $netlist ports] {
-                switch -- $port {
-                    VPWR - VPB { lappend nodes vpwr }
-                    VGND - VNB { lappend nodes 0 }
-                    default {
-                        if {$port eq $pin} {
-                            lappend nodes drive_$pin
-                        } elseif {[dict exists $state $port]} {
-                            lappend nodes [expr {[dict get $state $port] ? "vpwr" : 0}]
-                        } elseif {[dict exists [dict get $info outputs] $port]} {
-                            lappend nodes ${pin}_${copy}_$port
-                            lappend loads "C${pin}_${copy}_$port ${pin}_${copy}_$port 0 ${load}p"
-                        } else {
-                            fail "$cell: port $port is neither a rail nor a pin of cells/library.tcl"
+        foreach pin [dict get $info inputs] {
+            set prefix ${cell}_$pin
+            lappend lines [driver_line X${prefix}_driver source drive_$prefix $driver_netlist]
+            set output [lindex [dict keys [dict get $info outputs]] 0]
+            set senses [sensitising [dict get $info outputs $output] [dict get $info inputs] $pin]
+            if {[dict size $senses] == 0} {
+                fail "$cell: no side state makes $output follow $pin"
+            }
+            set state [lindex [dict values $senses] 0 0]
+            for {set copy 1} {$copy <= $copies} {incr copy} {
+                set nodes {}
+                foreach port [dict get $netlist ports] {
+                    switch -- $port {
+                        VPWR - VPB { lappend nodes vpwr }
+                        VGND - VNB { lappend nodes 0 }
+                        default {
+                            if {$port eq $pin} {
+                                lappend nodes drive_$prefix
+                            } elseif {[dict exists $state $port]} {
+                                lappend nodes [expr {[dict get $state $port] ? "vpwr" : 0}]
+                            } elseif {[dict exists [dict get $info outputs] $port]} {
+                                lappend nodes ${prefix}_${copy}_$port
+                                lappend loads "C${prefix}_${copy}_$port ${prefix}_${copy}_$port 0 ${load}p"
+                            } else {
+                                fail "$cell: port $port is neither a rail nor a pin of cells/library.tcl"
+                            }
                         }
                     }
                 }
+                lappend lines "X${prefix}_$copy [join $nodes] $cell"
             }
-            lappend lines "X${pin}_$copy [join $nodes] $cell"
+            lappend names match $cell.$pin drive_$prefix
         }
-        lappend names match $pin drive_$pin
     }
     lappend lines {*}$loads
     set index 0

@@ -46,8 +46,8 @@ proc plan {corner cell} {
     pool::add [file join $unit leakage] [char::leakage_deck $cell $corner] \
         [list leakage_done $unit]
     dict incr ::results($unit) pending
-    pool::add [file join $unit capacitance] [char::capacitance_deck $cell $corner] \
-        [list capacitance_done $unit]
+
+    # One capacitance run per corner serves every cell
     dict incr ::results($unit) pending
 
     set inputs [dict get $info inputs]
@@ -164,30 +164,44 @@ proc leakage_done {unit folder} {
     pending_done $unit
 }
 
-# Each pin's capacitance by edge, in pF, from the driver's delays
-proc capacitance_done {unit folder} {
-    set cell [dict get $::results($unit) cell]
-    set corner [dict get $::results($unit) corner]
-    set pins [dict get [char::cell_info $cell] inputs]
+# Each pin's capacitance by edge, in pF, from the driver's delays, for
+# every cell of one corner's run
+proc capacitance_done {corner cells folder} {
     set rungs {}
     for {set k 0} {$k < [llength $char::ladder]} {incr k} {
         lappend rungs $k
     }
+    set keys {}
+    foreach cell $cells {
+        foreach pin [dict get [char::cell_info $cell] inputs] {
+            lappend keys $cell.$pin
+        }
+    }
     set log [file join $folder ngspice.log]
-    set matches [char::results $log match $pins 2]
+    set matches [char::results $log match $keys 2]
     set ladder [char::results $log ladder $rungs 2]
     set load [lindex [dict get [char::corner_info $corner] loads] 2]
     set capacitances [lmap share $char::ladder {expr {$share * $load}}]
-    foreach pin $pins {
-        foreach edge {fall rise} column {0 1} {
-            set delays [lmap rung $rungs {lindex [dict get $ladder $rung] $column}]
-            set total [char::matched_capacitance "$cell $pin $edge at $corner" \
-                $capacitances $delays [lindex [dict get $matches $pin] $column]]
-            dict set ::results($unit) capacitance $pin $edge \
-                [format %.6g [expr {$total / $char::copies}]]
+    foreach cell $cells {
+        set unit [unit_folder $corner $cell]
+        if {[catch {
+            foreach pin [dict get [char::cell_info $cell] inputs] {
+                foreach edge {fall rise} column {0 1} {
+                    set delays [lmap rung $rungs {lindex [dict get $ladder $rung] $column}]
+                    set total [char::matched_capacitance "$cell $pin $edge at $corner" \
+                        $capacitances $delays [lindex [dict get $matches $cell.$pin] $column]]
+                    dict set ::results($unit) capacitance $pin $edge \
+                        [format %.6g [expr {$total / $char::copies}]]
+                }
+            }
+        } message options]} {
+            if {[dict get $options -errorcode] ne {CHAR FAIL}} {
+                set message [dict get $options -errorinfo]
+            }
+            dict lappend ::failures $unit $message
         }
+        pending_done $unit
     }
-    pending_done $unit
 }
 
 proc read_file {path} {
@@ -374,6 +388,7 @@ pool::workers_from_env
 
 set start [clock milliseconds]
 foreach corner $corners {
+    set planned {}
     foreach cell $cells {
         set unit [unit_folder $corner $cell]
         if {[catch {plan $corner $cell} message options]} {
@@ -381,10 +396,36 @@ foreach corner $corners {
                 set message [dict get $options -errorinfo]
             }
             dict lappend failures $unit $message
+        } else {
+            lappend planned $cell
+        }
+    }
+    if {$planned ne ""} {
+        set folder [file join $char::root build char $corner capacitance]
+        if {[catch {
+            pool::add $folder [char::capacitance_deck $planned $corner] \
+                [list capacitance_done $corner $planned]
+        } message options]} {
+            if {[dict get $options -errorcode] ne {CHAR FAIL}} {
+                set message [dict get $options -errorinfo]
+            }
+            dict lappend failures [file dirname $folder] $message
         }
     }
 }
 pool::wait
+
+# A failed capacitance run fails every cell of its corner
+foreach corner $corners {
+    set key [file join $char::root build char $corner]
+    if {[dict exists $failures $key]} {
+        foreach cell $cells {
+            foreach message [dict get $failures $key] {
+                dict lappend failures [unit_folder $corner $cell] $message
+            }
+        }
+    }
+}
 
 set status 0
 set report {}

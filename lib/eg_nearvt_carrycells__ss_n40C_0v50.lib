@@ -103,9 +103,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00103107;
+            capacitance : 0.00103045;
             rise_capacitance : 0.00101638;
-            fall_capacitance : 0.00104576;
+            fall_capacitance : 0.00104451;
             max_transition : 24000;
         }
         pin ("Y") {
@@ -225,8 +225,8 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.00106071;
-            rise_capacitance : 0.00104366;
-            fall_capacitance : 0.00107776;
+            rise_capacitance : 0.00104365;
+            fall_capacitance : 0.00107778;
             max_transition : 24000;
         }
         pin ("B") {
@@ -236,8 +236,8 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.00107215;
-            rise_capacitance : 0.00104658;
-            fall_capacitance : 0.00109772;
+            rise_capacitance : 0.00104657;
+            fall_capacitance : 0.00109773;
             max_transition : 24000;
         }
         pin ("C") {
@@ -246,9 +246,9 @@ library ("eg_nearvt_carrycells__ss_n40C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00104275;
+            capacitance : 0.00104276;
             rise_capacitance : 0.00101704;
-            fall_capacitance : 0.00106846;
+            fall_capacitance : 0.00106847;
             max_transition : 24000;
         }
         pin ("Y") {

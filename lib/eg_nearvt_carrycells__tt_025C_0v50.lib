@@ -103,9 +103,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00110502;
-            rise_capacitance : 0.00109657;
-            fall_capacitance : 0.00111348;
+            capacitance : 0.00110463;
+            rise_capacitance : 0.00109616;
+            fall_capacitance : 0.00111309;
             max_transition : 240;
         }
         pin ("Y") {
@@ -224,9 +224,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00113949;
+            capacitance : 0.0011395;
             rise_capacitance : 0.00112512;
-            fall_capacitance : 0.00115387;
+            fall_capacitance : 0.00115388;
             max_transition : 240;
         }
         pin ("B") {
@@ -237,7 +237,7 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             related_ground_pin : "VGND";
             capacitance : 0.0011491;
             rise_capacitance : 0.00112377;
-            fall_capacitance : 0.00117442;
+            fall_capacitance : 0.00117443;
             max_transition : 240;
         }
         pin ("C") {
@@ -247,7 +247,7 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.00112028;
-            rise_capacitance : 0.00109507;
+            rise_capacitance : 0.00109506;
             fall_capacitance : 0.00114549;
             max_transition : 240;
         }

@@ -41,26 +41,72 @@ The conventions are given below, once.
 |---|---|
 | Units | 1 ns, 1 pF, 1 V, 1 uA, leakage power 1 pW, energy 1 pJ |
 | Delay thresholds | 50 % of the supply on both edges |
-| Slew thresholds | 20 % and 80 %, with slew_derate_from_library 1; the input is a straight ramp of slew / 0.6 |
+| Slew thresholds | 20 % and 80 %, with slew_derate_from_library 1 |
+| Input edge | the measured edge of char/edge_shapes.txt for the corner and direction, scaled so that its 20 to 80 % time is the slew, as a PWL source of 21 points (Section 4.1) |
 | Tables | 5 slews by 5 loads, whose middle point is a fanout of four of eg_inv_1 at that corner |
-| Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices |
+| Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices, plus the longer input edge of the corner |
 | Side states | every state that sensitises an arc is simulated at the middle point, and the slowest one is swept, for each edge |
-| Pin capacitance | charge drawn from the input's source over the swing, at the middle point |
+| Pin capacitance | the capacitor that gives an eg_inv_1 driver the same delay as four copies of the pin, by edge (Section 4.2) |
 | Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the load's CV2 on a rising output |
 | Leakage | an operating point of every input vector at gmin = 1e-21 S and abstol = 1e-24 A, read at VPWR with VPB on VPWR and VNB on VGND |
 
 Each leakage state is repeated at gmin = 1e-24 S and refused if it moves by more than 2 %. A state that draws less than 0.5 fA is written to Liberty but named as unresolved in the report, because the supply reading resolves about 0.1 fA. A run that fails, or a measure that does not trigger, fails the cell and leaves no table file. The transients use Gear integration, because trapezoidal steps ring on the settled nodes of a long window and bend the charge integrals.
 
-The figures below come from `make char` in .ci/run on 2026-12-20. The delay is at the middle of the table (slew 60 ns and load 5.2 fF at tt, 6 us and 4.8 fF at ss), which is a fanout of four of eg_inv_1.
+### 4.1 Input edge
+
+Near threshold the last fifth of an edge is slow, because a gate 50 mV short of the rail conducts several times less. A straight ramp therefore gave delays 15 to 18 % short of ngspice on a chain of cells (doc/design_review.rst, CH-5). The edge bench char/edge.tcl runs a chain of five extracted eg_inv_1 at a fanout of four at each corner, from `make edges`. It reads the input of the third stage at 21 shares of the swing, from 0.1 % to 99.9 %, and writes char/edge_shapes.txt with each edge's times in units of its own 20 to 80 % time.
+
+Two edges share one shape when, aligned at 50 %, their times differ by at most 0.03 units at every share from 1 % to 99 %. The four edges differ by up to 0.187 units (the rising edge at tt against the falling edge at ss, at 95 % of the swing), so each corner and direction keeps its own shape. In a one-off run on 2026-12-20, an eg_inv_1 driving four of its kind at the middle slew changed its delay by 3.9 % when the tt rising shape, 0.12 units from the mean of the four, replaced that mean, which puts the tolerance near 1 % of delay. The table below gives the time of each shape after its 50 % point, in slews.
+
+| Share | tt rise | tt fall | ss rise | ss fall | Straight ramp |
+|---|---|---|---|---|---|
+| 80 % | 0.539 | 0.507 | 0.538 | 0.505 | 0.500 |
+| 90 % | 0.840 | 0.773 | 0.801 | 0.770 | 0.667 |
+| 95 % | 1.202 | 1.020 | 1.093 | 1.015 | 0.750 |
+| 99 % | 1.556 | 1.391 | 1.521 | 1.462 | 0.817 |
+| 99.9 % | 2.709 | 2.701 | 2.430 | 2.805 | 0.832 |
+
+Each Liberty file carries its corner's two shapes as normalized_driver_waveform groups eg_edge_rise and eg_edge_fall, and every input pin names them as driver_waveform_rise and driver_waveform_fall. `signoff` arcs drives its own simulations with these edges. signoff/eg_nearvt_carrycells.toml declares no `[models] waveform`, because that key would replace both edges of both corners with one shape.
+
+tests/edge_reading.tcl compares the characteriser's input with a direct reading of the chain's waveform, as the time from 80 % to 99 % over the 20 to 80 % time. For the tt rising edge both give 1.017 and for the falling edge 0.885, and a copy of the characteriser that draws the falling edge with the rising shape's times (tests/faults/fall_takes_rise_shape.patch) fails at a ratio of 1.149, outside the test's band of 5 %.
+
+### 4.2 Pin capacitance
+
+A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between six reference capacitors from 0.4 to 1.5 times the middle load, and a pin outside that ladder fails the cell. rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
+
+| Cell, pin | Corner | Rise (fF) | Fall (fF) | Charge over swing, rise (fF) |
+|---|---|---|---|---|
+| eg_inv_1, A | tt_025C_0v50 | 1.096 | 1.113 | 1.298 |
+| eg_inv_1, A | ss_n40C_0v50 | 1.016 | 1.045 | 1.215 |
+| eg_nand3_1, A | tt_025C_0v50 | 1.125 | 1.154 | 1.351 |
+| eg_nand3_1, B | tt_025C_0v50 | 1.124 | 1.174 | 1.336 |
+| eg_nand3_1, C | tt_025C_0v50 | 1.095 | 1.145 | 1.288 |
+
+With the charge over the swing as pin capacitance, the measured edge alone made the stages of a fanout-of-four chain of eg_inv_1 5 to 17 % slow in OpenSTA (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 48ae7d1), because a capacitor of that size charges more slowly than the four gates (doc/design_review.rst, CH-6).
+
+### 4.3 Whole paths
+
+tests/path_check.tcl builds one netlist from structural Verilog for ngspice, on the extracted cells with ideal wires, and for OpenSTA with the Liberty of each corner. The path's input takes the corner's edge at the middle slew, its side inputs are held at VDD, and every stage's delay is compared by output edge. The specification bounds each stage to 5 %. tests/test_path.sh runs the two paths below, and a stage beyond the bound must stand in signoff/pending as a row miss:path_NAME/CORNER/INSTANCE/EDGE.
+
+| Path | Stages | Greatest error, tt | Greatest error, ss | Stage edges beyond 5 % |
+|---|---|---|---|---|
+| tests/cases/path/fo4.v | five eg_inv_1 at a fanout of four | -1.7 % | +1.9 % | none |
+| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.6 % | +25.0 % | 5 at each corner |
+
+The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three of the five at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The other two (stage3 and stage4, falling) take input slews 2 to 8 % long from the stage before, and the rest of their error is not isolated. With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
+
+### 4.4 Figures
+
+The figures below come from `make char` in .ci/run on 2026-12-20. The delay is at the middle of the table (slew 60 ns and load 4.4 fF at tt, 6 us and 4.1 fF at ss), which is a fanout of four of eg_inv_1.
 
 | Cell | Corner | Rise (ns) | Fall (ns) | Least leakage | Greatest leakage |
 |---|---|---|---|---|---|
-| eg_inv_1 | tt_025C_0v50 | 90.3 | 81.3 | !A, 0.114 pW | A, 3.64 pW |
-| eg_inv_1 | ss_n40C_0v50 | 9068 | 7826 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
-| eg_nand3_1 (C to Y) | tt_025C_0v50 | 104.2 | 193.8 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
-| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 10318 | 17350 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
+| eg_inv_1 | tt_025C_0v50 | 95.2 | 99.1 | !A, 0.114 pW | A, 3.64 pW |
+| eg_inv_1 | ss_n40C_0v50 | 9945 | 9928 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
+| eg_nand3_1 (C to Y) | tt_025C_0v50 | 109.5 | 198.0 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
+| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11240 | 18302 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
 
-Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. The fall of eg_nand3_1 is 1.9 times its rise at tt, because its pull-down is a three-high stack.
+Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. The fall of eg_nand3_1 is 1.8 times its rise at tt, because its pull-down is a three-high stack.
 
 ## 5. Use
 
@@ -71,17 +117,18 @@ The commands below run from the repository root.
 | `make` | draws every cell and writes build/mag, build/gds and build/lef, then extracts, characterises and writes Liberty and Verilog |
 | `make cells` | draws every cell only |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make edges` | runs the edge bench and writes build/char/edge_shapes.txt |
 | `make char` | characterises every cell at both corners into build/char |
 | `make liberty` | writes build/lib/eg_nearvt_carrycells__CORNER.lib from the tables |
 | `make verilog` | writes build/verilog/CELL.v from the tt Liberty file |
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
-| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed cells/CELL/CELL.lef, lib/*.lib and cells/CELL/CELL.v |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog and edge shapes over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
 | `make implants LAYOUT=FILE TOP=CELL` | checks the threshold implants of any layout, such as a routed block |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
-The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
+The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
 ## 6. Repository
 
@@ -91,7 +138,7 @@ The folders are listed below. Nothing under build/ is committed.
 |---|---|
 | pcells/ | rule file, parameterised cells and the Magic build script |
 | cells/ | the cell catalogue library.tcl, and one folder per cell with its schematic, layout script, LEF and Verilog |
-| char/ | the characterisation runner, the Liberty writer and the Verilog generator |
+| char/ | the edge bench and its shapes, the characterisation runner, the Liberty writer and the Verilog generator |
 | lib/ | the Liberty file of each corner |
 | signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
 | doc/ | design review table |
