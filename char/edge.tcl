@@ -11,7 +11,7 @@ proc usage {} {
     exit 2
 }
 
-set cell    eg_inv_1
+set cell    $char::driver
 set stages  5
 set fanout  4
 
@@ -21,21 +21,6 @@ set measured n2
 # ------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------
-
-# One inverter between two nodes, its rails tied as the tap cell ties them
-proc inverter {name input output netlist} {
-    set nodes {}
-    foreach port [dict get $netlist ports] {
-        switch -- $port {
-            VPWR - VPB { lappend nodes vpwr }
-            VGND - VNB { lappend nodes 0 }
-            A          { lappend nodes $input }
-            Y          { lappend nodes $output }
-            default    { char::fail "$::cell: port $port is neither a rail nor A or Y" }
-        }
-    }
-    return "$name [join $nodes] $::cell"
-}
 
 # Stage k drives stage k + 1 and fanout - 1 loads, and the last stage
 # drives fanout loads. The first stage takes a straight ramp at the
@@ -63,10 +48,10 @@ proc chain_deck {corner} {
         $lead [expr {$lead + $ramp}] $second [expr {$second + $ramp}]]
     for {set stage 1} {$stage <= $::stages} {incr stage} {
         set input n[expr {$stage - 1}]
-        lappend lines [inverter X$stage $input n$stage $netlist]
+        lappend lines [char::driver_line X$stage $input n$stage $netlist]
         set loads [expr {$stage == $::stages ? $::fanout : $::fanout - 1}]
         for {set k 1} {$k <= $loads} {incr k} {
-            lappend lines [inverter X${stage}_load$k n$stage load${stage}_$k $netlist]
+            lappend lines [char::driver_line X${stage}_load$k n$stage load${stage}_$k $netlist]
         }
     }
 

@@ -520,25 +520,35 @@ proc char::header {title cell corner} {
     return $lines
 }
 
-# Instance with rails tied as the tap cell ties them
-proc char::instance {netlist cell info} {
+# Nodes of an instance in port order: rails tied as the tap cell ties
+# them, and every other port from the dict map
+proc char::nodes {netlist cell map} {
     set nodes {}
     foreach port [dict get $netlist ports] {
         switch -- $port {
             VPWR - VPB { lappend nodes vpwr }
             VGND - VNB { lappend nodes 0 }
             default {
-                if {$port in [dict get $info inputs]} {
-                    lappend nodes in_$port
-                } elseif {[dict exists [dict get $info outputs] $port]} {
-                    lappend nodes out_$port
-                } else {
+                if {![dict exists $map $port]} {
                     fail "$cell: port $port is neither a rail nor a pin of cells/library.tcl"
                 }
+                lappend nodes [dict get $map $port]
             }
         }
     }
-    return "Xdut [join $nodes] $cell"
+    return $nodes
+}
+
+# The cell under test, its pins on in_PIN and out_PIN
+proc char::instance {netlist cell info} {
+    set map [dict create]
+    foreach pin [dict get $info inputs] {
+        dict set map $pin in_$pin
+    }
+    foreach pin [dict keys [dict get $info outputs]] {
+        dict set map $pin out_$pin
+    }
+    return "Xdut [join [nodes $netlist $cell $map]] $cell"
 }
 
 # Transient timing of one point: the input edge's length, the window and
@@ -728,26 +738,15 @@ proc char::capacitance_deck {cells corner} {
             }
             set state [lindex [dict values $senses] 0 0]
             for {set copy 1} {$copy <= $copies} {incr copy} {
-                set nodes {}
-                foreach port [dict get $netlist ports] {
-                    switch -- $port {
-                        VPWR - VPB { lappend nodes vpwr }
-                        VGND - VNB { lappend nodes 0 }
-                        default {
-                            if {$port eq $pin} {
-                                lappend nodes drive_$prefix
-                            } elseif {[dict exists $state $port]} {
-                                lappend nodes [expr {[dict get $state $port] ? "vpwr" : 0}]
-                            } elseif {[dict exists [dict get $info outputs] $port]} {
-                                lappend nodes ${prefix}_${copy}_$port
-                                lappend loads "C${prefix}_${copy}_$port ${prefix}_${copy}_$port 0 ${load}p"
-                            } else {
-                                fail "$cell: port $port is neither a rail nor a pin of cells/library.tcl"
-                            }
-                        }
-                    }
+                set map [dict create $pin drive_$prefix]
+                dict for {side level} $state {
+                    dict set map $side [expr {$level ? "vpwr" : 0}]
                 }
-                lappend lines "X${prefix}_$copy [join $nodes] $cell"
+                foreach port [dict keys [dict get $info outputs]] {
+                    dict set map $port ${prefix}_${copy}_$port
+                    lappend loads "C${prefix}_${copy}_$port ${prefix}_${copy}_$port 0 ${load}p"
+                }
+                lappend lines "X${prefix}_$copy [join [nodes $netlist $cell $map]] $cell"
             }
             lappend names match $cell.$pin drive_$prefix
         }
@@ -773,19 +772,10 @@ proc char::capacitance_deck {cells corner} {
     return [join $lines \n]\n
 }
 
-# The driver, its rails tied as the tap cell ties them
+# The driver between two nodes
 proc char::driver_line {name input output netlist} {
-    set nodes {}
-    foreach port [dict get $netlist ports] {
-        switch -- $port {
-            VPWR - VPB { lappend nodes vpwr }
-            VGND - VNB { lappend nodes 0 }
-            A          { lappend nodes $input }
-            Y          { lappend nodes $output }
-            default    { fail "$char::driver: port $port is neither a rail nor A or Y" }
-        }
-    }
-    return "$name [join $nodes] $char::driver"
+    variable driver
+    return "$name [join [nodes $netlist $driver [dict create A $input Y $output]]] $driver"
 }
 
 # Capacitance, in pF, at which the ladder's delays reach delay, between

@@ -348,19 +348,8 @@ proc path_deck {design stages held netlists corner} {
     # Cells, rails tied as the tap cell ties them
     foreach instance [dict get $design instances] {
         lassign $instance name cell pins
-        set nodes {}
-        foreach port [dict get $netlists $cell data ports] {
-            switch -- $port {
-                VPWR - VPB { lappend nodes vpwr }
-                VGND - VNB { lappend nodes 0 }
-                default {
-                    if {![dict exists $pins $port]} {
-                        char::fail "$cell: port $port of the extracted netlist is not a pin of cells/library.tcl"
-                    }
-                    lappend nodes [node $name $port [dict get $pins $port] $held]
-                }
-            }
-        }
+        set map [dict map {pin net} $pins {node $name $pin $net $held}]
+        set nodes [char::nodes [dict get $netlists $cell data] $cell $map]
         lappend lines "X$name [join $nodes] $cell"
     }
 

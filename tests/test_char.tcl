@@ -128,6 +128,8 @@ refused netlist_missing    {char::read_netlist [file join $cases none.spice] eg_
 refused netlist_other_cell {char::read_netlist [file join $cases two_devices.spice] eg_other} "holds no subcircuit"
 set hvt [write hvt.spice [string map {pfet_01v8 pfet_01v8_lvx} [read_text [file join $cases two_devices.spice]]]]
 refused device_unknown     {char::weakest_current [char::read_netlist $hvt eg_test] tt_025C_0v50} "no on-current"
+check   nodes_order        {char::nodes $netlist eg_test {Y y A a}} {a 0 0 vpwr vpwr y}
+refused nodes_unknown_port {char::nodes $netlist eg_test {A a}} "port Y is neither a rail nor a pin"
 refused corner_unknown     {char::corner_info nokit_025C_0v50} "not a corner"
 refused cell_unknown       {char::cell_info eg_none_1} "not in cells/library.tcl"
 
