@@ -68,7 +68,7 @@ Two edges share one shape when, aligned at 50 %, their times differ by at most 0
 
 Each Liberty file carries its corner's two shapes as normalized_driver_waveform groups eg_edge_rise and eg_edge_fall, and every input pin names them as driver_waveform_rise and driver_waveform_fall. `signoff` arcs drives its own simulations with these edges. signoff/eg_nearvt_carrycells.toml declares no `[models] waveform`, because that key would replace both edges of both corners with one shape.
 
-tests/edge_reading.tcl compares the characteriser's input with a direct reading of the chain's waveform, as the time from 80 % to 99 % over the 20 to 80 % time. For the tt rising edge both give 1.017 and for the falling edge 0.885, and a copy of the characteriser that draws the falling edge with the rising shape's times (tests/faults/fall_takes_rise_shape.patch) fails at a ratio of 1.149, outside the test's band of 5 %.
+tests/edge_reading.tcl compares the characteriser's input with a direct reading of the chain's waveform, as the time from 80 % to 99 % over the 20 to 80 % time. In its run of 2026-12-20, for the tt rising edge both give 1.017 and for the falling edge 0.885, and a copy of the characteriser that draws the falling edge with the rising shape's times (tests/faults/fall_takes_rise_shape.patch) fails at a ratio of 1.149, outside the test's band of 5 %.
 
 ### 4.2 Pin capacitance
 
