@@ -88,23 +88,15 @@ proc chain_done {corner folder} {
 # Main
 # ------------------------------------------------------------------------
 
-set output ""
-set corners {}
-for {set k 0} {$k < $argc} {incr k} {
-    set word [lindex $argv $k]
-    if {$word eq "--corner"} {
-        incr k
-        if {$k >= $argc} { usage }
-        lappend corners [lindex $argv $k]
-    } elseif {[string match -* $word] || $output ne ""} {
-        usage
-    } else {
-        set output $word
-    }
-}
-if {$output eq ""} {
+set arguments [char::corner_arguments $argv]
+if {$arguments eq ""} {
     usage
 }
+lassign $arguments corners words
+if {[llength $words] != 1} {
+    usage
+}
+set output [lindex $words 0]
 if {$corners eq ""} {
     set corners [dict keys $corners::corners]
 }
@@ -115,9 +107,7 @@ set folder_root [file join $char::root build char edge]
 foreach corner $corners {
     set folder [file join $folder_root $corner]
     if {[catch {pool::add $folder [chain_deck $corner] [list chain_done $corner]} message options]} {
-        if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-            set message [dict get $options -errorinfo]
-        }
+        set message [char::reason $message $options]
         dict lappend failures $folder_root $message
     }
 }

@@ -23,6 +23,15 @@ proc char::fail {message} {
     return -code error -errorcode {CHAR FAIL} $message
 }
 
+# What to report of a caught error: the message of a refusal by fail, and
+# the whole trace of anything else
+proc char::reason {message options} {
+    if {[dict get $options -errorcode] eq {CHAR FAIL}} {
+        return $message
+    }
+    return [dict get $options -errorinfo]
+}
+
 # A finite number; Tcl takes nan and inf as doubles
 proc char::is_number {value} {
     return [expr {[string is double -strict $value]
@@ -32,6 +41,28 @@ proc char::is_number {value} {
 # ------------------------------------------------------------------------
 # Catalogue and corners
 # ------------------------------------------------------------------------
+
+# Command words to {corners words}: each --corner takes the next word.
+# Returns "" for another option or a --corner with no value.
+proc char::corner_arguments {words} {
+    set corners {}
+    set rest {}
+    for {set k 0} {$k < [llength $words]} {incr k} {
+        set word [lindex $words $k]
+        if {$word eq "--corner"} {
+            incr k
+            if {$k >= [llength $words]} {
+                return ""
+            }
+            lappend corners [lindex $words $k]
+        } elseif {[string match -* $word]} {
+            return ""
+        } else {
+            lappend rest $word
+        }
+    }
+    return [list $corners $rest]
+}
 
 proc char::cell_info {cell} {
     if {![dict exists $library::cells $cell]} {
@@ -475,14 +506,22 @@ proc char::edge_length {corner edge} {
     return [lindex $times end]
 }
 
-# PWL points {time volts ...} of one input edge that starts at start (s)
-# with a 20 to 80 % time of slew (s). A falling edge takes the falling
-# shape, travelled from VDD.
-proc char::edge_points {corner edge start slew vdd} {
+# Points {time share-of-VDD ...} of one input edge in units of its 20 to
+# 80 % time. A falling edge takes the falling shape, travelled from VDD.
+proc char::edge_pairs {corner edge} {
     lassign [edge_shape $corner $edge] shares times
-    set points {}
+    set pairs {}
     foreach share $shares time $times {
-        set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+        lappend pairs $time [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+    }
+    return $pairs
+}
+
+# PWL points {time volts ...} of one input edge that starts at start (s)
+# with a 20 to 80 % time of slew (s)
+proc char::edge_points {corner edge start slew vdd} {
+    set points {}
+    foreach {time level} [edge_pairs $corner $edge] {
         lappend points [format %.9g [expr {$start + $time * $slew}]] \
             [format %.6g [expr {$level * $vdd}]]
     }
@@ -492,10 +531,8 @@ proc char::edge_points {corner edge start slew vdd} {
 # The same points as ngspice expressions of the parameters start and
 # slew, so that alterparam moves them
 proc char::edge_terms {corner edge start slew} {
-    lassign [edge_shape $corner $edge] shares times
     set terms {}
-    foreach share $shares time $times {
-        set level [expr {$edge eq "rise" ? $share : 1.0 - $share}]
+    foreach {time level} [edge_pairs $corner $edge] {
         lappend terms "{$start+[format %.6g $time]*$slew}" "{[format %.6g $level]*vdd}"
     }
     return $terms

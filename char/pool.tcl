@@ -85,9 +85,7 @@ proc pool::finish {channel folder script} {
         }
         job_failed $folder "ngspice failed: [string trim "$first ($message)"] (log: $folder/ngspice.log)"
     } elseif {[catch {uplevel #0 [list {*}$script $folder]} message options]} {
-        if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-            set message [dict get $options -errorinfo]
-        }
+        set message [char::reason $message $options]
         job_failed $folder $message
     }
     start

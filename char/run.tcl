@@ -195,9 +195,7 @@ proc capacitance_done {corner cells folder} {
                 }
             }
         } message options]} {
-            if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-                set message [dict get $options -errorinfo]
-            }
+            set message [char::reason $message $options]
             dict lappend ::failures $unit $message
         }
         pending_done $unit
@@ -216,9 +214,7 @@ proc pending_done {unit} {
     if {[dict get $::results($unit) pending] == 0} {
         if {![dict exists $::failures $unit]} {
             if {[catch {write_tables $unit} message options]} {
-                if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-                    set message [dict get $options -errorinfo]
-                }
+                set message [char::reason $message $options]
                 dict lappend ::failures $unit $message
             }
         }
@@ -366,20 +362,11 @@ proc write_tables {unit} {
 # Main
 # ------------------------------------------------------------------------
 
-set corners {}
-set cells {}
-for {set k 0} {$k < $argc} {incr k} {
-    set word [lindex $argv $k]
-    if {$word eq "--corner"} {
-        incr k
-        if {$k >= $argc} { usage }
-        lappend corners [lindex $argv $k]
-    } elseif {[string match -* $word]} {
-        usage
-    } else {
-        lappend cells $word
-    }
+set arguments [char::corner_arguments $argv]
+if {$arguments eq ""} {
+    usage
 }
+lassign $arguments corners cells
 if {$corners eq "" || $cells eq ""} {
     usage
 }
@@ -392,9 +379,7 @@ foreach corner $corners {
     foreach cell $cells {
         set unit [unit_folder $corner $cell]
         if {[catch {plan $corner $cell} message options]} {
-            if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-                set message [dict get $options -errorinfo]
-            }
+            set message [char::reason $message $options]
             dict lappend failures $unit $message
         } else {
             lappend planned $cell
@@ -406,9 +391,7 @@ foreach corner $corners {
             pool::add $folder [char::capacitance_deck $planned $corner] \
                 [list capacitance_done $corner $planned]
         } message options]} {
-            if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-                set message [dict get $options -errorinfo]
-            }
+            set message [char::reason $message $options]
             dict lappend failures [file dirname $folder] $message
         }
     }

@@ -30,6 +30,7 @@ if {$argc == 2} {
     set root [file normalize [lindex $argv 1]]
 }
 source [file join $root char lib.tcl]
+source [file join $root char pool.tcl]
 
 set cell    eg_inv_1
 set corner  tt_025C_0v50
@@ -123,18 +124,10 @@ proc deck_input {} {
         stop $deck
     }
     set deck [string map [list "\n.endc\n" "\nwrdata input.txt v(in_A)\n.endc\n"] $deck]
-
-    file delete -force $::scratch
-    file mkdir $::scratch
-    set handle [open [file join $::scratch .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
-    set handle [open [file join $::scratch deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
-    if {[catch {exec sh -c $command sh $::scratch} message]} {
-        stop "ngspice failed: $message (log: $::scratch/ngspice.log)"
+    pool::add $::scratch $deck list
+    pool::wait
+    if {[dict size $::failures]} {
+        stop [join [concat {*}[dict values $::failures]] "; "]
     }
     return [file join $::scratch input.txt]
 }

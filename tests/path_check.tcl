@@ -909,9 +909,7 @@ proc main {arguments} {
                     run_sta $netlist $liberty $corner $report
                     compare [file join $folder $corner results.txt] $report
                 } misses options]} {
-                    if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-                        set misses [dict get $options -errorinfo]
-                    }
+                    set misses [char::reason $misses $options]
                     puts "path_check: $corner cannot be judged: $misses"
                     set status 2
                 } elseif {$misses > 0 && $status == 0} {
@@ -927,9 +925,7 @@ proc main {arguments} {
 }
 
 if {[catch {main $argv} status options]} {
-    if {[dict get $options -errorcode] ne {CHAR FAIL}} {
-        set status [dict get $options -errorinfo]
-    }
+    set status [char::reason $status $options]
     puts "path_check: $status"
     exit 2
 }

@@ -68,6 +68,10 @@ refused function_unknown   {char::function_expr {!(A & D)} {A B}} "not an input"
 refused function_dangling  {char::function_expr {A &} {A B}} "not an expression"
 refused function_unclosed  {char::function_expr {!(A & B} {A B}} "not an expression"
 
+check   arguments_mixed    {char::corner_arguments {a --corner tt b --corner ss}} {{tt ss} {a b}}
+check   arguments_none     {char::corner_arguments {}} {{} {}}
+check   arguments_dangling {char::corner_arguments {a --corner}} {}
+check   arguments_other    {char::corner_arguments {--cell a}} {}
 check   vectors_order      {char::vectors {A B}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
 check   when_state         {char::when {A 0 B 1 C 0}} {!A & B & !C}
 
