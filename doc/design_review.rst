@@ -266,14 +266,14 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
      - Test or run
      - Status
    * - CH-5
-     - Tables taken with a straight input ramp were 15 to 18 % fast on a fanout-of-four chain of eg_inv_1. OpenSTA put the third stage's fall at 91.3 ns against 108.0 ns in ngspice at tt, and at 8.75 us against 10.63 us at ss. Near threshold the last fifth of a real edge is slow, and a gate short of the rail conducts several times less.
+     - Tables taken with a straight input ramp were 15 to 18 % fast on a fanout-of-four chain of eg_inv_1. OpenSTA put the third stage's fall at 91.3 ns against 108.0 ns in ngspice at tt, and at 8.75 us against 10.63 us at ss (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 5958c9b, 2026-12-20). Near threshold the last fifth of a real edge is slow, and a gate short of the rail conducts several times less.
      - high
-     - char/edge.tcl reads the rising and falling input edge of the third stage of that chain at each corner, and every table is driven by the edge of its corner and direction, scaled to the slew. The four edges differ by 0.187 of their 20 to 80 % time, beyond the tolerance of 0.03, so each keeps its own shape. Each Liberty file carries its corner's two edges as driver waveforms, which ``signoff`` arcs uses. The configuration declares no ``[models] waveform``, because that key would put one shape on both directions and both corners.
+     - char/edge.tcl reads the rising and falling input edge of the third stage of that chain at each corner, and every table is driven by the edge of its corner and direction, scaled to the slew. The four edges differ by 0.187 of their 20 to 80 % time in char/edge_shapes.txt of the .ci/run of this landing, beyond the tolerance of 0.03, so each keeps its own shape. Each Liberty file carries its corner's two edges as driver waveforms, which ``signoff`` arcs uses. The configuration declares no ``[models] waveform``, because that key would put one shape on both directions and both corners.
      - tests/test_edge.sh: the bench's missing netlist, models and corner, and tests/edge_reading.tcl, which reads the tail of each edge from the chain's waveform and from a characteriser deck, and fails a copy with the falling edge drawn from the rising shape (tests/faults/fall_takes_rise_shape.patch). tests/test_char.tcl puts two shapes 0.0299 and 0.0301 apart. tests/test_path.sh and ``signoff`` arcs in .ci/run.
-     - Covered for eg_inv_1 and eg_nand3_1. The fanout-of-four path is within 1.9 % at both corners. Five stage edges of the mixed path are beyond 5 % at each corner and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
+     - Covered for eg_inv_1 and eg_nand3_1. In tests/test_path.sh of the .ci/run of this landing, the fanout-of-four path is within 1.9 % at both corners. Five stage edges of the mixed path are beyond 5 % at each corner and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
    * - CH-6
-     - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long. In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
+     - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long (tests/path_check.tcl with the Liberty of commit 48ae7d1, 2026-12-20). In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
      - high
-     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between six reference capacitors and given by edge. It is 0.83 to 0.92 of the charge over the swing. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
+     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between six reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.83 to 0.92 of the charge over the swing. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
      - tests/test_char.tcl: a pin between rungs, on the first and last rung, just outside the ladder at either end, and falling, short and garbled ladders. tests/test_char.sh: a copy whose ladder starts above the pin, which fails the cell. tests/test_path.sh on the fanout-of-four path.
      - Covered for eg_inv_1 and eg_nand3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5 %.

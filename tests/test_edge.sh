@@ -55,6 +55,31 @@ tree=$(copy fall_takes_rise_shape)
 expect 0 "" patch -p1 -d "$tree" -i "$PWD/tests/faults/fall_takes_rise_shape.patch"
 expect 1 "FAIL fall edge"            tclsh tests/edge_reading.tcl $chain $tree
 
+# wave FILE RISE FALL: a waveform whose edges take RISE and FALL from 80 %
+# to 99 % over their 20 to 80 % time, with a sample every 0.01 s
+wave() {
+    awk -v rise="$2" -v fall="$3" 'function level(t, a, r) {
+            if (t < a) return 0
+            if (t < a + 1) return 0.1 + 0.3 * (t - a)
+            if (t < a + 1 + r / 0.95) return 0.4 + 0.095 * (t - a - 1) / r
+            return 0.5
+        }
+        BEGIN { for (k = 0; k <= 1000; k++) { t = k / 100
+            v = t < 5 ? level(t, 1, rise) : 0.5 - level(t, 6, fall)
+            printf "%.6e %.6e\n", t, v } }' >"$1"
+}
+
+# The deck's tails, 1.0166 rising and 0.8846 falling, against readings
+# just inside and just past the 5 % band
+wave $scratch/rise_inside.txt 0.9684 0.8846
+wave $scratch/rise_past.txt 0.9677 0.8846
+wave $scratch/fall_inside.txt 1.0166 0.9287
+wave $scratch/fall_past.txt 1.0166 0.9294
+expect 0 "edge_reading: 0 problems"  tclsh tests/edge_reading.tcl $scratch/rise_inside.txt
+expect 1 "FAIL rise edge"            tclsh tests/edge_reading.tcl $scratch/rise_past.txt
+expect 0 "edge_reading: 0 problems"  tclsh tests/edge_reading.tcl $scratch/fall_inside.txt
+expect 1 "FAIL fall edge"            tclsh tests/edge_reading.tcl $scratch/fall_past.txt
+
 head -n 50 $chain >$scratch/short.txt
 expect 1 "too few for an edge"       tclsh tests/edge_reading.tcl $scratch/short.txt
 sed '200s/e-0/x-0/' $chain >$scratch/garbled.txt

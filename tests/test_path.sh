@@ -136,6 +136,22 @@ expect 1 "stage2: OpenSTA gives a fall on a rise of in, ngspice a rise" \
     "${check[@]}" compare $results $scratch/edges.txt
 expect 1 "not one of corner $tt"     "${check[@]}" compare $results $scratch/mixed/$ss/sta.txt
 
+# ngspice delays equal to OpenSTA's but for stage1's fall, which puts
+# OpenSTA just inside and just past 5 % on either side
+for case in "1.0499 0" "1.0501 1" "0.9501 0" "0.9499 1"; do
+    read -r ratio status <<<"$case"
+    awk -v corner=$tt -v ratio="$ratio" '
+        FNR == NR { if ($1 == corner) timed[$2 "/" $6] = $8; next }
+        $1 == "stage" { key = $2 "/" $8
+                        $9 = sprintf("%.6f", key == "stage1/fall" ? timed[key] / ratio : timed[key]) }
+        { print }' $scratch/mixed.txt $results >$scratch/bound_$ratio.txt
+    if ((status)); then
+        expect 1 "stage1 .* fall .* FAIL"  "${check[@]}" compare $scratch/bound_$ratio.txt $report
+    else
+        expect 0 "at $tt, 12 stage edges, 0 beyond" "${check[@]}" compare $scratch/bound_$ratio.txt $report
+    fi
+done
+
 # Results
 grep -v '^stage stage3 .* rise fall ' $results >$scratch/stage_gone.txt
 sed '/^stage stage6 .* rise rise /{p;s/stage6/stage7/}' $results >$scratch/stage_extra.txt

@@ -56,7 +56,7 @@ Each leakage state is repeated at gmin = 1e-24 S and refused if it moves by more
 
 Near threshold the last fifth of an edge is slow, because a gate 50 mV short of the rail conducts several times less. A straight ramp therefore gave delays 15 to 18 % short of ngspice on a chain of cells (doc/design_review.rst, CH-5). The edge bench char/edge.tcl runs a chain of five extracted eg_inv_1 at a fanout of four at each corner, from `make edges`. It reads the input of the third stage at 21 shares of the swing, from 0.1 % to 99.9 %, and writes char/edge_shapes.txt with each edge's times in units of its own 20 to 80 % time.
 
-Two edges share one shape when, aligned at 50 %, their times differ by at most 0.03 units at every share from 1 % to 99 %. The four edges differ by up to 0.187 units (the rising edge at tt against the falling edge at ss, at 95 % of the swing), so each corner and direction keeps its own shape. In a one-off run on 2026-12-20, an eg_inv_1 driving four of its kind at the middle slew changed its delay by 3.9 % when the tt rising shape, 0.12 units from the mean of the four, replaced that mean, which puts the tolerance near 1 % of delay. The table below gives the time of each shape after its 50 % point, in slews.
+Two edges share one shape when, aligned at 50 %, their times differ by at most 0.03 units at every share from 1 % to 99 %. In char/edge_shapes.txt, written by `make edges` in .ci/run on 2026-12-20, the four edges differ by up to 0.187 units (the rising edge at tt against the falling edge at ss, at 95 % of the swing), so each corner and direction keeps its own shape. In a one-off run on 2026-12-20, an eg_inv_1 driving four of its kind at the middle slew changed its delay by 3.9 % when the tt rising shape, 0.12 units from the mean of the four, replaced that mean, which puts the tolerance near 1 % of delay. The table below gives the time of each shape of that file after its 50 % point, in slews.
 
 | Share | tt rise | tt fall | ss rise | ss fall | Straight ramp |
 |---|---|---|---|---|---|
