@@ -117,6 +117,7 @@ unit: cells sweep
 	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
 	bash tests/test_path.sh
+	bash tests/test_stack.sh
 
 pins:
 	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)

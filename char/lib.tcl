@@ -892,17 +892,17 @@ proc char::results {log word keys count} {
 
 # Share by which a leakage moved between the two gmin values; refused
 # past max_move
-proc char::leakage_move {what watts watts_low} {
+proc char::leakage_move {what value value_low} {
     variable max_move
     variable gmin
     variable gmin_low
-    if {![is_number $watts] || ![is_number $watts_low]} {
-        fail "$what: leakage '$watts' or '$watts_low' is not a number"
+    if {![is_number $value] || ![is_number $value_low]} {
+        fail "$what: leakage '$value' or '$value_low' is not a number"
     }
-    if {$watts <= 0} {
-        fail "$what: VPWR sinks current ([format %.4g $watts] W)"
+    if {$value <= 0} {
+        fail "$what: the leakage reading is not positive ([format %.4g $value])"
     }
-    set moved [expr {abs($watts_low - $watts) / $watts}]
+    set moved [expr {abs($value_low - $value) / $value}]
     if {$moved > $max_move} {
         fail [format "%s: leakage moved %.2f %% between gmin %g and %g, more than %g %%" \
             $what [expr {$moved * 100}] $gmin $gmin_low [expr {$max_move * 100}]]

@@ -53,7 +53,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - gmin = 1e-21 S in every simulation, a repeat at 1e-24 S refused beyond 2 %, and states under 0.5 fA named as unresolved.
      - Characteriser test on eg_inv_1 at both gmin values, and the arcs leakage items at ss.
-     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of both cells pass at ss. Open for the other nine cells (rows ``arcs:CELL``).
+     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of both cells pass at ss. The stack bench stack_nand3 repeats each of its states at 1e-24 S and names those under 0.5 fA as unresolved, and tests/test_stack.sh fails a log whose state moves by 2.1 %. Open for the other nine cells (rows ``arcs:CELL``).
    * - DR-7
      - The supply search read gmin and the most favourable temperature, and divided by zero at 0 V.
      - high

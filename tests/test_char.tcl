@@ -101,7 +101,7 @@ check   move_inside        {format %.4f [char::leakage_move case 1.0e-12 1.019e-
 refused move_past_up       {char::leakage_move case 1.0e-12 1.021e-12} "moved 2.10 %"
 refused move_past_down     {char::leakage_move case 1.0e-12 0.979e-12} "moved 2.10 %"
 refused move_past_reversed {char::leakage_move case 1.021e-12 1.0e-12} "moved 2.06 %"
-refused move_negative      {char::leakage_move case -1.0e-15 -1.0e-15} "VPWR sinks current"
+refused move_negative      {char::leakage_move case -1.0e-15 -1.0e-15} "reading is not positive"
 refused move_garbled       {char::leakage_move case 1.0e-12 nan} "not a number"
 check   unresolved_below   {char::leakage_status 0.49e-15} unresolved
 check   resolved_above     {char::leakage_status 0.51e-15} resolved

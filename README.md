@@ -108,7 +108,17 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 
 Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. The fall of eg_nand3_1 is 1.8 times its rise at tt, because its pull-down is a three-high stack.
 
-## 5. Use
+## 5. Studies
+
+The leakage studies run as `signoff` benches under benches/, each an ngspice deck that `signoff` runs on the extracted cells with a post script that prints the figures. Their reports are in doc/.
+
+| Bench | Study | Report |
+|---|---|---|
+| stack_nand3 | pull-down leakage and internal node voltages of eg_nand3_1 with one, two and three nFETs off, at operating points repeated at both gmin values | doc/stack_effect.rst |
+
+The specification's stack factor, leakage_ratio_1off_2off, is the least pull-down leakage with one device off over the greatest with two off. In `signoff sim` on 2026-12-20 it is 2.506 at tt_025C_0v50. At ss_n40C_0v50 every state lies below 0.5 fA, so no ratio is given there. tests/stack_estimate.tcl compares the vector with A and B off with a two-device subthreshold estimate built from a single-device sweep.
+
+## 6. Use
 
 The commands below run from the repository root.
 
@@ -122,6 +132,7 @@ The commands below run from the repository root.
 | `make liberty` | writes build/lib/eg_nearvt_carrycells__CORNER.lib from the tables |
 | `make verilog` | writes build/verilog/CELL.v from the tt Liberty file |
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
+| `signoff sim signoff/eg_nearvt_carrycells.toml stack_nand3 --corner CORNER` | runs the stack bench at one corner and prints its figures |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and edge shapes over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
@@ -130,7 +141,7 @@ The commands below run from the repository root.
 
 The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
-## 6. Repository
+## 7. Repository
 
 The folders are listed below. Nothing under build/ is committed.
 
@@ -141,5 +152,6 @@ The folders are listed below. Nothing under build/ is committed.
 | char/ | the edge bench and its shapes, the characterisation runner, the Liberty writer and the Verilog generator |
 | lib/ | the Liberty file of each corner |
 | signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
-| doc/ | design review table |
+| benches/ | ngspice benches of the leakage studies and their post scripts |
+| doc/ | design review table and study reports |
 | tests/ | the project's own tests and checks, the PCell sweep, their cases and planted faults |
