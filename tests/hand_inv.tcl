@@ -9,6 +9,7 @@ if {![info exists env(PDK_ROOT)]} {
 }
 source [file join $root char lib.tcl]
 source [file join $root char liberty_read.tcl]
+source [file join $root tests lib.tcl]
 
 set cell    eg_inv_1
 set corner  tt_025C_0v50
@@ -34,19 +35,6 @@ proc stop {message} {
     puts "hand_inv: $message"
     puts "hand_inv: cannot run, so nothing was checked"
     exit 1
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc numbers {text context} {
@@ -263,42 +251,19 @@ proc device_deck {netlist info} {
     return [join $lines \n]\n
 }
 
-proc read_results {log} {
+# Every case of the test shares one netlist, so the runs after the first
+# reuse its results.
+proc simulate {deck} {
     set keys {}
     foreach role {down up} {
         foreach label {off on_full on_half junction overlap} {
             lappend keys ${role}_$label
         }
     }
-    if {[catch {char::results $log result $keys 1} found]} {
+    if {[catch {tests::simulate $::scratch $deck result $keys} found]} {
         stop $found
     }
-    return [dict map {key value} $found {lindex $value 0}]
-}
-
-# The simulation depends only on the devices and the models, so a deck
-# identical to the last one reuses its results. Every case of the test
-# shares one netlist and would otherwise load the models again.
-proc simulate {deck} {
-    set folder $::scratch
-    set saved [file join $folder results.txt]
-    set deck_path [file join $folder deck.sp]
-    if {[file readable $saved] && [file readable $deck_path]
-            && [read_text $deck_path] eq $deck} {
-        return [list [read_text $saved] "reused from $folder"]
-    }
-
-    file mkdir $folder
-    file delete $saved
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_text $deck_path $deck
-    set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
-    if {[catch {exec sh -c $command sh $folder} message]} {
-        stop "ngspice failed: $message (log: $folder/ngspice.log)"
-    }
-    set found [read_results [file join $folder ngspice.log]]
-    write_text $saved $found
-    return [list $found "simulated in $folder"]
+    return $found
 }
 
 # ------------------------------------------------------------------------

@@ -9,6 +9,7 @@ if {![info exists env(PDK_ROOT)]} {
 }
 source [file join $root char lib.tcl]
 source [file join $root char pool.tcl]
+source [file join $root tests lib.tcl]
 
 # The path runs from port in to port out. Every other input port is held
 # at VDD, in ngspice by the rail and in OpenSTA by case analysis.
@@ -26,19 +27,6 @@ proc usage {} {
     puts stderr "       tclsh tests/path_check.tcl compare RESULTS REPORT"
     puts stderr "       tclsh tests/path_check.tcl run NETLIST.v OUTFOLDER LIBERTY..."
     exit 2
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc middle {list} {
@@ -63,7 +51,7 @@ proc read_verilog {path} {
     if {![file readable $path]} {
         char::fail "cannot read netlist $path"
     }
-    set text [read_text $path]
+    set text [tests::read_text $path]
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {//[^\n]*} $text " " text
     set text [string trim $text]
@@ -409,7 +397,7 @@ proc simulation_done {netlist design stages corner keys folder} {
                 [format %.6g [expr {$delay * 1e9}]] [format %.6g [expr {$output_slew * 1e9}]]]
         }
     }
-    write_text [file join $folder results.txt] [join $lines \n]\n
+    tests::write_text [file join $folder results.txt] [join $lines \n]\n
 }
 
 # Waits for the pool; any failed run fails the step
@@ -461,7 +449,7 @@ proc run_sta {netlist liberty corner outfile} {
         "}"
     set script [file rootname $outfile].tcl
     file mkdir [file dirname $outfile]
-    write_text $script [join $lines \n]\n
+    tests::write_text $script [join $lines \n]\n
 
     set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
     foreach line [split $output \n] {
@@ -472,7 +460,7 @@ proc run_sta {netlist liberty corner outfile} {
     if {$status} {
         char::fail "OpenSTA on $liberty failed: [lindex [split $output \n] end]"
     }
-    write_text $outfile $output\n
+    tests::write_text $outfile $output\n
 }
 
 # ------------------------------------------------------------------------
@@ -486,7 +474,7 @@ proc read_results {path} {
     }
     set result [dict create stages {}]
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [tests::read_text $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
@@ -576,7 +564,7 @@ proc read_report {path} {
     set result [dict create units {} paths {}]
     set state top
     set number 0
-    foreach line [split [string trimright [read_text $path] \n] \n] {
+    foreach line [split [string trimright [tests::read_text $path] \n] \n] {
         incr number
         set trimmed [regsub -all {\s+} [string trim $line] " "]
         set where "$path:$number"
@@ -840,7 +828,7 @@ proc liberty_corner {liberty} {
     if {![file readable $liberty]} {
         char::fail "cannot read Liberty file $liberty"
     }
-    if {![regexp {library\s*\(\s*"?[^"\s)]*__([^"\s)]+)"?\s*\)} [read_text $liberty] -> corner]} {
+    if {![regexp {library\s*\(\s*"?[^"\s)]*__([^"\s)]+)"?\s*\)} [tests::read_text $liberty] -> corner]} {
         char::fail "$liberty: no library name ending in __CORNER"
     }
     char::corner_info $corner

@@ -8,6 +8,7 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 source [file join $root char lib.tcl]
+source [file join $root tests lib.tcl]
 
 set cell    eg_nand3_1
 set corner  tt_025C_0v50
@@ -36,19 +37,6 @@ proc stop {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------
@@ -59,7 +47,7 @@ proc read_figures {path names} {
         stop "cannot read the bench's figures $path"
     }
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [tests::read_text $path] \n] {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
@@ -145,31 +133,13 @@ proc device_deck {device info} {
     return [join $lines \n]\n
 }
 
-# A deck identical to the last one reuses its results, so that the cases
-# of the test load the models once.
 proc simulate {deck} {
-    set folder $::scratch
-    set saved [file join $folder results.txt]
-    set deck_path [file join $folder deck.sp]
-    if {[file readable $saved] && [file readable $deck_path]
-            && [read_text $deck_path] eq $deck} {
-        return [list [read_text $saved] "reused from $folder"]
-    }
-
-    file mkdir $folder
-    file delete $saved
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_text $deck_path $deck
-    set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
-    if {[catch {exec sh -c $command sh $folder} message]} {
-        stop "ngspice failed: $message (log: $folder/ngspice.log)"
-    }
-    if {[catch {char::results [file join $folder ngspice.log] result {base gate drain body} 1} found]} {
+    set keys {base gate drain body}
+    if {[catch {tests::simulate $::scratch $deck result $keys} found]} {
         stop $found
     }
-    set currents [dict map {key value} $found {expr {abs([lindex $value 0])}}]
-    write_text $saved $currents
-    return [list $currents "simulated in $folder"]
+    lassign $found currents origin
+    return [list [dict map {key value} $currents {expr {abs($value)}}] $origin]
 }
 
 # ------------------------------------------------------------------------

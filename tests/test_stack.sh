@@ -46,12 +46,17 @@ sed 's/gmin_low\.ab 100e-15/gmin_low.ab 102.1e-15/' $cases/ordered.log >$scratch
 expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $scratch/moved_inside.log
 expect 1 "moved 2.10 %"                      "${post[@]}" $scratch/moved_past.log
 
+# The output just inside and past 10 % of VDD from the rail
+sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.451/' $cases/ordered.log >$scratch/output_inside.log
+sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.449/' $cases/ordered.log >$scratch/output_past.log
+expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $scratch/output_inside.log
+expect 1 "state b: Y is at 0.449 V, not high" "${post[@]}" $scratch/output_past.log
+
 # Logs that cannot be read
 sed 's/gmin\.ac 120e-15/gmin.ac 12O.0e-15/' $cases/ordered.log >$scratch/garbled.log
 sed '/gmin_low\.bc/d' $cases/ordered.log >$scratch/missing_state.log
 sed '/^supply/d' $cases/ordered.log >$scratch/missing_supply.log
 sed 's/^\(stack gmin\.abc\) .*/&\n\1 50e-15 1e-15 -51e-15 0.0485 0.016 0.5/' $cases/ordered.log >$scratch/twice.log
-sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.02/' $cases/ordered.log >$scratch/output_low.log
 sed 's/gmin\.ab 100e-15/gmin.ab -100e-15/' $cases/ordered.log >$scratch/negative.log
 { cat $cases/ordered.log; echo "Error: no such vector"; } >$scratch/error.log
 expect 1 "cannot read\|no ngspice log"       "${post[@]}" $scratch/missing.log
@@ -59,7 +64,6 @@ expect 1 "not a number"                      "${post[@]}" $scratch/garbled.log
 expect 1 "no result for stack gmin_low.bc"   "${post[@]}" $scratch/missing_state.log
 expect 1 "no result for supply vdd"          "${post[@]}" $scratch/missing_supply.log
 expect 1 "appears twice"                     "${post[@]}" $scratch/twice.log
-expect 1 "state b: Y is at 0.02 V, not high" "${post[@]}" $scratch/output_low.log
 expect 1 "reading is not positive"           "${post[@]}" $scratch/negative.log
 expect 1 "ngspice reported"                  "${post[@]}" $scratch/error.log
 expect 2 "usage"                             env -u SIGNOFF_DIR "${post[@]}" a b
@@ -79,6 +83,17 @@ for name in n1_off_ab_mv leakage_off_ab_fa leakage_ratio_1off_2off; do
 done
 awk '$1 == "leakage_ratio_1off_2off" { $3 = 1 / $3 } { print }' $scratch/figures.txt >$scratch/inverted.txt
 expect 1 "FAIL one off over two off"         "${check[@]}" $scratch/inverted.txt $netlist
+
+# The band just inside and past either end, from the estimate of n1
+estimate=$("${check[@]}" $scratch/figures.txt $netlist | awk '/n1 with A and B off/ { print $8 }')
+for factor in 1.299 1.301 0.7700 0.7685; do
+    awk -v estimate="$estimate" -v factor=$factor \
+        '$1 == "n1_off_ab_mv" { $3 = estimate * factor } { print }' $scratch/figures.txt >$scratch/band_$factor.txt
+done
+expect 0 "stack_estimate: 0 problems"        "${check[@]}" $scratch/band_1.299.txt $netlist
+expect 1 "FAIL n1 with A and B off"          "${check[@]}" $scratch/band_1.301.txt $netlist
+expect 0 "stack_estimate: 0 problems"        "${check[@]}" $scratch/band_0.7700.txt $netlist
+expect 1 "FAIL n1 with A and B off"          "${check[@]}" $scratch/band_0.7685.txt $netlist
 
 # Estimates that cannot run
 sed 's/^n1_off_ab_mv = .*/n1_off_ab_mv = 3x.2/' $scratch/figures.txt >$scratch/figures_garbled.txt

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------
+# lib.tcl   file and ngspice helpers of the project's tests
+# ------------------------------------------------------------------------
+
+namespace eval tests {}
+
+proc tests::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc tests::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Runs deck in folder and returns {results origin}, where results maps each
+# key of the lines "word key value" to its value. A deck identical to the
+# last one in folder reuses its results, so that the cases of a test load
+# the models once.
+proc tests::simulate {folder deck word keys} {
+    set saved [file join $folder results.txt]
+    set deck_path [file join $folder deck.sp]
+    if {[file readable $saved] && [file readable $deck_path]
+            && [read_text $deck_path] eq $deck} {
+        return [list [read_text $saved] "reused from $folder"]
+    }
+
+    file mkdir $folder
+    file delete $saved
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_text $deck_path $deck
+    set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
+    if {[catch {exec sh -c $command sh $folder} message]} {
+        char::fail "ngspice failed: $message (log: $folder/ngspice.log)"
+    }
+    set found [char::results [file join $folder ngspice.log] $word $keys 1]
+    set results [dict map {key value} $found {lindex $value 0}]
+    write_text $saved $results
+    return [list $results "simulated in $folder"]
+}
