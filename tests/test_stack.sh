@@ -31,34 +31,34 @@ expect 0 "no leakage_ratio_1off_2off"        "${post[@]}" $ss
 expect 0 "state off_abc is unresolved"       "${post[@]}" $ss
 
 # Least and greatest in both orders, and the resolution threshold
-expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $cases/ordered.log
-expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $cases/reordered.log
-expect 0 "leakage_ratio_2off_3off = 1.6000"  "${post[@]}" $cases/ordered.log
-sed 's/gmin\(_low\)\?\.bc 80e-15/gmin\1.bc 0.49e-15/' $cases/ordered.log >$scratch/below.log
-sed 's/gmin\(_low\)\?\.bc 80e-15/gmin\1.bc 0.51e-15/' $cases/ordered.log >$scratch/above.log
+expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $cases/ordered.out
+expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $cases/reordered.out
+expect 0 "leakage_ratio_2off_3off = 1.6000"  "${post[@]}" $cases/ordered.out
+sed 's/gmin\(_low\)\?\.bc 80e-15/gmin\1.bc 0.49e-15/' $cases/ordered.out >$scratch/below.log
+sed 's/gmin\(_low\)\?\.bc 80e-15/gmin\1.bc 0.51e-15/' $cases/ordered.out >$scratch/above.log
 expect 0 "state off_bc is unresolved"        "${post[@]}" $scratch/below.log
 expect 0 "no leakage_ratio_1off_2off"        "${post[@]}" $scratch/below.log
 expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $scratch/above.log
 
 # The gmin repeat just inside and past 2 %
-sed 's/gmin_low\.ab 100e-15/gmin_low.ab 101.9e-15/' $cases/ordered.log >$scratch/moved_inside.log
-sed 's/gmin_low\.ab 100e-15/gmin_low.ab 102.1e-15/' $cases/ordered.log >$scratch/moved_past.log
+sed 's/gmin_low\.ab 100e-15/gmin_low.ab 101.9e-15/' $cases/ordered.out >$scratch/moved_inside.log
+sed 's/gmin_low\.ab 100e-15/gmin_low.ab 102.1e-15/' $cases/ordered.out >$scratch/moved_past.log
 expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $scratch/moved_inside.log
 expect 1 "moved 2.10 %"                      "${post[@]}" $scratch/moved_past.log
 
 # The output just inside and past 10 % of VDD from the rail
-sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.451/' $cases/ordered.log >$scratch/output_inside.log
-sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.449/' $cases/ordered.log >$scratch/output_past.log
+sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.451/' $cases/ordered.out >$scratch/output_inside.log
+sed 's/^\(stack gmin\.b .*\) 0\.5$/\1 0.449/' $cases/ordered.out >$scratch/output_past.log
 expect 0 "leakage_ratio_1off_2off = 1.6667"  "${post[@]}" $scratch/output_inside.log
 expect 1 "state b: Y is at 0.449 V, not high" "${post[@]}" $scratch/output_past.log
 
 # Logs that cannot be read
-sed 's/gmin\.ac 120e-15/gmin.ac 12O.0e-15/' $cases/ordered.log >$scratch/garbled.log
-sed '/gmin_low\.bc/d' $cases/ordered.log >$scratch/missing_state.log
-sed '/^supply/d' $cases/ordered.log >$scratch/missing_supply.log
-sed 's/^\(stack gmin\.abc\) .*/&\n\1 50e-15 1e-15 -51e-15 0.0485 0.016 0.5/' $cases/ordered.log >$scratch/twice.log
-sed 's/gmin\.ab 100e-15/gmin.ab -100e-15/' $cases/ordered.log >$scratch/negative.log
-{ cat $cases/ordered.log; echo "Error: no such vector"; } >$scratch/error.log
+sed 's/gmin\.ac 120e-15/gmin.ac 12O.0e-15/' $cases/ordered.out >$scratch/garbled.log
+sed '/gmin_low\.bc/d' $cases/ordered.out >$scratch/missing_state.log
+sed '/^supply/d' $cases/ordered.out >$scratch/missing_supply.log
+sed 's/^\(stack gmin\.abc\) .*/&\n\1 50e-15 1e-15 -51e-15 0.0485 0.016 0.5/' $cases/ordered.out >$scratch/twice.log
+sed 's/gmin\.ab 100e-15/gmin.ab -100e-15/' $cases/ordered.out >$scratch/negative.log
+{ cat $cases/ordered.out; echo "Error: no such vector"; } >$scratch/error.log
 expect 1 "cannot read\|no ngspice log"       "${post[@]}" $scratch/missing.log
 expect 1 "not a number"                      "${post[@]}" $scratch/garbled.log
 expect 1 "no result for stack gmin_low.bc"   "${post[@]}" $scratch/missing_state.log
