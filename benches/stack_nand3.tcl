@@ -115,7 +115,7 @@ proc stack::report {log} {
     foreach {fewer more} {1off 2off 2off 3off} {
         lassign [ratio $leakage $fewer $more] value unresolved
         if {$value eq ""} {
-            lappend lines "stack_nand3: no leakage_ratio_${fewer}_$more, because [join $unresolved {, }] are unresolved"
+            lappend lines "stack_nand3: no leakage_ratio_${fewer}_$more, because these states are unresolved: [join $unresolved {, }]"
         } else {
             lappend lines [format "leakage_ratio_%s_%s = %.4f" $fewer $more $value]
         }

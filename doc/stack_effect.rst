@@ -8,7 +8,7 @@ The pull-down of eg_nand3_1 is a stack of three sky130_fd_pr__nfet_01v8_lvt devi
 
 The bench stack_nand3 (benches/stack_nand3.sp) holds one copy of the extracted eg_nand3_1 for each of the seven vectors, each on its own VPWR, VGND and VNB sources at 0.5 V and 0 V, with VPB on VPWR. Every figure is a DC operating point, because the internal nodes of an off stack settle in far longer than a transient would run. The operating points use gmin = 1e-21 S and abstol = 1e-24 A, and each is repeated at gmin = 1e-24 S. benches/stack_nand3.tcl reads the log and refuses the run if a state's leakage moves by more than 2 % between the two, if any output is not within 10 % of VDD, or if a reading is missing or not a number.
 
-The pull-down leakage is the current into the VGND source, which carries the channel current of the stack alone. The VPWR source is not used for it. In both runs below, VPWR read 21 to 35 aA more than VGND and VNB took together, while the input sources carried no current, so the supply reading holds an error of that size. A state below 0.5 fA is named as unresolved, and a ratio that would use one is not given.
+The pull-down leakage is the current into the VGND source, which carries the channel current of the stack alone. The VPWR source is not used for it. In both runs below, VPWR read 21 to 35 aA more than VGND and VNB took together. In a one-off copy of each run's deck that also printed the input sources, they carried no current, so the supply reading holds an error of that size. A state below 0.5 fA is named as unresolved, and a ratio that would use one is not given.
 
 2. Results
 ----------
