@@ -267,27 +267,6 @@ proc simulate {deck} {
 }
 
 # ------------------------------------------------------------------------
-# Comparisons
-# ------------------------------------------------------------------------
-
-proc compare {label estimate table unit band} {
-    if {$estimate <= 0} {
-        puts [format "FAIL %-10s estimate %.4g %s is not positive" $label $estimate $unit]
-        incr ::problems
-        return
-    }
-    set ratio [expr {$table / $estimate}]
-    set line [format "%-10s estimate %9.4g %s   table %9.4g %s   ratio %.3f" \
-        $label $estimate $unit $table $unit $ratio]
-    if {$ratio < 1.0 / $band || $ratio > $band} {
-        puts [format "FAIL %s, outside %.3f to %.3f" $line [expr {1.0 / $band}] $band]
-        incr ::problems
-    } else {
-        puts "     $line"
-    }
-}
-
-# ------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------
 
@@ -312,8 +291,8 @@ puts "hand_inv: $cell at $corner, operating points $origin"
 # Leakage of the off device, in pW
 foreach {when role} {!A down A up} {
     set current [expr {abs([dict get $currents ${role}_off])}]
-    compare "leakage $when" [expr {$current * $vdd * 1e12}] \
-        [dict get $liberty leakage $when] pW $leakage_band
+    incr problems [tests::compare "leakage $when" [expr {$current * $vdd * 1e12}] \
+        [dict get $liberty leakage $when] table pW $leakage_band]
 }
 
 # Drain junctions and gate overlaps of both devices load Y. They are taken
@@ -349,7 +328,7 @@ foreach {kind role} {cell_fall down cell_rise up} {
     puts [format "     %-10s by %s at slew %g ns, load %g pF: C %.4g fF, I %.4g nA" \
         $kind [lindex [dict get $netlist $role] 2] $slew $load \
         [expr {$total * 1e15}] [expr {$current * 1e9}]]
-    compare $kind $estimate [dict get $liberty delay $kind] ns $delay_band
+    incr problems [tests::compare $kind $estimate [dict get $liberty delay $kind] table ns $delay_band]
 }
 
 puts "hand_inv: $problems problems"

@@ -42,3 +42,21 @@ proc tests::simulate {folder deck word keys} {
     write_text $saved $results
     return [list $results "simulated in $folder"]
 }
+
+# Prints value against estimate and returns 1 where their ratio lies
+# outside 1 / band to band, or the estimate is not positive
+proc tests::compare {label estimate value name unit band} {
+    if {$estimate <= 0} {
+        puts [format "FAIL %-24s estimate %.4g %s is not positive" $label $estimate $unit]
+        return 1
+    }
+    set ratio [expr {$value / $estimate}]
+    set line [format "%-24s estimate %9.4g %s   %s %9.4g %s   ratio %.3f" \
+        $label $estimate $unit $name $value $unit $ratio]
+    if {$ratio < 1.0 / $band || $ratio > $band} {
+        puts [format "FAIL %s, outside %.3f to %.3f" $line [expr {1.0 / $band}] $band]
+        return 1
+    }
+    puts "     $line"
+    return 0
+}

@@ -183,19 +183,6 @@ proc estimate {currents vdd temp} {
         node $node stack $stack single $base]
 }
 
-proc compare {label estimate bench unit} {
-    global band
-    set ratio [expr {$bench / $estimate}]
-    set line [format "%-24s estimate %9.4g %s   bench %9.4g %s   ratio %.3f" \
-        $label $estimate $unit $bench $unit $ratio]
-    if {$ratio < 1.0 / $band || $ratio > $band} {
-        puts [format "FAIL %s, outside %.3f to %.3f" $line [expr {1.0 / $band}] $band]
-        incr ::problems
-    } else {
-        puts "     $line"
-    }
-}
-
 # ------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------
@@ -217,12 +204,12 @@ puts [format "     slope %.4g /V, body %.4g /V, DIBL %.4g /V, vT %.4g mV" \
     [dict get $result gate] [dict get $result body] [dict get $result drain] \
     [expr {[dict get $result thermal] * 1e3}]]
 
-compare "n1 with A and B off" [expr {[dict get $result node] * 1e3}] \
-    [dict get $figures n1_off_ab_mv] mV
-compare "leakage, A and B off" [expr {[dict get $result stack] * 1e15}] \
-    [dict get $figures leakage_off_ab_fa] fA
-compare "one off over two off" [expr {[dict get $result single] / [dict get $result stack]}] \
-    [dict get $figures leakage_ratio_1off_2off] ""
+incr problems [tests::compare "n1 with A and B off" [expr {[dict get $result node] * 1e3}] \
+    [dict get $figures n1_off_ab_mv] bench mV $band]
+incr problems [tests::compare "leakage, A and B off" [expr {[dict get $result stack] * 1e15}] \
+    [dict get $figures leakage_off_ab_fa] bench fA $band]
+incr problems [tests::compare "one off over two off" [expr {[dict get $result single] / [dict get $result stack]}] \
+    [dict get $figures leakage_ratio_1off_2off] bench "" $band]
 
 puts "stack_estimate: $problems problems"
 exit [expr {$problems ? 1 : 0}]
