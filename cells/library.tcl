@@ -25,3 +25,13 @@ library::cell eg_nand3_1 \
     inputs  {A B C} \
     outputs {Y {!(A & B & C)}} \
     kit     sky130_fd_sc_hd__nand3_1
+
+library::cell eg_a21oi_1 \
+    inputs  {A1 A2 B1} \
+    outputs {Y {!((A1 & A2) | B1)}} \
+    kit     sky130_fd_sc_hd__a21oi_1
+
+library::cell eg_maj3_1 \
+    inputs  {A B C} \
+    outputs {X {(A & B) | (A & C) | (B & C)}} \
+    kit     sky130_fd_sc_hd__maj3_1

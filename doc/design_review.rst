@@ -28,8 +28,8 @@ The first table gives the twelve findings of the plan review, as the review stat
      - Magic grows lvtn 0.055 um above the VGND rail, so flipped rows put two lvtn shapes 0.11 um apart (lvtn.2, 0.38 um).
      - high
      - The row frame draws lvtn with MASKHINTS_LVTN across the full cell width. It starts 0.19 um above the VGND centre line rather than on it, and every nFET gate starts 0.37 um above it, so Magic's own lvtn around a gate never reaches below the hint. Section 3 gives the reason for the 0.19 um.
-     - ``signoff`` abutment (rows_2.72um, every pair and flip of eg_inv_1 and eg_nand3_1 with the kit's cells) and drc of both cells.
-     - Covered for eg_inv_1 and eg_nand3_1. The routed block's DRC is open (row ``routed:run``).
+     - ``signoff`` abutment (rows_2.72um, every pair and flip of the drawn cells with the kit's cells) and drc of each cell.
+     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. The routed block's DRC is open (row ``routed:run``).
    * - DR-3
      - extract_fa absorbed every XOR and majority, so four cells were never placed.
      - high
@@ -53,7 +53,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - gmin = 1e-21 S in every simulation, a repeat at 1e-24 S refused beyond 2 %, and states under 0.5 fA named as unresolved.
      - Characteriser test on eg_inv_1 at both gmin values, and the arcs leakage items at ss.
-     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of both cells pass at ss. The stack bench stack_nand3 repeats each of its states at 1e-24 S and names those under 0.5 fA as unresolved, and tests/test_stack.sh fails a log whose state moves by 2.1 %. Open for the other nine cells (rows ``arcs:CELL``).
+     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1 pass at ss. The stack bench stack_nand3 repeats each of its states at 1e-24 S and names those under 0.5 fA as unresolved, and tests/test_stack.sh fails a log whose state moves by 2.1 %. Open for the other seven cells (rows ``arcs:CELL``).
    * - DR-7
      - The supply search read gmin and the most favourable temperature, and divided by zero at 0 V.
      - high
@@ -89,7 +89,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - medium
      - A budget of 1.5 times the kit's sites, bound as a locked goal on CELL.area_um2.
      - ``signoff`` goals.
-     - Covered for eg_inv_1 (3.754 of 5.006 um2) and eg_nand3_1 (6.256 of 7.508 um2), run of .ci/run on this landing. Open for the other nine cells.
+     - Covered for eg_inv_1 (3.754 of 5.006 um2), eg_nand3_1 (6.256 of 7.508 um2), eg_a21oi_1 (7.507 of 7.508 um2) and eg_maj3_1 (11.261 of 15.015 um2), run of .ci/run on this landing. Open for the other seven cells.
 
 2. Cases of the second review
 -----------------------------
@@ -111,7 +111,7 @@ The second review raised the two cases below by reading the plan. Each was check
    * - 2.2
      - Diagonal neighbours across a shared rail make threshold implants meet at one point. The plan's lvtn from y = 0 does it across VGND, and the kit's hvtp (y = 1.25 um to 2.72 um, full width) does it across VPWR wherever a library cell, which had no hvtp, sits beside a kit cell.
      - The row frame makes the cell's outline look alike to every neighbour. lvtn starts 0.19 um above VGND, so flipped rows keep 0.38 um between their lvtn and no two cells' lvtn meet at a corner. A full-width hvtp band from y = 2.34 um to 2.72 um (0.38 um tall, the hvtp.1 width) has no device under it and continues the kit's hvtp along VPWR.
-     - Fixed for eg_inv_1 and eg_nand3_1. Before the band, ``signoff`` abutment failed with hvtp.1 and hvtp.2 at (4.6, 8.16), a corner on a VPWR line. Its placements are a sample, and once the kit's fill, tap and decap cells were named in ``abuts`` the same layout passed, so the case is kept by ``make diagonal`` (tests/diagonal_abutment.py). That check places every ordered pair of library cells diagonally across VGND and across VPWR, in both diagonals, beside sky130_fd_sc_hd__fill_1 and sky130_fd_sc_hd__tapvpwrvgnd_1, and runs the kit's KLayout deck (sky130A_mr.drc) on the array. Three planted faults in signoff/eg_nearvt_carrycells.toml show that it fails on lvtn from the VGND centre line (lvtn.1a), on lvtn 5 nm low (lvtn.2) and on a missing hvtp band (hvtp.1). The row ``release1:diagonal_abutment`` keeps the gap in ``signoff`` abutment open.
+     - Fixed for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. Before the band, ``signoff`` abutment failed with hvtp.1 and hvtp.2 at (4.6, 8.16), a corner on a VPWR line. Its placements are a sample, and once the kit's fill, tap and decap cells were named in ``abuts`` the same layout passed, so the case is kept by ``make diagonal`` (tests/diagonal_abutment.py). That check places every ordered pair of library cells diagonally across VGND and across VPWR, in both diagonals, beside sky130_fd_sc_hd__fill_1 and sky130_fd_sc_hd__tapvpwrvgnd_1, and runs the kit's KLayout deck (sky130A_mr.drc) on the array. Three planted faults in signoff/eg_nearvt_carrycells.toml show that it fails on lvtn from the VGND centre line (lvtn.1a), on lvtn 5 nm low (lvtn.2) and on a missing hvtp band (hvtp.1). The row ``release1:diagonal_abutment`` keeps the gap in ``signoff`` abutment open.
 
 3. Findings of this landing
 ---------------------------
@@ -130,10 +130,10 @@ Drawing the first two cells raised the points below.
      - Within 0.38 um of a side edge the lvtn hint stops at y = 0.87 um. Between those shoulders it reaches 1.07 um, which encloses a 0.52 um nFET by 0.18 um. These rules were first run once by hand over the ``signoff`` abutment array. Since DR-14 (Section 5) they are part of ``make implants`` and ``make diagonal``, and eg::fet keeps every gate 0.56 um (gate_edge_min) from the side edges, so the lvtn that Magic grows around a gate stays out of the lowered edges.
    * - 3.2
      - The hvtp band of 2.2 must stay 0.18 um from every pfet_01v8 gate (hvtp.4), so a pull-up finger ends at y = 2.16 um (pfet_top_max) and is at most 0.675 um wide.
-     - eg_inv_1 and eg_nand3_1 use 0.65 um pull-ups. A wider pull-up takes more fingers. Inside a row frame eg::fet refuses a pull-up past the cap (DR-14).
+     - eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1 use 0.65 um pull-up fingers. A wider pull-up takes more fingers, as B1 of eg_a21oi_1 does. Inside a row frame eg::fet refuses a pull-up past the cap (DR-14).
    * - 3.3
      - lvtn must enclose each nFET gate by 0.18 um and the row's nsdm ends at y = 1.015 um, so a pull-down finger that starts at y = 0.37 um (nfet_bottom) is at most 0.52 um wide and ends at 0.89 um (nfet_top_max).
-     - eg_inv_1 uses 0.42 um and eg_nand3_1 0.52 um. Inside a row frame eg::fet refuses a pull-down outside these limits (DR-14).
+     - eg_inv_1 uses 0.42 um, and eg_nand3_1, eg_a21oi_1 and eg_maj3_1 0.52 um. Inside a row frame eg::fet refuses a pull-down outside these limits (DR-14).
 
 4. Findings of the PCell sweep
 ------------------------------
@@ -274,6 +274,6 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
    * - CH-6
      - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long (tests/path_check.tcl with the Liberty of commit 48ae7d1, 2026-12-20). In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
      - high
-     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between six reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.83 to 0.92 of the charge over the swing. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
+     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between nine reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.74 to 0.95 of the charge over the swing. The least share is B of eg_maj3_1, whose gates sit on the switching node XN, and ``signoff`` arcs compares its 2.497 fF at ss_n40C_0v50 with up to 3.338 fF, a factor of 1.337 against the 1.35 allowed. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
      - tests/test_char.tcl: a pin between rungs, on the first and last rung, just outside the ladder at either end, and falling, short and garbled ladders. tests/test_char.sh: a copy whose ladder starts above the pin, which fails the cell. tests/test_path.sh on the fanout-of-four path.
-     - Covered for eg_inv_1 and eg_nand3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5 %.
+     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5 %.

@@ -103,8 +103,8 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00110463;
-            rise_capacitance : 0.00109616;
+            capacitance : 0.00110462;
+            rise_capacitance : 0.00109615;
             fall_capacitance : 0.00111309;
             max_transition : 240;
         }
@@ -224,9 +224,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0011395;
-            rise_capacitance : 0.00112512;
-            fall_capacitance : 0.00115388;
+            capacitance : 0.00113949;
+            rise_capacitance : 0.00112511;
+            fall_capacitance : 0.00115387;
             max_transition : 240;
         }
         pin ("B") {
@@ -235,9 +235,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0011491;
-            rise_capacitance : 0.00112377;
-            fall_capacitance : 0.00117443;
+            capacitance : 0.00114909;
+            rise_capacitance : 0.00112376;
+            fall_capacitance : 0.00117442;
             max_transition : 240;
         }
         pin ("C") {
@@ -246,9 +246,9 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
             driver_waveform_fall : "eg_edge_fall";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00112028;
-            rise_capacitance : 0.00109506;
-            fall_capacitance : 0.00114549;
+            capacitance : 0.00112027;
+            rise_capacitance : 0.00109505;
+            fall_capacitance : 0.00114548;
             max_transition : 240;
         }
         pin ("Y") {
@@ -405,6 +405,492 @@ library ("eg_nearvt_carrycells__tt_025C_0v50") {
                             "0.000150719, 0.000151735, 0.000152879, 0.000153742, 0.000153466", \
                             "0.000147147, 0.000148065, 0.000149275, 0.00015043, 0.000150873", \
                             "0.000142991, 0.0001437, 0.000144668, 0.000145671, 0.000146158");
+                }
+            }
+        }
+    }
+
+    cell ("eg_a21oi_1") {
+        area : 7.5072;
+        cell_leakage_power : 3.79259;
+        leakage_power () {
+            when : "!A1 & !A2 & !B1";
+            value : 0.32784;
+        }
+        leakage_power () {
+            when : "!A1 & !A2 & B1";
+            value : 7.2751;
+        }
+        leakage_power () {
+            when : "!A1 & A2 & !B1";
+            value : 0.403588;
+        }
+        leakage_power () {
+            when : "!A1 & A2 & B1";
+            value : 7.27205;
+        }
+        leakage_power () {
+            when : "A1 & !A2 & !B1";
+            value : 0.419471;
+        }
+        leakage_power () {
+            when : "A1 & !A2 & B1";
+            value : 7.2721;
+        }
+        leakage_power () {
+            when : "A1 & A2 & !B1";
+            value : 5.47665;
+        }
+        leakage_power () {
+            when : "A1 & A2 & B1";
+            value : 1.89392;
+        }
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR";
+            pg_type : primary_power;
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+            pg_type : primary_ground;
+        }
+        pg_pin ("VPB") {
+            voltage_name : "VPB";
+            pg_type : nwell;
+        }
+        pg_pin ("VNB") {
+            voltage_name : "VNB";
+            pg_type : pwell;
+        }
+        pin ("A1") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00112619;
+            rise_capacitance : 0.00110075;
+            fall_capacitance : 0.00115162;
+            max_transition : 240;
+        }
+        pin ("A2") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00116402;
+            rise_capacitance : 0.00114968;
+            fall_capacitance : 0.00117835;
+            max_transition : 240;
+        }
+        pin ("B1") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00223344;
+            rise_capacitance : 0.00220403;
+            fall_capacitance : 0.00226286;
+            max_transition : 240;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!((A1 & A2) | B1)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.0176;
+            timing () {
+                related_pin : "A1";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("92.2445, 109.688, 142.955, 207.56, 334.72", \
+                            "104.206, 121.62, 154.897, 219.533, 346.752", \
+                            "127.524, 145.089, 178.474, 243.152, 370.402", \
+                            "171.573, 189.579, 223.652, 289.33, 416.851", \
+                            "245.839, 268.253, 308.024, 377.088, 507.352");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("62.8387, 82.7485, 122.485, 201.743, 359.88", \
+                            "62.9485, 82.7828, 122.489, 201.742, 359.884", \
+                            "64.0041, 83.6446, 123.03, 201.876, 359.879", \
+                            "69.6921, 88.0918, 126.106, 203.801, 360.729", \
+                            "90.4625, 108.801, 143.759, 215.584, 366.228");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("77.875, 91.332, 117.694, 169.401, 271.34", \
+                            "93.395, 106.853, 133.22, 184.929, 286.889", \
+                            "123.087, 136.835, 163.443, 215.191, 317.183", \
+                            "179.51, 193.917, 221.445, 274.536, 377.05", \
+                            "276.864, 296.664, 330.378, 387.767, 493.946");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("58.726, 75.8021, 109.575, 176.41, 308.95", \
+                            "58.904, 75.8862, 109.571, 176.41, 308.95", \
+                            "60.3252, 77.1269, 110.466, 176.769, 308.951", \
+                            "67.8907, 83.3225, 115.107, 179.747, 310.469", \
+                            "92.2538, 108.615, 138.364, 196.422, 319.147");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("energy_5x5") {
+                    values ("0.000716764, 0.000726174, 0.000736533, 0.000746747, 0.000757424", \
+                            "0.000716721, 0.00072571, 0.00073599, 0.000746889, 0.000758451", \
+                            "0.000717585, 0.000725549, 0.000735119, 0.000745322, 0.000755255", \
+                            "0.000720182, 0.000726542, 0.000735031, 0.0007446, 0.000754262", \
+                            "0.000725267, 0.000729577, 0.000736016, 0.000744465, 0.000753428");
+                }
+                fall_power ("energy_5x5") {
+                    values ("0.000291123, 0.000306825, 0.000322975, 0.000337711, 0.000349356", \
+                            "0.000291016, 0.000306141, 0.000322023, 0.000336792, 0.000348511", \
+                            "0.000291641, 0.000305698, 0.000321114, 0.000335872, 0.000347651", \
+                            "0.000293911, 0.000305874, 0.000319964, 0.000334086, 0.000346001", \
+                            "0.000299115, 0.000308026, 0.000319559, 0.000332202, 0.000343548");
+                }
+            }
+            timing () {
+                related_pin : "A2";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("85.8089, 103, 135.911, 200.062, 326.706", \
+                            "97.673, 114.851, 147.794, 212.006, 338.733", \
+                            "120.73, 138.098, 171.251, 235.539, 362.333", \
+                            "164.095, 182.22, 216.09, 281.499, 408.678", \
+                            "235.513, 258.574, 299.216, 368.889, 498.882");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("58.7982, 78.4467, 117.837, 196.653, 354.257", \
+                            "58.9737, 78.5139, 117.845, 196.655, 354.253", \
+                            "60.186, 79.4932, 118.477, 196.836, 354.258", \
+                            "67.0112, 84.7825, 121.973, 198.873, 355.181", \
+                            "88.7222, 106.761, 141.107, 211.686, 361.012");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("69.9328, 83.406, 109.786, 161.516, 263.475", \
+                            "82.8593, 96.3194, 122.697, 174.436, 276.401", \
+                            "108.566, 122.203, 148.813, 200.494, 302.407", \
+                            "158.128, 172.851, 200.164, 252.656, 354.846", \
+                            "240.658, 260.303, 295.73, 354.251, 458.828");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("58.7165, 75.8007, 109.577, 176.407, 308.952", \
+                            "59.0194, 75.998, 109.627, 176.408, 308.945", \
+                            "61.2782, 77.6916, 110.681, 176.903, 308.96", \
+                            "73.5162, 88.3761, 118.452, 180.758, 310.562", \
+                            "99.991, 117.27, 146.781, 203.547, 322.475");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("energy_5x5") {
+                    values ("0.000621459, 0.000625843, 0.000630586, 0.000634812, 0.000639329", \
+                            "0.00061986, 0.000624239, 0.000629292, 0.000634588, 0.000640255", \
+                            "0.000618452, 0.000622171, 0.000626984, 0.000632045, 0.000636507", \
+                            "0.000618151, 0.00062084, 0.000624908, 0.000629719, 0.000634361", \
+                            "0.000619494, 0.000620933, 0.000623586, 0.000627587, 0.000631818");
+                }
+                fall_power ("energy_5x5") {
+                    values ("0.000290843, 0.000306515, 0.000322777, 0.000337685, 0.000349535", \
+                            "0.000289629, 0.000304927, 0.000321248, 0.000336416, 0.000348464", \
+                            "0.000288466, 0.000302793, 0.000318803, 0.000334261, 0.000346813", \
+                            "0.000288808, 0.000301038, 0.000315845, 0.000331115, 0.000344175", \
+                            "0.000292645, 0.000301735, 0.000313827, 0.000327477, 0.000340253");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("69.9137, 86.2351, 118.46, 182.199, 308.72", \
+                            "76.0022, 92.291, 124.539, 188.346, 314.992", \
+                            "89.1623, 105.26, 137.426, 201.12, 327.726", \
+                            "114.804, 131.856, 164.316, 227.603, 353.919", \
+                            "156.165, 177.179, 214.279, 281.524, 407.71");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("62.699, 82.7026, 122.482, 201.743, 359.883", \
+                            "62.5023, 82.6354, 122.446, 201.739, 359.884", \
+                            "63.5062, 83.0759, 122.46, 201.836, 359.865", \
+                            "72.5658, 90.1186, 126.772, 203.423, 360.28", \
+                            "99.2686, 115.694, 149.016, 217.491, 366.328");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("25.4918, 28.2821, 33.67, 44.0233, 64.4223", \
+                            "39.6828, 43.1671, 49.1419, 60.0638, 80.9209", \
+                            "62.4317, 67.9671, 77.1316, 90.4984, 112.726", \
+                            "101.158, 109.051, 122.076, 143.043, 172.732", \
+                            "166.111, 178.921, 199.015, 228.802, 273.678");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("12.2714, 15.6937, 22.697, 37.0717, 66.1673", \
+                            "16.5281, 19.4293, 25.4807, 38.7845, 67.1259", \
+                            "25.0942, 28.7984, 34.7556, 46.2547, 71.4879", \
+                            "38.3537, 43.3314, 52.4293, 65.8654, 88.4177", \
+                            "64.4635, 69.9466, 80.0463, 98.8965, 128.232");
+                }
+            }
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("energy_5x5") {
+                    values ("0.000822099, 0.000829794, 0.000838938, 0.000848087, 0.000856974", \
+                            "0.000816346, 0.00082404, 0.000833515, 0.000843884, 0.000853901", \
+                            "0.000811435, 0.000818449, 0.000827559, 0.000838312, 0.000849555", \
+                            "0.000809072, 0.000815057, 0.000823141, 0.00083288, 0.000844012", \
+                            "0.000812502, 0.000816577, 0.000822631, 0.000830745, 0.000840028");
+                }
+                fall_power ("energy_5x5") {
+                    values ("-6.66934e-05, -6.17443e-05, -5.64089e-05, -5.18777e-05, -4.86731e-05", \
+                            "-7.78978e-05, -7.14962e-05, -6.37776e-05, -5.65379e-05, -5.10529e-05", \
+                            "-9.12351e-05, -8.46145e-05, -7.53658e-05, -6.53813e-05, -5.68641e-05", \
+                            "-0.000102465, -9.7143e-05, -8.89879e-05, -7.80295e-05, -6.66644e-05", \
+                            "-0.0001074, -0.000104378, -9.90784e-05, -9.06696e-05, -7.9653e-05");
+                }
+            }
+        }
+    }
+
+    cell ("eg_maj3_1") {
+        area : 11.2608;
+        cell_leakage_power : 4.79044;
+        leakage_power () {
+            when : "!A & !B & !C";
+            value : 3.75833;
+        }
+        leakage_power () {
+            when : "!A & !B & C";
+            value : 3.92873;
+        }
+        leakage_power () {
+            when : "!A & B & !C";
+            value : 3.90318;
+        }
+        leakage_power () {
+            when : "!A & B & C";
+            value : 7.4148;
+        }
+        leakage_power () {
+            when : "A & !B & !C";
+            value : 3.91902;
+        }
+        leakage_power () {
+            when : "A & !B & C";
+            value : 6.51565;
+        }
+        leakage_power () {
+            when : "A & B & !C";
+            value : 6.3077;
+        }
+        leakage_power () {
+            when : "A & B & C";
+            value : 2.57609;
+        }
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR";
+            pg_type : primary_power;
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+            pg_type : primary_ground;
+        }
+        pg_pin ("VPB") {
+            voltage_name : "VPB";
+            pg_type : nwell;
+        }
+        pg_pin ("VNB") {
+            voltage_name : "VNB";
+            pg_type : pwell;
+        }
+        pin ("A") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00225278;
+            rise_capacitance : 0.00221658;
+            fall_capacitance : 0.00228898;
+            max_transition : 240;
+        }
+        pin ("B") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00265031;
+            rise_capacitance : 0.00262381;
+            fall_capacitance : 0.00267682;
+            max_transition : 240;
+        }
+        pin ("C") {
+            direction : input;
+            driver_waveform_rise : "eg_edge_rise";
+            driver_waveform_fall : "eg_edge_fall";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00118613;
+            rise_capacitance : 0.00117085;
+            fall_capacitance : 0.00120141;
+            max_transition : 240;
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A & B) | (A & C) | (B & C)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.0176;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("135.38, 145.552, 164.647, 201.926, 275.989", \
+                            "151.442, 161.614, 180.704, 217.987, 292.029", \
+                            "182.416, 192.585, 211.668, 248.905, 322.82", \
+                            "240.436, 250.661, 269.768, 307.047, 381.043", \
+                            "346.787, 357.358, 376.629, 413.885, 487.779");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("32.6144, 44.4659, 69.7587, 122.418, 229.112", \
+                            "32.6178, 44.4696, 69.7574, 122.413, 229.12", \
+                            "32.666, 44.4965, 69.7664, 122.407, 229.107", \
+                            "33.0925, 44.8041, 69.9261, 122.45, 229.116", \
+                            "35.5644, 46.512, 70.7912, 122.702, 229.143");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("177.131, 186.636, 201.115, 224.911, 267.911", \
+                            "188.851, 198.309, 212.783, 236.606, 279.694", \
+                            "211.543, 220.929, 235.42, 259.253, 302.33", \
+                            "254.466, 263.713, 278.211, 302.105, 345.224", \
+                            "333.654, 342.817, 357.358, 381.391, 424.576");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("28.6053, 35.0374, 48.0186, 75.0868, 131.845", \
+                            "28.6071, 35.0403, 48.0217, 75.1013, 131.833", \
+                            "28.6156, 35.0561, 48.0286, 75.1021, 131.85", \
+                            "28.8644, 35.2848, 48.217, 75.2302, 131.901", \
+                            "30.0086, 36.2434, 48.9274, 75.6631, 132.082");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_5x5") {
+                    values ("0.00037789, 0.000387049, 0.000395892, 0.000403793, 0.000408539", \
+                            "0.000376727, 0.000385526, 0.000394329, 0.000401385, 0.000406546", \
+                            "0.000375196, 0.000383185, 0.000391238, 0.000397893, 0.0004024", \
+                            "0.000373019, 0.000379847, 0.000387355, 0.000394646, 0.000401943", \
+                            "0.000371659, 0.000377113, 0.000383376, 0.000389752, 0.000394193");
+                }
+                fall_power ("energy_5x5") {
+                    values ("0.0010972, 0.00111299, 0.0011296, 0.00114599, 0.00116052", \
+                            "0.00109755, 0.00111226, 0.00112833, 0.00114499, 0.0011602", \
+                            "0.00109859, 0.00111155, 0.00112657, 0.00114193, 0.00115596", \
+                            "0.00110086, 0.00111144, 0.0011247, 0.00113871, 0.00115235", \
+                            "0.0011044, 0.00111216, 0.00112279, 0.00113545, 0.00114796");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("140.912, 151.715, 171.058, 208.192, 281.95", \
+                            "156.432, 167.238, 186.586, 223.733, 297.476", \
+                            "186.767, 197.578, 216.929, 254.027, 327.673", \
+                            "243.937, 254.872, 274.32, 311.459, 385.151", \
+                            "348.324, 360.013, 379.969, 417.249, 490.848");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("35.6044, 46.5944, 70.5024, 121.98, 228.133", \
+                            "35.6113, 46.6006, 70.5041, 121.979, 228.142", \
+                            "35.6949, 46.6613, 70.5325, 121.988, 228.145", \
+                            "36.3303, 47.2214, 70.9014, 122.15, 228.187", \
+                            "39.8094, 50.2029, 72.7275, 122.867, 228.412");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("177.315, 188.285, 204.439, 229.659, 273.325", \
+                            "188.628, 199.493, 215.58, 240.795, 284.525", \
+                            "210.929, 221.627, 237.64, 262.794, 306.451", \
+                            "253.416, 263.904, 279.837, 305.027, 348.711", \
+                            "331.442, 341.987, 358.054, 383.41, 427.139");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("32.6682, 38.6886, 50.8484, 76.5346, 131.538", \
+                            "32.6708, 38.6888, 50.8505, 76.546, 131.55", \
+                            "32.6884, 38.7088, 50.8645, 76.557, 131.548", \
+                            "33.0644, 39.0683, 51.1883, 76.7906, 131.667", \
+                            "35.1332, 40.8474, 52.5349, 77.6377, 132.083");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("energy_5x5") {
+                    values ("0.000285561, 0.000288821, 0.000292536, 0.000296962, 0.000300664", \
+                            "0.000276231, 0.000279496, 0.000283517, 0.000287427, 0.000291369", \
+                            "0.000263272, 0.000266457, 0.000270048, 0.000273698, 0.00027792", \
+                            "0.000247709, 0.000250564, 0.000254019, 0.00025797, 0.000263192", \
+                            "0.000232582, 0.000235353, 0.000238613, 0.000242224, 0.000245315");
+                }
+                fall_power ("energy_5x5") {
+                    values ("0.00107266, 0.00108115, 0.00109098, 0.0011008, 0.00110945", \
+                            "0.00106751, 0.00107524, 0.0010846, 0.00109454, 0.00110372", \
+                            "0.00106183, 0.0010683, 0.00107666, 0.00108542, 0.00109331", \
+                            "0.00105647, 0.0010615, 0.00106835, 0.00107598, 0.00108324", \
+                            "0.00105211, 0.00105558, 0.0010608, 0.00106727, 0.00107334");
+                }
+            }
+            timing () {
+                related_pin : "C";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    values ("120.828, 132.686, 152.466, 189.622, 263.255", \
+                            "133.683, 145.539, 165.305, 202.446, 276.109", \
+                            "159.683, 171.616, 191.395, 228.528, 302.164", \
+                            "210.544, 222.847, 242.818, 279.964, 353.539", \
+                            "300.692, 315.355, 336.697, 374.129, 447.663");
+                }
+                rise_transition ("delay_5x5") {
+                    values ("40.0868, 50.5266, 72.4385, 122.427, 228.169", \
+                            "40.1273, 50.5703, 72.4677, 122.428, 228.17", \
+                            "40.4984, 50.869, 72.6379, 122.472, 228.176", \
+                            "42.082, 52.1932, 73.476, 122.744, 228.223", \
+                            "50.7797, 59.8198, 78.6187, 124.521, 228.599");
+                }
+                cell_fall ("delay_5x5") {
+                    values ("158.298, 168.538, 183.944, 208.388, 251.193", \
+                            "167.014, 177.181, 192.533, 216.946, 259.746", \
+                            "185.041, 195.111, 210.371, 234.734, 277.484", \
+                            "221.658, 231.658, 246.897, 271.234, 314.016", \
+                            "291.486, 301.909, 317.568, 342.267, 385.152");
+                }
+                fall_transition ("delay_5x5") {
+                    values ("34.5404, 40.3877, 52.0446, 77.1887, 131.786", \
+                            "34.6568, 40.4433, 52.0763, 77.2056, 131.802", \
+                            "34.8997, 40.5799, 52.1397, 77.2269, 131.797", \
+                            "35.6369, 41.1201, 52.5052, 77.4605, 131.938", \
+                            "39.2712, 43.9684, 54.5659, 78.7796, 132.632");
+                }
+            }
+            internal_power () {
+                related_pin : "C";
+                rise_power ("energy_5x5") {
+                    values ("0.000411996, 0.000414881, 0.000418256, 0.000421482, 0.000423434", \
+                            "0.000407396, 0.000410096, 0.000413357, 0.000416592, 0.000419924", \
+                            "0.000400282, 0.000402807, 0.000405823, 0.000409008, 0.00041127", \
+                            "0.000392534, 0.000394859, 0.000397739, 0.000400585, 0.000402517", \
+                            "0.000386537, 0.000388648, 0.000391213, 0.000394034, 0.00039649");
+                }
+                fall_power ("energy_5x5") {
+                    values ("0.000856728, 0.000862177, 0.0008686, 0.000874711, 0.000879022", \
+                            "0.000853924, 0.000859018, 0.000865036, 0.000871176, 0.000875377", \
+                            "0.000850145, 0.000854649, 0.000860082, 0.000865922, 0.000871109", \
+                            "0.000845933, 0.000849736, 0.000854584, 0.00085969, 0.000864081", \
+                            "0.000843182, 0.000846216, 0.000850369, 0.00085514, 0.000859031");
                 }
             }
         }

@@ -6,14 +6,16 @@ Every layout is drawn by a Magic Tcl script from the project's own parameterised
 
 ## 1. Cells
 
-The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of `signoff run signoff/eg_nearvt_carrycells.toml` in .ci/run on 2026-12-19, and the budget is 1.5 times the sites of the nearest kit cell.
+The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of `signoff run signoff/eg_nearvt_carrycells.toml` in .ci/run on 2026-12-20, and the budget is 1.5 times the sites of the nearest kit cell.
 
 | Cell | Function | Sites | Area (um2) | Budget (um2) | Nearest kit cell |
 |---|---|---|---|---|---|
 | eg_inv_1 | Y = !A | 3 | 3.754 | 5.006 | sky130_fd_sc_hd__inv_1 (3 sites, 3.754 um2) |
 | eg_nand3_1 | Y = !(A & B & C) | 5 | 6.256 | 7.508 | sky130_fd_sc_hd__nand3_1 (4 sites, 5.005 um2) |
+| eg_a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 7.507 | 7.508 | sky130_fd_sc_hd__a21oi_1 (4 sites, 5.005 um2) |
+| eg_maj3_1 | X = maj(A, B, C) | 9 | 11.261 | 15.015 | sky130_fd_sc_hd__maj3_1 (8 sites, 10.010 um2) |
 
-The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
+The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. Every pull-down finger is 0.52 um wide in eg_nand3_1, eg_a21oi_1 and eg_maj3_1, and every pull-up finger 0.65 um. eg_a21oi_1 draws B1 with two fingers in each network, because its pull-up passes through B1 in series with one of A1 and A2. eg_maj3_1 is a mirror stage to !maj(A, B, C) followed by an output inverter. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
 
 ## 2. Row template
 
@@ -72,7 +74,7 @@ tests/edge_reading.tcl compares the characteriser's input with a direct reading 
 
 ### 4.2 Pin capacitance
 
-A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between six reference capacitors from 0.4 to 1.5 times the middle load, and a pin outside that ladder fails the cell. rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
+A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between nine reference capacitors from 0.4 to 3.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind (B1 of eg_a21oi_1, A and B of eg_maj3_1). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
 
 | Cell, pin | Corner | Rise (fF) | Fall (fF) | Charge over swing, rise (fF) |
 |---|---|---|---|---|
@@ -81,6 +83,8 @@ A gate near threshold takes less charge before its driver's 50 % point than its 
 | eg_nand3_1, A | tt_025C_0v50 | 1.125 | 1.154 | 1.351 |
 | eg_nand3_1, B | tt_025C_0v50 | 1.124 | 1.174 | 1.336 |
 | eg_nand3_1, C | tt_025C_0v50 | 1.095 | 1.145 | 1.288 |
+| eg_a21oi_1, B1 | tt_025C_0v50 | 2.204 | 2.263 | 2.683 |
+| eg_maj3_1, B | tt_025C_0v50 | 2.624 | 2.677 | 3.513 |
 
 With the charge over the swing as pin capacitance, the measured edge alone made the stages of a fanout-of-four chain of eg_inv_1 5 to 17 % slow in OpenSTA (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 48ae7d1), because a capacitor of that size charges more slowly than the four gates (doc/design_review.rst, CH-6).
 
@@ -105,8 +109,14 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 | eg_inv_1 | ss_n40C_0v50 | 9945 | 9928 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
 | eg_nand3_1 (C to Y) | tt_025C_0v50 | 109.5 | 198.0 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
 | eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11240 | 18302 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
+| eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 178.5 | 163.4 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
+| eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 17997 | 14666 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | !A1 & A2 & B1, 5.7e-4 pW |
+| eg_maj3_1 (B to X) | tt_025C_0v50 | 216.9 | 237.6 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
+| eg_maj3_1 (B to X) | ss_n40C_0v50 | 20541 | 23488 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
 
-Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. The fall of eg_nand3_1 is 1.8 times its rise at tt, because its pull-down is a three-high stack.
+Each row gives the cell's slowest arc. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
+
+Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.4 ns) is 1.78 times its fall (77.1 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
 ## 5. Studies
 
