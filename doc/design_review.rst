@@ -270,7 +270,7 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
      - high
      - char/edge.tcl reads the rising and falling input edge of the third stage of that chain at each corner, and every table is driven by the edge of its corner and direction, scaled to the slew. The four edges differ by 0.187 of their 20 to 80 % time in char/edge_shapes.txt of the .ci/run of this landing, beyond the tolerance of 0.03, so each keeps its own shape. Each Liberty file carries its corner's two edges as driver waveforms, which ``signoff`` arcs uses. The configuration declares no ``[models] waveform``, because that key would put one shape on both directions and both corners.
      - tests/test_edge.sh: the bench's missing netlist, models and corner, and tests/edge_reading.tcl, which reads the tail of each edge from the chain's waveform and from a characteriser deck, and fails a copy with the falling edge drawn from the rising shape (tests/faults/fall_takes_rise_shape.patch). tests/test_char.tcl puts two shapes 0.0299 and 0.0301 apart. tests/test_path.sh and ``signoff`` arcs in .ci/run.
-     - Covered for eg_inv_1 and eg_nand3_1. In tests/test_path.sh of the .ci/run of this landing, the fanout-of-four path is within 1.9 % at both corners. Five stage edges of the mixed path are beyond 5 % at each corner and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
+     - Covered for eg_inv_1 and eg_nand3_1. In tests/test_path.sh of the .ci/run of this landing, the fanout-of-four path is within 1.9 % at both corners. Four stage edges of the mixed path at tt and five at ss are beyond 5 % and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
    * - CH-6
      - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long (tests/path_check.tcl with the Liberty of commit 48ae7d1, 2026-12-20). In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
      - high

@@ -95,9 +95,9 @@ tests/path_check.tcl builds one netlist from structural Verilog for ngspice, on 
 | Path | Stages | Greatest error, tt | Greatest error, ss | Stage edges beyond 5 % |
 |---|---|---|---|---|
 | tests/cases/path/fo4.v | five eg_inv_1 at a fanout of four | -1.7 % | +1.9 % | none |
-| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.6 % | +25.0 % | 5 at each corner |
+| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.6 % | +25.0 % | 4 at tt, 5 at ss |
 
-The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three of the five at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The other two (stage3 and stage4, falling) take input slews 2 to 8 % long from the stage before, and the rest of their error is not isolated. With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
+The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The others (stage3 falling at both corners, and stage4 falling at ss) take input slews 2 to 8 % long from the stage before, and the rest of their error is not isolated. Stage4 falling at tt reads +4.99997 % (176.913 ns in ngspice, 185.759 ns in OpenSTA), just inside the bound. It stood at +5.0003 % until the capacitance ladder gained its upper rungs, which moved the pin capacitances by about 1e-5 of their value. With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
 
 ### 4.4 Figures
 
