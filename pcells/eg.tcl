@@ -261,6 +261,27 @@ proc eg::fet {args} {
         gates $gate_boxes columns $columns heads $head_boxes]
 }
 
+# li1 box of diffusion column k or poly head k of a drawn fet
+proc eg::column_li {fet k} {
+    set columns [dict get $fet columns]
+    if {![string is integer -strict $k] || $k < 0 || $k >= [llength $columns]} {
+        error "eg::column_li: column '$k' is not one of 0 to [expr {[llength $columns] - 1}]"
+    }
+    set li [dict get [lindex $columns $k] li]
+    if {$li eq ""} {
+        error "eg::column_li: column $k has no contact"
+    }
+    return $li
+}
+
+proc eg::head_li {fet k} {
+    set heads [dict get $fet heads]
+    if {![string is integer -strict $k] || $k < 0 || $k >= [llength $heads]} {
+        error "eg::head_li: the fet has [llength $heads] heads, so head '$k' does not exist"
+    }
+    return [dict get [lindex $heads $k] li]
+}
+
 # Marks the current cell as a row cell, so that a fet drawn before its
 # frame is refused rather than drawn without margins
 proc eg::row_cell {} {

@@ -352,6 +352,27 @@ foreach device {nfet_01v8_lvt pfet_01v8} {
     }
 }
 
+# Terminal boxes by index
+pcell_test::run "column and head li1 by index" {
+    set fet [eg::fet {*}[flags [settings fingers 2 contacts {0 2} heads {{1 0 -0.5}}]]]
+    expect {[eg::column_li $fet 2] eq [dict get [lindex [dict get $fet columns] 2] li]} \
+        "column 2 gave '[eg::column_li $fet 2]'"
+    expect {[eg::head_li $fet 0] eq [dict get [lindex [dict get $fet heads] 0] li]} \
+        "head 0 gave '[eg::head_li $fet 0]'"
+}
+
+set fet [eg::fet {*}[pcell_test::flags [pcell_test::settings fingers 2 contacts {0 2} \
+    heads {{1 0 -0.5}}]]]
+pcell_test::refuses_call "column without contact refused" "*column 1 has no contact*" \
+    [list eg::column_li $fet 1]
+pcell_test::refuses_call "column past the last refused" "*column '3' is not one of 0 to 2*" \
+    [list eg::column_li $fet 3]
+pcell_test::refuses_call "column -1 refused" "*column '-1'*" [list eg::column_li $fet -1]
+pcell_test::refuses_call "garbled column refused" "*column 'x'*" [list eg::column_li $fet x]
+pcell_test::refuses_call "head past the last refused" "*1 heads, so head '1'*" \
+    [list eg::head_li $fet 1]
+pcell_test::refuses_call "garbled head refused" "*head 'one'*" [list eg::head_li $fet one]
+
 # ------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------

@@ -13,12 +13,6 @@ set nfet [eg::fet -device nfet_01v8_lvt -w 0.52 -l 0.15 -fingers 4 -contacts {0 
 set pfet [eg::fet -device pfet_01v8 -w 0.65 -l 0.15 -fingers 4 -contacts both \
     -pitch 0.49 -origin [list 0.285 $eg::rule::pfet_bottom] -gate_bottom $meet]
 
-proc column_li {fet k} {
-    return [dict get [lindex [dict get $fet columns] $k] li]
-}
-proc head_li {fet k} {
-    return [dict get [lindex [dict get $fet heads] $k] li]
-}
 proc via_box {li} {
     lassign $li x0 y0 x1 y1
     return [list [expr {$x0 - 0.03}] [expr {$y0 + 0.02}] [expr {$x1 + 0.03}] [expr {$y1 - 0.02}]]
@@ -26,42 +20,42 @@ proc via_box {li} {
 
 # VGND
 foreach k {0 3} {
-    lassign [column_li $nfet $k] x0 y0 x1 y1
+    lassign [eg::column_li $nfet $k] x0 y0 x1 y1
     eg::wire li1 [list $x0 0 $x1 $y0]
 }
 
-# p1: the three columns meet on an li1 bar above the pFET, so VPWR
+# The three p1 columns meet on an li1 bar above the pFET, so VPWR
 # climbs to its rail on met1
-set bar_y0 [expr {[lindex [column_li $pfet 1] 3] + $eg::rule::li_space}]
+set bar_y0 [expr {[lindex [eg::column_li $pfet 1] 3] + $eg::rule::li_space}]
 set bar_y1 [expr {$eg::rule::row_height - $eg::rule::strap_half - $eg::rule::li_space}]
 foreach k {0 2 4} {
-    lassign [column_li $pfet $k] x0 y0 x1 y1
+    lassign [eg::column_li $pfet $k] x0 y0 x1 y1
     eg::wire li1 [list $x0 $y0 $x1 $bar_y1]
 }
-set left  [lindex [column_li $pfet 0] 0]
-set right [lindex [column_li $pfet 4] 2]
+set left  [lindex [eg::column_li $pfet 0] 0]
+set right [lindex [eg::column_li $pfet 4] 2]
 eg::wire li1 [list $left $bar_y0 $right $bar_y1]
 
-set supply [via_box [column_li $pfet 1]]
+set supply [via_box [eg::column_li $pfet 1]]
 eg::via_stack -from li1 -to met1 -box $supply
 lassign $supply x0 y0 x1 y1
 eg::wire met1 [list $x0 $y0 $x1 $eg::rule::row_height]
 
-# Y: the two nFET drains and the pFET drain meet on met1
-set top  [via_box [column_li $pfet 3]]
-set low0 [via_box [column_li $nfet 2]]
-set low1 [via_box [column_li $nfet 4]]
+# Output drains meet on met1
+set top  [via_box [eg::column_li $pfet 3]]
+set low0 [via_box [eg::column_li $nfet 2]]
+set low1 [via_box [eg::column_li $nfet 4]]
 foreach box [list $top $low0 $low1] {
     eg::via_stack -from li1 -to met1 -box $box
 }
 eg::wire met1 [list [lindex $low0 0] [lindex $low0 1] [lindex $low1 2] [lindex $low1 3]]
 eg::wire met1 [list [lindex $top 0] [lindex $low0 1] [lindex $top 2] [lindex $top 3]]
-lassign [column_li $nfet 4] x0 y0 x1 y1
+lassign [eg::column_li $nfet 4] x0 y0 x1 y1
 eg::pin Y 8 output [list $x0 $y0 2.55 $y1]
 
-# Input pins on the gate heads; the two B1 heads share one pin
-eg::pin A1 1 input [head_li $nfet 0]
-eg::pin A2 2 input [head_li $nfet 1]
-lassign [head_li $nfet 2] x0 y0
-lassign [head_li $nfet 3] - - x1 y1
+# Input pins on the gate heads, with both B1 heads under one pin
+eg::pin A1 1 input [eg::head_li $nfet 0]
+eg::pin A2 2 input [eg::head_li $nfet 1]
+lassign [eg::head_li $nfet 2] x0 y0
+lassign [eg::head_li $nfet 3] - - x1 y1
 eg::pin B1 3 input [list $x0 $y0 $x1 $y1]

@@ -19,25 +19,19 @@ set pfet [eg::fet -device pfet_01v8 -w 0.65 -l 0.15 -fingers 6 \
     -contacts {0 1 3 4 5 6} -pitch 0.56 -origin [list 0.31 $eg::rule::pfet_bottom] \
     -gate_bottom $meet]
 
-proc column_li {fet k} {
-    return [dict get [lindex [dict get $fet columns] $k] li]
-}
-proc head_li {fet k} {
-    return [dict get [lindex [dict get $fet heads] $k] li]
-}
 
 # Sources to the rail straps
 foreach k {3 5} {
-    lassign [column_li $nfet $k] x0 y0 x1 y1
+    lassign [eg::column_li $nfet $k] x0 y0 x1 y1
     eg::wire li1 [list $x0 0 $x1 $y0]
 }
-lassign [column_li $pfet 5] x0 y0 x1 y1
+lassign [eg::column_li $pfet 5] x0 y0 x1 y1
 eg::wire li1 [list $x0 $y1 $x1 $top]
 
 # The mp bar crosses above the middle VPWR column, which climbs to its
 # rail on met1. Its mcon sits above the contact, so the XN bar can pass
 # beneath the riser, and the bar is raised to clear the taller li1.
-lassign [column_li $pfet 3] x0 y0 x1 y1
+lassign [eg::column_li $pfet 3] x0 y0 x1 y1
 set riser_y0 [expr {$y1 - 0.16}]
 eg::wire li1 [list $x0 $y1 $x1 [expr {$y1 + 0.15}]]
 eg::via_stack -from li1 -to met1 -box [list [expr {$x0 - 0.03}] $riser_y0 \
@@ -45,8 +39,8 @@ eg::via_stack -from li1 -to met1 -box [list [expr {$x0 - 0.03}] $riser_y0 \
 eg::wire met1 [list [expr {$x0 - 0.03}] $riser_y0 [expr {$x1 + 0.03}] $top]
 
 # Node mp on li1 above the pull-ups
-lassign [column_li $pfet 0] ax0 ay0 ax1 ay1
-lassign [column_li $pfet 4] bx0 by0 bx1 by1
+lassign [eg::column_li $pfet 0] ax0 ay0 ax1 ay1
+lassign [eg::column_li $pfet 4] bx0 by0 bx1 by1
 set bar_y1 [expr {$top - $eg::rule::strap_half - $eg::rule::li_space}]
 set bar_y0 [expr {$bar_y1 - 0.17}]
 eg::wire li1 [list $ax0 $ay1 $ax1 $bar_y1]
@@ -54,8 +48,8 @@ eg::wire li1 [list $bx0 $by1 $bx1 $bar_y1]
 eg::wire li1 [list $ax0 $bar_y0 $bx1 $bar_y1]
 
 # Node m on met1 across the pull-downs
-lassign [column_li $nfet 0] ax0 ay0 ax1 ay1
-lassign [column_li $nfet 4] bx0 by0 bx1 by1
+lassign [eg::column_li $nfet 0] ax0 ay0 ax1 ay1
+lassign [eg::column_li $nfet 4] bx0 by0 bx1 by1
 set m_y0 [expr {$ay0 + 0.05}]
 set m_y1 [expr {$ay1 - 0.05}]
 eg::via_stack -from li1 -to met1 -box [list [expr {$ax0 - 0.06}] $m_y0 [expr {$ax1 + 0.06}] $m_y1]
@@ -63,12 +57,12 @@ eg::via_stack -from li1 -to met1 -box [list [expr {$bx0 - 0.06}] $m_y0 [expr {$b
 eg::wire met1 [list [expr {$ax0 - 0.06}] $m_y0 [expr {$bx1 + 0.06}] $m_y1]
 
 # XN column between the drains
-lassign [column_li $nfet 1] nx0 ny0 nx1 ny1
-lassign [column_li $pfet 1] px0 py0 px1 py1
+lassign [eg::column_li $nfet 1] nx0 ny0 nx1 ny1
+lassign [eg::column_li $pfet 1] px0 py0 px1 py1
 eg::wire li1 [list $nx0 $ny0 $nx1 $py1]
 
 # XN to the inverter gate, on met1 above the B bar
-lassign [head_li $nfet 5] hx0 hy0 hx1 hy1
+lassign [eg::head_li $nfet 5] hx0 hy0 hx1 hy1
 set xn_y0 1.43
 set xn_y1 [expr {$xn_y0 + 0.23}]
 eg::via_stack -from li1 -to met1 -box [list [expr {$nx0 - 0.06}] $xn_y0 [expr {$nx1 + 0.06}] $xn_y1]
@@ -78,8 +72,8 @@ eg::wire met1 [list [expr {$nx0 - 0.06}] $xn_y0 [expr {$hx1 + 0.03}] $xn_y1]
 eg::wire met1 [list [expr {$hx0 - 0.03}] [expr {$hy0 + 0.02}] [expr {$hx1 + 0.03}] $xn_y1]
 
 # B heads joined on met1
-lassign [head_li $nfet 1] ax0 ay0 ax1 ay1
-lassign [head_li $nfet 4] bx0 by0 bx1 by1
+lassign [eg::head_li $nfet 1] ax0 ay0 ax1 ay1
+lassign [eg::head_li $nfet 4] bx0 by0 bx1 by1
 set b_y0 [expr {$ay0 + 0.05}]
 set b_y1 [expr {$ay1 - 0.05}]
 eg::via_stack -from li1 -to met1 -box [list [expr {$ax0 - 0.06}] $b_y0 [expr {$ax1 + 0.06}] $b_y1]
@@ -87,16 +81,16 @@ eg::via_stack -from li1 -to met1 -box [list [expr {$bx0 - 0.06}] $b_y0 [expr {$b
 eg::wire met1 [list [expr {$ax0 - 0.06}] $b_y0 [expr {$bx1 + 0.06}] $b_y1]
 
 # Output column
-lassign [column_li $nfet 6] nx0 ny0 nx1 ny1
-lassign [column_li $pfet 6] px0 py0 px1 py1
+lassign [eg::column_li $nfet 6] nx0 ny0 nx1 ny1
+lassign [eg::column_li $pfet 6] px0 py0 px1 py1
 eg::wire li1 [list $nx0 $ny0 $nx1 $py1]
 
 # Pins on the track grid
-lassign [head_li $nfet 2] ax0 ay0 ax1 ay1
-lassign [head_li $nfet 3] bx0 by0 bx1 by1
+lassign [eg::head_li $nfet 2] ax0 ay0 ax1 ay1
+lassign [eg::head_li $nfet 3] bx0 by0 bx1 by1
 eg::pin A 1 input [list $ax0 $ay0 $bx1 $by1]
-lassign [head_li $nfet 4] x0 y0 x1 y1
+lassign [eg::head_li $nfet 4] x0 y0 x1 y1
 eg::pin B 2 input [list $x0 $y0 3.035 $y1]
-lassign [head_li $nfet 0] x0 y0 x1 y1
+lassign [eg::head_li $nfet 0] x0 y0 x1 y1
 eg::pin C 3 input [list 0.215 $y0 $x1 $y1]
 eg::pin X 8 output [list $nx0 1.00 3.925 1.33]

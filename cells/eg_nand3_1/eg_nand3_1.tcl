@@ -13,25 +13,19 @@ set nfet [eg::fet -device nfet_01v8_lvt -w 0.52 -l 0.15 -fingers 3 -contacts {0 
 set pfet [eg::fet -device pfet_01v8 -w 0.65 -l 0.15 -fingers 3 -contacts both \
     -pitch 0.49 -origin [list 0.30 $eg::rule::pfet_bottom] -gate_bottom $meet]
 
-proc column_li {fet k} {
-    return [dict get [lindex [dict get $fet columns] $k] li]
-}
-proc head_li {fet k} {
-    return [dict get [lindex [dict get $fet heads] $k] li]
-}
 
 # Sources to the rail straps
-lassign [column_li $nfet 0] x0 y0 x1 y1
+lassign [eg::column_li $nfet 0] x0 y0 x1 y1
 eg::wire li1 [list $x0 0 $x1 $y0]
 foreach k {0 2} {
-    lassign [column_li $pfet $k] x0 y0 x1 y1
+    lassign [eg::column_li $pfet $k] x0 y0 x1 y1
     eg::wire li1 [list $x0 $y1 $x1 $eg::rule::row_height]
 }
 
 # Output: the three drains meet on met1, which passes over the heads
-lassign [column_li $pfet 1] ax0 ay0 ax1 ay1
-lassign [column_li $pfet 3] bx0 by0 bx1 by1
-lassign [column_li $nfet 3] nx0 ny0 nx1 ny1
+lassign [eg::column_li $pfet 1] ax0 ay0 ax1 ay1
+lassign [eg::column_li $pfet 3] bx0 by0 bx1 by1
+lassign [eg::column_li $nfet 3] nx0 ny0 nx1 ny1
 set top_y0 [expr {$ay0 + 0.02}]
 set top_y1 [expr {$ay1 - 0.02}]
 set low_y0 [expr {$ny0 + 0.02}]
@@ -44,6 +38,6 @@ eg::wire met1 [list [expr {$bx0 - 0.03}] $low_y0 [expr {$bx1 + 0.03}] $top_y1]
 eg::pin Y 8 output [list $nx0 $ny0 2.08 $ny1]
 
 # Input pins on the gate heads
-eg::pin C 3 input [head_li $nfet 0]
-eg::pin B 2 input [head_li $nfet 1]
-eg::pin A 1 input [head_li $nfet 2]
+eg::pin C 3 input [eg::head_li $nfet 0]
+eg::pin B 2 input [eg::head_li $nfet 1]
+eg::pin A 1 input [eg::head_li $nfet 2]
