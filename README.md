@@ -29,7 +29,7 @@ eg::row_frame records each cell's frame, and eg::fet refuses a transistor that b
 
 ## 3. PCells
 
-The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals.
+The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals. A cell script reads a drawn fet's terminals with eg::column_li and eg::head_li, which refuse a column without contacts and an index past the last.
 
 The PCell sweep proves them outside any cell. It draws test structures, listed in tests/cases/pcell_sweep/instances.txt, each a transistor with its taps, and writes each schematic from the instance's parameters. signoff/eg_pcells.toml checks them with drc and lvs. doc/design_review.rst, Section 4, gives what the sweep covers, its last result and what it raised.
 
