@@ -53,7 +53,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - gmin = 1e-21 S in every simulation, a repeat at 1e-24 S refused beyond 2 %, and states under 0.5 fA named as unresolved.
      - Characteriser test on eg_inv_1 at both gmin values, and the arcs leakage items at ss.
-     - Covered for eg_inv_1 and eg_nand3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1 pass at ss. The stack bench stack_nand3 repeats each of its states at 1e-24 S and names those under 0.5 fA as unresolved, and tests/test_stack.sh fails a log whose state moves by 2.1 %. Open for the other seven cells (rows ``arcs:CELL``).
+     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. Every characteriser run and ``[spice]`` use gmin = 1e-21 S, each leakage state is repeated at 1e-24 S, and tests/test_char.sh plants gmin 1e-15 S in a copy, which the runner refuses for eg_inv_1 at ss. The arcs leakage items of eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1 pass at ss. The stack bench stack_nand3 repeats each of its states at 1e-24 S and names those under 0.5 fA as unresolved, and tests/test_stack.sh fails a log whose state moves by 2.1 %. Open for the other seven cells (rows ``arcs:CELL``).
    * - DR-7
      - The supply search read gmin and the most favourable temperature, and divided by zero at 0 V.
      - high
@@ -276,4 +276,4 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
      - high
      - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between nine reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.74 to 0.95 of the charge over the swing. The least share is B of eg_maj3_1, whose gates sit on the switching node XN, and ``signoff`` arcs compares its 2.497 fF at ss_n40C_0v50 with up to 3.338 fF, a factor of 1.337 against the 1.35 allowed. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
      - tests/test_char.tcl: a pin between rungs, on the first and last rung, just outside the ladder at either end, and falling, short and garbled ladders. tests/test_char.sh: a copy whose ladder starts above the pin, which fails the cell. tests/test_path.sh on the fanout-of-four path.
-     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5 %.
+     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5.1 %.

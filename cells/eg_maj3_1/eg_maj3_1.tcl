@@ -19,7 +19,6 @@ set pfet [eg::fet -device pfet_01v8 -w 0.65 -l 0.15 -fingers 6 \
     -contacts {0 1 3 4 5 6} -pitch 0.56 -origin [list 0.31 $eg::rule::pfet_bottom] \
     -gate_bottom $meet]
 
-
 # Sources to the rail straps
 foreach k {3 5} {
     lassign [eg::column_li $nfet $k] x0 y0 x1 y1

@@ -13,7 +13,6 @@ set nfet [eg::fet -device nfet_01v8_lvt -w 0.52 -l 0.15 -fingers 3 -contacts {0 
 set pfet [eg::fet -device pfet_01v8 -w 0.65 -l 0.15 -fingers 3 -contacts both \
     -pitch 0.49 -origin [list 0.30 $eg::rule::pfet_bottom] -gate_bottom $meet]
 
-
 # Sources to the rail straps
 lassign [eg::column_li $nfet 0] x0 y0 x1 y1
 eg::wire li1 [list $x0 0 $x1 $y0]
