@@ -81,7 +81,7 @@ proc eg::options {procname arglist required optional} {
 proc eg::fet {args} {
     set opts [eg::options eg::fet $args \
         {device w l fingers contacts origin} \
-        {pitch {} gate_top {} gate_bottom {} heads {}}]
+        {pitch {} gate_top {} gate_bottom {} heads {} bars {}}]
     dict with opts {}
 
     if {![dict exists $eg::devices $device]} {
@@ -198,6 +198,36 @@ proc eg::fet {args} {
         error "eg::fet: gate poly must pass the diffusion by $eg::rule::gate_endcap um"
     }
 
+    # Poly bars join neighbouring gates between the diffusions, as tall as
+    # a head's pad, so that one head serves them all
+    set bar_steps {}
+    set half $pady
+    set apart [eg::steps $eg::rule::poly_diff_space]
+    foreach bar $bars {
+        if {[llength $bar] != 3} {
+            error "eg::fet: a bar is {first_finger last_finger y}, got '$bar'"
+        }
+        lassign $bar first last by_um
+        foreach finger [list $first $last] {
+            if {![string is integer -strict $finger] || $finger < 0 || $finger >= $fingers} {
+                error "eg::fet: bar finger '$finger' is not one of 0 to [expr {$fingers - 1}]"
+            }
+        }
+        if {$last <= $first} {
+            error "eg::fet: a bar joins fingers from left to right, got '$bar'"
+        }
+        set by [eg::steps $by_um]
+        set by0 [expr {$by - $half}]
+        set by1 [expr {$by + $half}]
+        if {!($by0 >= $dy1 + $apart || $by1 <= $dy0 - $apart)} {
+            error "eg::fet: a bar at y = $by_um um is closer to the diffusion than $eg::rule::poly_diff_space um"
+        }
+        if {$by1 > $top || $by0 < $bottom} {
+            error "eg::fet: a bar at y = $by_um um lies beyond the gate poly"
+        }
+        lappend bar_steps [list $first $last $by0 $by1]
+    }
+
     # Diffusion and gates
     set difftype [dict get $kind diff]
     eg::paint_box $difftype $x0 $dy0 $dx1 $dy1
@@ -207,6 +237,15 @@ proc eg::fet {args} {
         eg::paint_box poly $gx $dy1 [expr {$gx + $L}] $top
         eg::paint_box [dict get $kind gate] $gx $dy0 [expr {$gx + $L}] $dy1
         lappend gate_boxes [eg::box_um $gx $bottom [expr {$gx + $L}] $top]
+    }
+
+    set bar_boxes {}
+    foreach bar $bar_steps {
+        lassign $bar first last by0 by1
+        set bx0 [lindex $gates $first]
+        set bx1 [expr {[lindex $gates $last] + $L}]
+        eg::paint_box poly $bx0 $by0 $bx1 $by1
+        lappend bar_boxes [eg::box_um $bx0 $by0 $bx1 $by1]
     }
 
     # Diffusion columns and their contacts
@@ -258,7 +297,7 @@ proc eg::fet {args} {
 
     return [dict create device $device w [eg::um $W] l [eg::um $L] fingers $fingers \
         pitch [eg::um $P] diff [eg::box_um $x0 $dy0 $dx1 $dy1] \
-        gates $gate_boxes columns $columns heads $head_boxes]
+        gates $gate_boxes columns $columns heads $head_boxes bars $bar_boxes]
 }
 
 # li1 box of diffusion column k or poly head k of a drawn fet
@@ -685,9 +724,61 @@ proc eg::label_port {name index use direction layer x0 y0 x1 y1} {
 }
 
 proc eg::pin {name index direction box} {
+    if {[catch {eg::access_tracks $box} message]} {
+        error "eg::pin: $name: $message"
+    }
     lassign [lmap v $box {eg::steps $v}] x0 y0 x1 y1
     eg::paint_box locali $x0 $y0 $x1 $y1
     eg::label_port $name $index signal $direction locali $x0 $y0 $x1 $y1
+}
+
+# ------------------------------------------------------------------------
+# Router access to a pin
+# ------------------------------------------------------------------------
+
+# The router reaches an li1 pin from met1 through an mcon on a horizontal
+# met1 track. Returns the y of every track along which an mcon fits
+# inside the pin's li1 box, and refuses a box that no track crosses.
+proc eg::access_tracks {box} {
+    if {[llength $box] != 4} {
+        error "a pin box is {x0 y0 x1 y1}, got '$box'"
+    }
+    lassign [lmap v $box {eg::steps $v}] x0 y0 x1 y1
+    set C     [eg::steps $eg::rule::mcon]
+    set pitch [eg::steps $eg::rule::track_pitch_y]
+    set first [eg::steps $eg::rule::track_y0]
+    if {$x1 - $x0 < $C} {
+        error "the pin box '$box' is narrower than an mcon"
+    }
+    set tracks {}
+    set k [expr {int(ceil(double($y0 + $C / 2 - $first) / $pitch))}]
+    for {set y [expr {$first + $k * $pitch}]} {$y + $C / 2 <= $y1} {incr y $pitch} {
+        if {$y - $C / 2 >= $y0} {
+            lappend tracks [eg::um $y]
+        }
+    }
+    if {$tracks eq ""} {
+        error "no met1 track crosses the pin box '$box' with room for an mcon"
+    }
+    return $tracks
+}
+
+# Boxes that met1 of other nets must keep out of, one for each track that
+# crosses the pin: the pin's width and a landing pad on the track, grown
+# by the met1 spacing. The pad is the kit's L1M1_PR, wide along the track.
+proc eg::access_keepout {box} {
+    set tracks [eg::access_tracks $box]
+    lassign $box x0 y0 x1 y1
+    set along  [expr {$eg::rule::m1_mcon_dir + $eg::rule::m1_space}]
+    set across [expr {$eg::rule::mcon / 2.0 + $eg::rule::m1_mcon_enc + $eg::rule::m1_space}]
+    set boxes {}
+    foreach y $tracks {
+        lappend boxes [list [eg::um [eg::steps [expr {$x0 - $along}]]] \
+            [eg::um [eg::steps [expr {$y - $across}]]] \
+            [eg::um [eg::steps [expr {$x1 + $along}]]] \
+            [eg::um [eg::steps [expr {$y + $across}]]]]
+    }
+    return $boxes
 }
 
 proc eg::wire {layer box} {

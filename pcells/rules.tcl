@@ -65,6 +65,7 @@ namespace eval eg::rule {
     variable mcon_space      0.19
     variable m1_mcon_enc     0.03
     variable m1_mcon_dir     0.06
+    variable m1_space        0.14
     variable via1            0.26
     variable via1_space      0.06
     variable m_via1_dir      0.03
@@ -72,6 +73,7 @@ namespace eval eg::rule {
     # Spacings that a cell script keeps
     variable li_space        0.17
     variable poly_space      0.21
+    variable poly_diff_space 0.075
     variable npc_grow        0.10
     variable npc_edge        0.27
 }
