@@ -22,7 +22,7 @@ LIBS         := $(CORNERS:%=build/lib/$(LIBRARY)__%.lib)
 
 export PDK_ROOT
 
-.PHONY: all cells extract edges char liberty verilog sweep views test unit pins diagonal implants signoff clean
+.PHONY: all cells extract edges char liberty verilog sweep views test unit pins access diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -104,7 +104,7 @@ views: $(LEF)
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
-test: unit pins implants diagonal signoff
+test: unit pins access implants diagonal signoff
 
 unit: cells sweep
 	bash tests/run_magic_test.sh tests/test_pcells.tcl
@@ -113,6 +113,7 @@ unit: cells sweep
 	bash tests/test_implant_check.sh
 	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
+	bash tests/test_pin_access.sh
 	bash tests/test_char.sh
 	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
@@ -121,6 +122,11 @@ unit: cells sweep
 
 pins:
 	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+
+# OpenROAD's pin access to every signal pin of the catalogue, in both row
+# orientations, from met1 on the platform's tracks
+access: cells
+	tclsh tests/pin_access.tcl --lef-dir build/lef
 
 # Stands in where signoff's abutment places no diagonal neighbours
 diagonal: cells

@@ -93,7 +93,8 @@ proc access::parse {output cells orient offset} {
         }
     }
     if {!$done} {
-        error "the run did not complete"
+        set last [lrange [split [string trim $output] \n] end-2 end]
+        error "the run in $orient at site offset $offset did not complete: [join $last { / }]"
     }
     foreach cell $cells {
         if {$cell ni $placed} {
@@ -124,11 +125,8 @@ proc access::run {lefs cells orient offset} {
     set env [list EG_PA_TECH=$tech EG_PA_TRACKS=$tracks EG_PA_LEFS=[join $lefs] \
         EG_PA_CELLS=[join $cells] EG_PA_ORIENT=$orient EG_PA_OFFSET=$offset]
     set script [file join $root tests pin_access_run.tcl]
-    set status [catch {exec env {*}$env timeout $seconds openroad -no_init -no_splash -exit \
-        $script </dev/null 2>@1} output]
-    if {$status && ![string match "*pin_access_run: *" $output]} {
-        error "openroad did not run: [string range $output end-300 end]"
-    }
+    catch {exec env {*}$env timeout $seconds openroad -no_init -no_splash -exit \
+        $script </dev/null 2>@1} output
     return [access::parse $output $cells $orient $offset]
 }
 

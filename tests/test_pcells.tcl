@@ -648,6 +648,68 @@ pcell_test::run "frame of 3 sites accepted" {
 load test_pcells -silent
 
 # ------------------------------------------------------------------------
+# Poly bars
+# ------------------------------------------------------------------------
+
+# Two fingers of 0.42 um from y = 0 end at 0.42, so a bar 0.33 um tall
+# clears poly_diff_space from y = 0.66 (centre) and not from 0.655.
+pcell_test::run "bar 0.075 um above the diffusion accepted and painted" {
+    set fet [eg::fet {*}[flags [settings fingers 2 heads {{1 0 0.695}} bars {{0 1 0.66}}]]]
+    lassign [lindex [dict get $fet bars] 0] x0 y0 x1 y1
+    lassign [lindex [dict get $fet gates] 0] g0
+    lassign [lindex [dict get $fet gates] 1] - - g1
+    expect {$y0 == 0.495 && $y1 == 0.825} "bar from y $y0 to $y1"
+    expect {$x0 == $g0 && $x1 == $g1} "bar from x $x0 to $x1, gates from $g0 to $g1"
+    expect {"poly" in [painted poly [list [expr {$x1 - 0.01}] 0.5 $x1 0.82]]} "no poly at the bar's end"
+}
+pcell_test::refuses "bar 0.07 um above the diffusion refused" "*bar at y = 0.655*closer*" \
+    [pcell_test::settings fingers 2 heads {{1 0 0.695}} bars {{0 1 0.655}}]
+pcell_test::refuses "bar beyond the gate poly refused" "*beyond the gate poly*" \
+    [pcell_test::settings fingers 2 bars {{0 1 0.8}}]
+pcell_test::refuses "bar from right to left refused" "*left to right*" \
+    [pcell_test::settings fingers 2 heads {{1 0 0.695}} bars {{1 0 0.66}}]
+pcell_test::refuses "bar past the last finger refused" "*bar finger '2'*" \
+    [pcell_test::settings fingers 2 heads {{1 0 0.695}} bars {{0 2 0.66}}]
+pcell_test::refuses "garbled bar refused" "*a bar is*" \
+    [pcell_test::settings fingers 2 bars {{0 1}}]
+
+# ------------------------------------------------------------------------
+# Router access to pins
+# ------------------------------------------------------------------------
+
+# Track y = 1.19 takes an mcon from 1.105 to 1.275.
+pcell_test::run "pin box that just holds an mcon on a track" {
+    expect {[eg::access_tracks {0.0 1.105 0.17 1.275}] eq {1.190}} \
+        "tracks '[eg::access_tracks {0.0 1.105 0.17 1.275}]'"
+    expect {[eg::access_tracks {0.0 0.465 0.17 1.975}] eq {0.850 1.190 1.530 1.870}} \
+        "tracks '[eg::access_tracks {0.0 0.465 0.17 1.975}]'"
+}
+pcell_test::refuses_call "pin box a grid step short below refused" "*no met1 track*" \
+    {eg::access_tracks {0.0 1.11 0.17 1.275}}
+pcell_test::refuses_call "pin box a grid step short above refused" "*no met1 track*" \
+    {eg::access_tracks {0.0 1.105 0.17 1.27}}
+pcell_test::refuses_call "pin box narrower than an mcon refused" "*narrower than an mcon*" \
+    {eg::access_tracks {0.0 1.0 0.165 1.33}}
+pcell_test::refuses_call "garbled pin box refused" "*pin box*" {eg::access_tracks {0.0 1.0 0.17}}
+
+# The pad reaches 0.06 um past the mcon along the track and 0.03 across
+# it, and met1 keeps 0.14 um from the pad.
+pcell_test::run "keep-out of a head-row pin" {
+    set boxes [eg::access_keepout {0.215 1.0 0.57 1.33}]
+    expect {$boxes eq {{0.015 0.935 0.770 1.445}}} "keep-out '$boxes'"
+}
+
+pcell_test::run "pin without a track refused before anything is painted" {
+    load pin_off_track -silent
+    eg::begin
+    set failed [catch {eg::pin Z 1 input {0.0 0.465 0.31 0.795}} message]
+    expect {$failed && [string match {*Z: no met1 track*} $message]} "accepted, or said '$message'"
+    expect {[llength [painted locali {0.0 0.465 0.31 0.795}]] == 0} "li1 left behind"
+}
+
+load test_pcells -silent
+
+# ------------------------------------------------------------------------
 # Result
 # ------------------------------------------------------------------------
 

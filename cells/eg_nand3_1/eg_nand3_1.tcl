@@ -21,20 +21,21 @@ foreach k {0 2} {
     eg::wire li1 [list $x0 $y1 $x1 $eg::rule::row_height]
 }
 
-# Output: the three drains meet on met1, which passes over the heads
+# Output: the nFET drain climbs to the right pFET drain on li1, clear of
+# the A head, and the left pFET drain joins on met1 above the heads
 lassign [eg::column_li $pfet 1] ax0 ay0 ax1 ay1
 lassign [eg::column_li $pfet 3] bx0 by0 bx1 by1
 lassign [eg::column_li $nfet 3] nx0 ny0 nx1 ny1
+set head_x1 [lindex [eg::head_li $nfet 2] 2]
+set riser [list [expr {$head_x1 + $eg::rule::li_space}] $ny0 2.08 $by1]
+eg::wire li1 $riser
+
 set top_y0 [expr {$ay0 + 0.02}]
 set top_y1 [expr {$ay1 - 0.02}]
-set low_y0 [expr {$ny0 + 0.02}]
-set low_y1 [expr {$ny1 - 0.02}]
 eg::via_stack -from li1 -to met1 -box [list [expr {$ax0 - 0.03}] $top_y0 [expr {$ax1 + 0.03}] $top_y1]
 eg::via_stack -from li1 -to met1 -box [list [expr {$bx0 - 0.03}] $top_y0 [expr {$bx1 + 0.03}] $top_y1]
-eg::via_stack -from li1 -to met1 -box [list [expr {$nx0 - 0.03}] $low_y0 [expr {$nx1 + 0.03}] $low_y1]
 eg::wire met1 [list [expr {$ax0 - 0.03}] $top_y0 [expr {$bx1 + 0.03}] $top_y1]
-eg::wire met1 [list [expr {$bx0 - 0.03}] $low_y0 [expr {$bx1 + 0.03}] $top_y1]
-eg::pin Y 8 output [list $nx0 $ny0 2.08 $ny1]
+eg::pin Y 8 output $riser
 
 # Input pins on the gate heads
 eg::pin C 3 input [eg::head_li $nfet 0]

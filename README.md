@@ -25,11 +25,19 @@ Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds eve
 - A full-width hvtp band lies under VPWR with no device beneath it. The pull-ups stay 0.18 um below it, which limits a pull-up finger to 0.675 um.
 - Every gate lies at least 0.56 um from both side edges, so the lvtn that Magic grows around an nFET gate stays out of the lowered edges.
 
-eg::row_frame records each cell's frame, and eg::fet refuses a transistor that breaks these margins before it paints anything. The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
+eg::row_frame records each cell's frame, and eg::fet refuses a transistor that breaks these margins before it paints anything.
+
+Every signal pin must be reachable by OpenROAD's detailed router from met1, because a block is routed with met1 as its lowest signal layer. The router lands on an li1 pin with an mcon and a met1 pad (the kit's L1M1_PR, 0.29 um along the track and 0.23 um across it) on a horizontal met1 track, at y = 0.17 + 0.34 k um in the cell in both row orientations. The rule below follows from that.
+
+- Each pin box is crossed by at least one met1 track with room for an mcon inside the box. For a pin in the head row (y = 1.00 um to 1.33 um) that track is y = 1.19 um.
+- Along each such track, met1 of any other net keeps out of the pin's x-span grown by 0.20 um and of the band 0.255 um either side of the track, which is the pad plus the met1 spacing of 0.14 um. In the head row that band runs from y = 0.935 um to 1.445 um.
+- Internal nets stay on li1 where they fit. Where met1 is needed it runs at the nFET contacts (below y = 0.78 um) or over the pull-ups (above y = 1.445 um).
+
+eg::access_tracks gives the tracks of a pin box and eg::access_keepout the boxes that other nets' met1 must avoid, and eg::pin refuses a pin box that no track crosses. The met1 itself is not checked in the build, so that `make access` (tests/pin_access.tcl) judges every cell the way the router does. It places each cell of the catalogue in both row orientations at six site offsets on the sky130hd platform's technology LEF and tracks, runs OpenROAD's `pin_access` with met1 as the lowest signal layer, and fails on any signal pin without an access point. The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
 
 ## 3. PCells
 
-The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals. A cell script reads a drawn fet's terminals with eg::column_li and eg::head_li, which refuse a column without contacts and an index past the last.
+The cell scripts draw with the Tcl procedures of pcells/eg.tcl: eg::fet for a multi-finger transistor, whose poly bars (-bars) join neighbouring gates in the head row under one head, eg::tap_strip and eg::guard_ring for well and substrate taps, eg::via_stack for cuts from li1 up to met2, and eg::row_frame for the row template. Each takes lengths in um and returns the boxes of its terminals. A cell script reads a drawn fet's terminals with eg::column_li and eg::head_li, which refuse a column without contacts and an index past the last.
 
 The PCell sweep proves them outside any cell. It draws test structures, listed in tests/cases/pcell_sweep/instances.txt, each a transistor with its taps, and writes each schematic from the instance's parameters. signoff/eg_pcells.toml checks them with drc and lvs. doc/design_review.rst, Section 4, gives what the sweep covers, its last result and what it raised.
 
@@ -144,12 +152,13 @@ The commands below run from the repository root.
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `signoff sim signoff/eg_nearvt_carrycells.toml stack_nand3 --corner CORNER` | runs the stack bench at one corner and prints its figures |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and edge shapes over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
+| `make access` | runs OpenROAD's pin access on every built cell in both row orientations and prints the least access points of each pin |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
 | `make implants LAYOUT=FILE TOP=CELL` | checks the threshold implants of any layout, such as a routed block |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
-The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
+The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (`openroad`) with the sky130hd platform of OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
 ## 7. Repository
 
