@@ -274,6 +274,52 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
    * - CH-6
      - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long (tests/path_check.tcl with the Liberty of commit 48ae7d1, 2026-12-20). In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
      - high
-     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between nine reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.74 to 0.95 of the charge over the swing. The least share is B of eg_maj3_1, whose gates sit on the switching node XN, and ``signoff`` arcs compares its 2.497 fF at ss_n40C_0v50 with up to 3.338 fF, a factor of 1.337 against the 1.35 allowed. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
+     - Pin capacitance is the capacitor that gives an eg_inv_1 driver, at the corner's middle slew, the same delay as four copies of the pin, read between nine reference capacitors and given by edge. In ``make char`` of the .ci/run of this landing it is 0.79 to 0.96 of the charge over the swing. The least share is B of eg_maj3_1, whose gates sit on the switching node XN, and ``signoff`` arcs compares its 2.497 fF at ss_n40C_0v50 with up to 3.121 fF, a factor of 1.250 against the 1.35 allowed. Before the redraw of DR-23 (Section 8), which moved the wiring of B and XN, the same pin gave up to 3.338 fF, a factor of 1.337. Which wire made the difference was not isolated. The table loads moved so that the middle point stays a fanout of four (4.4 fF at tt, 4.1 fF at ss). This departs from the plan's charge over the swing, which ``signoff`` arcs still re-simulates within a factor of 1.35.
      - tests/test_char.tcl: a pin between rungs, on the first and last rung, just outside the ladder at either end, and falling, short and garbled ladders. tests/test_char.sh: a copy whose ladder starts above the pin, which fails the cell. tests/test_path.sh on the fanout-of-four path.
      - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. No check separates rise_capacitance from fall_capacitance, which differ by 1.5 to 5.1 %.
+
+8. Finding of the pin-access probe
+----------------------------------
+
+A probe placed every drawn cell in a block with OpenROAD and the sky130hd platform, and found three input pins that the router cannot reach. The table follows DR-23 as in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-23
+     - With met1 as the lowest signal layer, A of eg_nand3_1, B1 of eg_a21oi_1 and A of eg_maj3_1 had no access point in any of 12 placements (both row orientations at six site offsets), because in-cell met1 of another net lay over the pin or within a met1 spacing of its landing pad: the Y straps of eg_nand3_1 and eg_a21oi_1 and the B bar of eg_maj3_1. lef, drc and lvs of ``signoff`` passed, because none of them asks for router access.
+     - high
+     - The three cells are redrawn with the same devices and sites. eg_nand3_1 takes Y up on li1 to the right of the A head. eg_a21oi_1 carries Y on li1 through the head row between its B1 gates, which a poly bar joins under one head. eg_maj3_1 joins its A gates with a poly bar under one head and runs B over the pull-ups and XN below the head row. The README's row template (Section 2) gives the rule, and eg::access_tracks and eg::access_keepout give each pin's tracks and keep-out boxes.
+     - ``make access`` (tests/pin_access.tcl) runs OpenROAD's ``pin_access`` on every cell of the catalogue in both orientations at six offsets and fails on a pin without an access point. tests/test_pin_access.sh holds its cases. The fault nand3_y_strap puts the first Y strap of eg_nand3_1 back, and ``make access`` fails on it.
+     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1.
+
+The least number of access points of each pin over the 12 placements is given below, before the redraw (tests/pin_access.tcl on the LEF files of commit 3dcea46) and after it (``make access`` on the layouts of this landing, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Before
+     - After
+   * - eg_inv_1 A, Y
+     - 5, 4
+     - 5, 4
+   * - eg_nand3_1 A, B, C, Y
+     - 0, 5, 6, 7
+     - 6, 5, 6, 5
+   * - eg_a21oi_1 A1, A2, B1, Y
+     - 6, 6, 0, 7
+     - 6, 6, 5, 3
+   * - eg_maj3_1 A, B, C, X
+     - 0, 5, 5, 4
+     - 2, 3, 5, 3
+
+Keeping other nets' met1 out of a pin's keep-out is necessary but not enough. OpenROAD accepts an access point only where a via up to met2 or a met1 stub of about 0.42 um along the track fits as well, and in the first redraw of eg_maj3_1 the pads of the B risers, 0.29 um wide, left A with none although they kept out of its keep-out. The risers were narrowed to 0.23 um. ``make access`` is the check, and the keep-out boxes only guide a cell script.

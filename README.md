@@ -88,11 +88,11 @@ A gate near threshold takes less charge before its driver's 50 % point than its 
 |---|---|---|---|---|
 | eg_inv_1, A | tt_025C_0v50 | 1.096 | 1.113 | 1.298 |
 | eg_inv_1, A | ss_n40C_0v50 | 1.016 | 1.045 | 1.215 |
-| eg_nand3_1, A | tt_025C_0v50 | 1.125 | 1.154 | 1.351 |
-| eg_nand3_1, B | tt_025C_0v50 | 1.124 | 1.174 | 1.336 |
-| eg_nand3_1, C | tt_025C_0v50 | 1.095 | 1.145 | 1.288 |
-| eg_a21oi_1, B1 | tt_025C_0v50 | 2.204 | 2.263 | 2.683 |
-| eg_maj3_1, B | tt_025C_0v50 | 2.624 | 2.677 | 3.513 |
+| eg_nand3_1, A | tt_025C_0v50 | 1.133 | 1.162 | 1.381 |
+| eg_nand3_1, B | tt_025C_0v50 | 1.120 | 1.171 | 1.329 |
+| eg_nand3_1, C | tt_025C_0v50 | 1.093 | 1.143 | 1.284 |
+| eg_a21oi_1, B1 | tt_025C_0v50 | 2.220 | 2.279 | 2.696 |
+| eg_maj3_1, B | tt_025C_0v50 | 2.624 | 2.675 | 3.296 |
 
 With the charge over the swing as pin capacitance, the measured edge alone made the stages of a fanout-of-four chain of eg_inv_1 5 to 17 % slow in OpenSTA (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 48ae7d1), because a capacitor of that size charges more slowly than the four gates (doc/design_review.rst, CH-6).
 
@@ -103,9 +103,9 @@ tests/path_check.tcl builds one netlist from structural Verilog for ngspice, on 
 | Path | Stages | Greatest error, tt | Greatest error, ss | Stage edges beyond 5 % |
 |---|---|---|---|---|
 | tests/cases/path/fo4.v | five eg_inv_1 at a fanout of four | -1.7 % | +1.9 % | none |
-| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.6 % | +25.0 % | 4 at tt, 5 at ss |
+| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.7 % | +25.1 % | 4 at tt, 5 at ss |
 
-The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The others (stage3 falling at both corners, and stage4 falling at ss) take input slews 2 to 8 % long from the stage before, and the rest of their error is not isolated. Stage4 falling at tt reads +4.99997 % (176.913 ns in ngspice, 185.759 ns in OpenSTA), just inside the bound. It stood at +5.0003 % until the capacitance ladder gained its upper rungs, which moved the pin capacitances by about 1e-5 of their value. With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
+The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The others (stage3 falling at both corners, and stage4 falling at ss) take input slews 2 to 7 % long from the stage before, and the rest of their error is not isolated. Stage4 falling at tt reads +4.97 % (176.31 ns in ngspice, 185.07 ns in OpenSTA), just inside the bound. It stood at +5.0003 % until the capacitance ladder gained its upper rungs, and at +4.99997 % until the cells were redrawn for router access (doc/design_review.rst, DR-23). With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
 
 ### 4.4 Figures
 
@@ -115,16 +115,16 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 |---|---|---|---|---|---|
 | eg_inv_1 | tt_025C_0v50 | 95.2 | 99.1 | !A, 0.114 pW | A, 3.64 pW |
 | eg_inv_1 | ss_n40C_0v50 | 9945 | 9928 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
-| eg_nand3_1 (C to Y) | tt_025C_0v50 | 109.5 | 198.0 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
-| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11240 | 18302 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
-| eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 178.5 | 163.4 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
-| eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 17997 | 14666 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | !A1 & A2 & B1, 5.7e-4 pW |
-| eg_maj3_1 (B to X) | tt_025C_0v50 | 216.9 | 237.6 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
-| eg_maj3_1 (B to X) | ss_n40C_0v50 | 20541 | 23488 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
+| eg_nand3_1 (C to Y) | tt_025C_0v50 | 109.2 | 197.5 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
+| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11217 | 18261 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
+| eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 179.6 | 164.2 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
+| eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 18111 | 14736 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | A1 & !A2 & B1, 5.7e-4 pW |
+| eg_maj3_1 (B to X) | tt_025C_0v50 | 210.0 | 236.9 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
+| eg_maj3_1 (B to X) | ss_n40C_0v50 | 19918 | 23368 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
 
 Each row gives the cell's slowest arc. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
 
-Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.4 ns) is 1.78 times its fall (77.1 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
+Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.8 ns) is 1.78 times its fall (77.2 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
 ## 5. Studies
 
