@@ -201,7 +201,6 @@ proc eg::fet {args} {
     # Poly bars join neighbouring gates between the diffusions, as tall as
     # a head's pad, so that one head serves them all
     set bar_steps {}
-    set half $pady
     set apart [eg::steps $eg::rule::poly_diff_space]
     foreach bar $bars {
         if {[llength $bar] != 3} {
@@ -217,8 +216,8 @@ proc eg::fet {args} {
             error "eg::fet: a bar joins fingers from left to right, got '$bar'"
         }
         set by [eg::steps $by_um]
-        set by0 [expr {$by - $half}]
-        set by1 [expr {$by + $half}]
+        set by0 [expr {$by - $pady}]
+        set by1 [expr {$by + $pady}]
         if {!($by0 >= $dy1 + $apart || $by1 <= $dy0 - $apart)} {
             error "eg::fet: a bar at y = $by_um um is closer to the diffusion than $eg::rule::poly_diff_space um"
         }
@@ -753,9 +752,7 @@ proc eg::access_tracks {box} {
     set tracks {}
     set k [expr {int(ceil(double($y0 + $C / 2 - $first) / $pitch))}]
     for {set y [expr {$first + $k * $pitch}]} {$y + $C / 2 <= $y1} {incr y $pitch} {
-        if {$y - $C / 2 >= $y0} {
-            lappend tracks [eg::um $y]
-        }
+        lappend tracks [eg::um $y]
     }
     if {$tracks eq ""} {
         error "no met1 track crosses the pin box '$box' with room for an mcon"

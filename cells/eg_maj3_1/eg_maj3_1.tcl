@@ -78,8 +78,8 @@ eg::wire met1 [list [lindex $riser 0] $xn_y0 [lindex $riser 2] [lindex $riser 3]
 # access point only if a 0.42 um met1 stub also fits along the track, so
 # each riser is as narrow as its mcon allows, to let the A stub pass, and
 # its mcon sits at the top of the head, to clear the XN bar.
-set b_y0   1.445
-set b_y1   1.675
+set b_y0   [lindex [eg::access_keepout [eg::head_li $nfet 2]] 0 3]
+set b_y1   [expr {$b_y0 + 0.23}]
 set b_x {}
 foreach k {1 3} {
     lassign [eg::head_li $nfet $k] x0 y0 x1 y1
