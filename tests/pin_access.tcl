@@ -2,8 +2,6 @@
 # pin_access.tcl   router access to every signal pin
 # ------------------------------------------------------------------------
 
-# tclsh tests/pin_access.tcl [--lef-dir DIR] [--offsets N] [CELL ...]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells library.tcl]
 

@@ -2,10 +2,8 @@
 # pin_access_run.tcl   OpenROAD pin access of one placement
 # ------------------------------------------------------------------------
 
-# Run by tests/pin_access.tcl as `openroad -exit`, which passes no
-# arguments, so the placement comes in the environment: EG_PA_TECH,
-# EG_PA_TRACKS, EG_PA_LEFS, EG_PA_CELLS, EG_PA_ORIENT (R0 or MX) and
-# EG_PA_OFFSET (sites). Every line for the driver starts with "pin_access_run:".
+# openroad passes no arguments to its script, so tests/pin_access.tcl
+# gives the placement in EG_PA_* variables of the environment.
 
 proc say {args} {
     puts "pin_access_run: [join $args]"
