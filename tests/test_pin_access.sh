@@ -21,6 +21,7 @@ expect 1 "eg_inv_1 is missing from the array" "${check[@]}" --lef-dir $cases/ren
 expect 1 "has signal pins 'B Y' in its LEF"  "${check[@]}" --lef-dir $cases/pins eg_inv_1
 expect 1 "did not complete"                  "${check[@]}" --lef-dir $cases/garbled eg_inv_1
 expect 1 "not in the cell catalogue"         "${check[@]}" --lef-dir $cases/inside eg_nosuch_1
+expect 0 "over 8 placements"                 "${check[@]}" --lef-dir $cases/inside --offsets 4 eg_inv_1
 expect 1 "under the 4 site offsets"          "${check[@]}" --lef-dir $cases/inside --offsets 3 eg_inv_1
 expect 1 "unknown option"                    "${check[@]}" --lef $cases/inside eg_inv_1
 expect 1 "openroad is not on PATH"           env PATH=/usr/bin:/bin "${check[@]}" --lef-dir $cases/inside eg_inv_1
