@@ -117,6 +117,7 @@ unit: cells sweep
 	bash tests/test_char.sh
 	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
+	bash tests/test_off_current.sh
 	bash tests/test_path.sh
 	bash tests/test_stack.sh
 

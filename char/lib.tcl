@@ -725,11 +725,11 @@ proc char::leakage_deck {cell corner} {
 # capacitor that gives an eg_inv_1 driver the same delay as copies of the
 # pin. The driver sees four copies, each copy's outputs carry the middle
 # load, and the capacitors span these shares of the middle load, which is
-# four eg_inv_1 inputs. The upper rungs take a pin that drives two
-# fingers of each kind (B1 of eg_a21oi_1, A and B of eg_maj3_1).
+# four eg_inv_1 inputs. The upper rungs take a pin that drives four
+# gates of each kind (A and B of eg_fa_1).
 variable char::driver         eg_inv_1
 variable char::copies         4
-variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0}
+variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0 4.0 5.0 6.0}
 
 # One transient per corner for every cell, so that the models load once:
 # the driver's input takes the rising then the falling edge shape at the
