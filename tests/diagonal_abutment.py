@@ -10,6 +10,7 @@
 # that the kit's deck leaves out are checked by implant_check.
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -20,7 +21,12 @@ import klayout.db as db
 import implant_check
 
 ROW = 2.72
-PITCH = 12.0
+
+# Cases lie side by side, each wide enough for the two widest cells of
+# the run beside its corner, with room between for N-wells closer than
+# 1.27 um to merge no more than in a row (nwell.2) and for both cells'
+# well overhang.
+CLEARANCE = 3.0
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 NEIGHBOURS = ["sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
@@ -58,6 +64,7 @@ def build(layout, cells):
     """Every ordered pair of library cells, meeting at one corner across
     VGND and across VPWR, in both diagonals, beside each kit neighbour."""
     top = layout.create_cell("diagonal")
+    pitch = case_pitch(layout, cells)
     cases = []
     column = 0
     for upper in cells:
@@ -65,12 +72,12 @@ def build(layout, cells):
             for kit in NEIGHBOURS:
                 for rail in ("VGND", "VPWR"):
                     for slope in ("falling", "rising"):
-                        x0 = column * PITCH
+                        x0 = column * pitch
                         column += 1
                         cases.append((x0, f"{upper} over {lower} across {rail}, {slope}, beside {kit}"))
-                        # The corner sits at x0 + 6, on y = 0 (VGND) or
+                        # The corner sits mid-case, on y = 0 (VGND) or
                         # y = ROW (VPWR).
-                        corner = x0 + 6.0
+                        corner = x0 + pitch / 2
                         kw = cell_width(layout, kit)
                         if rail == "VGND":
                             upper_y, upper_flip, lower_y, lower_flip = 0.0, False, 0.0, True
@@ -88,7 +95,13 @@ def build(layout, cells):
                             place(top, layout, upper, corner, upper_y, upper_flip)
                             place(top, layout, lower, corner - wl, lower_y, lower_flip)
                             place(top, layout, kit, corner, lower_y, lower_flip)
-    return top, cases
+    return top, cases, pitch
+
+
+def case_pitch(layout, cells):
+    """Whole um that hold the widest cell on either side of the corner."""
+    widest = max(cell_width(layout, name) for name in list(cells) + NEIGHBOURS)
+    return float(math.ceil(2 * widest + CLEARANCE))
 
 
 def cell_width(layout, name):
@@ -134,7 +147,7 @@ def run_implant_check(layout, top):
             for rule, box in found]
 
 
-def locate(value, cases):
+def locate(value, cases, pitch):
     numbers = []
     for token in value.replace("(", " ").replace(")", " ").replace(";", " ").replace(",", " ").replace("|", " ").split():
         try:
@@ -146,7 +159,7 @@ def locate(value, cases):
     x = numbers[0]
     name = "unplaced"
     for x0, case in cases:
-        if x0 - 1.0 <= x < x0 + PITCH - 1.0:
+        if x0 - 1.0 <= x < x0 + pitch - 1.0:
             name = case
     return name
 
@@ -162,7 +175,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     read_cells(layout, args.cells, args.gds_dir, pdk_root)
-    top, cases = build(layout, args.cells)
+    top, cases, pitch = build(layout, args.cells)
 
     os.makedirs(args.out, exist_ok=True)
     gds = os.path.abspath(os.path.join(args.out, "diagonal.gds"))
@@ -177,7 +190,7 @@ def main():
     deck_hits = run_deck(gds, report, pdk_root)
     own_hits = run_implant_check(layout, top)
     for rule, value in deck_hits[:20] + own_hits[:20]:
-        print(f"diagonal_abutment: {rule} in {locate(value, cases)} at {value}")
+        print(f"diagonal_abutment: {rule} in {locate(value, cases, pitch)} at {value}")
     print(f"diagonal_abutment: kit deck, {len(deck_hits)} violations")
     print(f"diagonal_abutment: implant check, {len(own_hits)} violations")
     total = len(deck_hits) + len(own_hits)
