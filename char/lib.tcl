@@ -160,6 +160,22 @@ proc char::sensitising {function pins pin} {
     return $groups
 }
 
+# Outputs that rise when pin moves to level with the side inputs in
+# state. Every output carries the same load, and the supplies charge each
+# one that rises, whichever output the arc measures.
+proc char::rising_outputs {catalogue state pin level} {
+    set inputs [dict get $catalogue inputs]
+    set before [dict replace $state $pin [expr {!$level}]]
+    set after  [dict replace $state $pin $level]
+    set count 0
+    dict for {output function} [dict get $catalogue outputs] {
+        if {![evaluate $function $inputs $before] && [evaluate $function $inputs $after]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # The slowest state at the middle of the table, for one edge. delays is
 # a list of {state delay} pairs; ties keep the first state.
 proc char::slowest {delays} {

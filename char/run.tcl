@@ -286,6 +286,7 @@ proc write_tables {unit} {
             set offset [expr {($edge eq "rise") == $rising_first ? 0 : 4}]
             set final [dict replace $state $pin [expr {$offset == 0}]]
             set leakage [leakage_current $unit $cell $final]
+            set rising [char::rising_outputs $catalogue $state $pin [expr {$offset == 0}]]
             set delay {}
             set slew {}
             set energy {}
@@ -296,10 +297,8 @@ proc write_tables {unit} {
                     set load [lindex $loads $column]
                     lassign [char::timing [lindex $slews $row] $load $netlist \
                         $output $corner] edge_length window
-                    set joules [expr {-$vdd * $e - $vdd * $leakage * $window}]
-                    if {$edge eq "rise"} {
-                        set joules [expr {$joules - $load * 1e-12 * $vdd * $vdd}]
-                    }
+                    set joules [expr {-$vdd * $e - $vdd * $leakage * $window
+                                      - $rising * $load * 1e-12 * $vdd * $vdd}]
                     lappend delay [format %.6g [expr {$d * 1e9}]]
                     lappend slew [format %.6g [expr {$s * 1e9}]]
                     lappend energy [format %.6g [expr {$joules * 1e12}]]

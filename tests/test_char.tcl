@@ -76,6 +76,19 @@ check   vectors_order      {char::vectors {A B}} {{A 0 B 0} {A 0 B 1} {A 1 B 0} 
 check   when_state         {char::when {A 0 B 1 C 0}} {!A & B & !C}
 
 check   sensitising_nand3  {char::sensitising {!(A & B & C)} {A B C} B} {negative_unate {{A 1 C 1}}}
+
+# Outputs whose load the supplies charge, by the input's new level
+set half_adder {inputs {A B} outputs {COUT {A & B} SUM {A ^ B}}}
+set both_follow {inputs {A} outputs {X {A} Y {A}}}
+check   rising_inverter    {char::rising_outputs {inputs {A} outputs {Y {!A}}} {} A 0} 1
+check   rising_inverter_up {char::rising_outputs {inputs {A} outputs {Y {!A}}} {} A 1} 0
+check   rising_ha_carry    {char::rising_outputs $half_adder {A 1} B 1} 1
+check   rising_ha_sum      {char::rising_outputs $half_adder {A 1} B 0} 1
+check   rising_ha_held     {char::rising_outputs $half_adder {A 0} B 0} 0
+check   rising_ha_both_low {char::rising_outputs $half_adder {A 0} B 1} 1
+check   rising_two         {char::rising_outputs $both_follow {} A 1} 2
+check   rising_none        {char::rising_outputs $both_follow {} A 0} 0
+refused rising_garbled     {char::rising_outputs {inputs {A} outputs {Y {A +}}} {} A 1} "cannot be read"
 check   sensitising_xor    {char::sensitising {A ^ B} {A B} A} {positive_unate {{B 0}} negative_unate {{B 1}}}
 check   sensitising_maj    {char::sensitising {(A & B) | (A & C) | (B & C)} {A B C} A} \
     {positive_unate {{B 0 C 1} {B 1 C 0}}}

@@ -57,7 +57,7 @@ The conventions are given below, once.
 | Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices, plus the longer input edge of the corner |
 | Side states | every state that sensitises an arc is simulated at the middle point, and the slowest one is swept, for each edge |
 | Pin capacitance | the capacitor that gives an eg_inv_1 driver the same delay as four copies of the pin, by edge (Section 4.2) |
-| Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the load's CV2 on a rising output |
+| Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the CV2 of each output load that rises (every output carries the table's load) |
 | Leakage | an operating point of every input vector at gmin = 1e-21 S and abstol = 1e-24 A, read at VPWR with VPB on VPWR and VNB on VGND |
 
 Each leakage state is repeated at gmin = 1e-24 S and refused if it moves by more than 2 %. A state that draws less than 0.5 fA is written to Liberty but named as unresolved in the report, because the supply reading resolves about 0.1 fA. A run that fails, or a measure that does not trigger, fails the cell and leaves no table file. The transients use Gear integration, because trapezoidal steps ring on the settled nodes of a long window and bend the charge integrals.
