@@ -1,15 +1,16 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------
-# test_off_current.sh   cases of the eg_fa_1 off-device leakage sum
+# test_off_current.sh   cases of the off-device leakage sum
 # ------------------------------------------------------------------------
 
 set -u
 cd "$(dirname "$0")/.."
 source tests/expect.sh
 liberty=build/lib/eg_nearvt_carrycells__tt_025C_0v50.lib
-netlist=build/extracted/eg_fa_1.spice
-cell=eg_fa_1
-state='A & !B & !CIN'
+netlist=build/extracted/eg_ha_1.spice
+cell=eg_ha_1
+state='A & !B'
+other='!A & !B'
 edit=(tclsh tests/cases/hand_inv/edit_liberty.tcl)
 check=(tclsh tests/off_current.tcl)
 scratch=build/tests/off_current_cases
@@ -33,22 +34,21 @@ expect 1 "FAIL leakage"              "${check[@]}" $scratch/past_high.lib $netli
 expect 0 "off_current: 0 problems"   "${check[@]}" $scratch/inside_low.lib $netlist $cell "$state"
 expect 1 "FAIL leakage"              "${check[@]}" $scratch/past_low.lib $netlist $cell "$state"
 
-# A factor of 2 either way, and the value of the state with the other
-# inputs in it
+# A factor of 2 either way, and the value of another state
 expect 0 "1 lines changed"           "${edit[@]}" $liberty $scratch/doubled.lib $cell scale_leakage "$state" 2
 expect 0 "1 lines changed"           "${edit[@]}" $liberty $scratch/halved.lib $cell scale_leakage "$state" 0.5
 expect 0 "2 lines changed"           "${edit[@]}" $liberty $scratch/exchanged.lib $cell exchange \
-    "when : \"$state\"" 'when : "!A & B & CIN"'
+    "when : \"$state\"" "when : \"$other\""
 expect 1 "FAIL leakage"              "${check[@]}" $scratch/doubled.lib $netlist $cell "$state"
 expect 1 "FAIL leakage"              "${check[@]}" $scratch/halved.lib $netlist $cell "$state"
 expect 1 "FAIL leakage"              "${check[@]}" $scratch/exchanged.lib $netlist $cell "$state"
 
 # States that do not name the cell's inputs once
-expect 1 "leaves input CIN out"      "${check[@]}" $liberty $netlist $cell "A & !B"
-expect 1 "names A twice"             "${check[@]}" $liberty $netlist $cell "A & !A & !B & !CIN"
-expect 1 "D is not an input"         "${check[@]}" $liberty $netlist $cell "A & !B & !CIN & D"
-expect 1 "is not a pin"              "${check[@]}" $liberty $netlist $cell "A | !B & !CIN"
-expect 1 "not in the cell catalogue" "${check[@]}" $liberty $netlist nokit_fa_1 "$state"
+expect 1 "leaves input B out"        "${check[@]}" $liberty $netlist $cell "A"
+expect 1 "names A twice"             "${check[@]}" $liberty $netlist $cell "A & !A & !B"
+expect 1 "D is not an input"         "${check[@]}" $liberty $netlist $cell "A & !B & D"
+expect 1 "is not a pin"              "${check[@]}" $liberty $netlist $cell "A | !B"
+expect 1 "not in the cell catalogue" "${check[@]}" $liberty $netlist nokit_ha_1 "$state"
 
 # Checks that cannot run
 sed "/cell (\"$cell\")/a\        %% garbled %%" $liberty >$scratch/garbled.lib

@@ -82,7 +82,7 @@ tests/edge_reading.tcl compares the characteriser's input with a direct reading 
 
 ### 4.2 Pin capacitance
 
-A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between nine reference capacitors from 0.4 to 3.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind (B1 of eg_a21oi_1, A and B of eg_maj3_1). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
+A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between twelve reference capacitors from 0.4 to 6.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind or more (B1 of eg_a21oi_1, A and B of eg_maj3_1, and A and B of eg_fa_1, which drive four). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
 
 | Cell, pin | Corner | Rise (fF) | Fall (fF) | Charge over swing, rise (fF) |
 |---|---|---|---|---|
