@@ -14,8 +14,9 @@ The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of `
 | eg_nand3_1 | Y = !(A & B & C) | 5 | 6.256 | 7.508 | sky130_fd_sc_hd__nand3_1 (4 sites, 5.005 um2) |
 | eg_a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 7.507 | 7.508 | sky130_fd_sc_hd__a21oi_1 (4 sites, 5.005 um2) |
 | eg_maj3_1 | X = maj(A, B, C) | 9 | 11.261 | 15.015 | sky130_fd_sc_hd__maj3_1 (8 sites, 10.010 um2) |
+| eg_ha_1 | COUT = A & B, SUM = A ^ B | 11 | 13.763 | 18.769 | sky130_fd_sc_hd__ha_1 (10 sites, 12.512 um2) |
 
-The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. Every pull-down finger is 0.52 um wide in eg_nand3_1, eg_a21oi_1 and eg_maj3_1, and every pull-up finger 0.65 um. eg_a21oi_1 draws B1 with two fingers in each network, because its pull-up passes through B1 in series with one of A1 and A2. eg_maj3_1 is a mirror stage to !maj(A, B, C) followed by an output inverter. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
+The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. Every pull-down finger is 0.52 um wide in eg_nand3_1, eg_a21oi_1, eg_maj3_1 and eg_ha_1, and every pull-up finger 0.65 um. eg_a21oi_1 draws B1 with two fingers in each network, because its pull-up passes through B1 in series with one of A1 and A2. eg_maj3_1 is a mirror stage to !maj(A, B, C) followed by an output inverter. eg_ha_1 holds 14 devices in two diffusion strips. A NAND2 gives CN = !(A & B) and an inverter COUT, so the carry passes two stages. An OAI21 gives XN = !((A | B) & CN) and an inverter SUM. The schematic of eg_fa_1 is written (cells/eg_fa_1/eg_fa_1.cdl, a 28-device mirror adder whose carry passes two stages), but its layout is not drawn yet, so it is not in the cell catalogue. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
 
 ## 2. Row template
 
@@ -93,6 +94,7 @@ A gate near threshold takes less charge before its driver's 50 % point than its 
 | eg_nand3_1, C | tt_025C_0v50 | 1.093 | 1.143 | 1.284 |
 | eg_a21oi_1, B1 | tt_025C_0v50 | 2.220 | 2.279 | 2.696 |
 | eg_maj3_1, B | tt_025C_0v50 | 2.624 | 2.675 | 3.296 |
+| eg_ha_1, A | tt_025C_0v50 | 2.745 | 2.722 | 2.969 |
 
 With the charge over the swing as pin capacitance, the measured edge alone made the stages of a fanout-of-four chain of eg_inv_1 5 to 17 % slow in OpenSTA (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 48ae7d1), because a capacitor of that size charges more slowly than the four gates (doc/design_review.rst, CH-6).
 
@@ -121,8 +123,10 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 | eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 18111 | 14736 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | A1 & !A2 & B1, 5.7e-4 pW |
 | eg_maj3_1 (B to X) | tt_025C_0v50 | 210.0 | 236.9 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
 | eg_maj3_1 (B to X) | ss_n40C_0v50 | 19918 | 23368 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
+| eg_ha_1 (A to SUM, B high) | tt_025C_0v50 | 295.0 | 289.9 | !A & !B, 7.61 pW | A & !B, 11.2 pW |
+| eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28513 | 27028 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
 
-Each row gives the cell's slowest arc. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
+Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.1 ns rising and 175.3 ns falling at tt, and 21564 ns and 17378 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
 
 Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.8 ns) is 1.78 times its fall (77.2 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
