@@ -110,11 +110,8 @@ proc only_group {body type argument context} {
 
 # Leakage by state, the compared table entries and their indices
 proc read_liberty {path cell corner} {
-    if {![file readable $path]} {
-        stop "cannot read Liberty file $path"
-    }
-    if {[catch {liberty::read $path} library]} {
-        stop "$path: $library"
+    if {[catch {tests::read_liberty $path} library]} {
+        stop $library
     }
     lassign $library name body
 

@@ -17,6 +17,17 @@ proc tests::write_text {path text} {
     close $handle
 }
 
+# Library group {name body} of a Liberty file, or an error that names it
+proc tests::read_liberty {path} {
+    if {![file readable $path]} {
+        error "cannot read Liberty file $path"
+    }
+    if {[catch {liberty::read $path} library]} {
+        error "$path: $library"
+    }
+    return $library
+}
+
 # Runs deck in folder and returns {results origin}, where results maps each
 # key of the lines "word key value" to its value. A deck identical to the
 # last one in folder reuses its results, so that the cases of a test load

@@ -61,11 +61,8 @@ proc read_state {when inputs} {
 
 # Corner of the library and the cell's leakage in that state, in pW
 proc read_leakage {path cell when} {
-    if {![file readable $path]} {
-        stop "cannot read Liberty file $path"
-    }
-    if {[catch {liberty::read $path} library]} {
-        stop "$path: $library"
+    if {[catch {tests::read_liberty $path} library]} {
+        stop $library
     }
     lassign $library name body
     if {[liberty::attribute $body leakage_power_unit] ne "1pW"} {
