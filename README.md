@@ -140,6 +140,8 @@ The leakage studies run as `signoff` benches under benches/, each an ngspice dec
 
 The specification's stack factor, leakage_ratio_1off_2off, is the least pull-down leakage with one device off over the greatest with two off. In `signoff sim` on 2026-12-20 it is 2.506 at tt_025C_0v50. At ss_n40C_0v50 every state lies below 0.5 fA, so no ratio is given there. tests/stack_estimate.tcl compares the vector with A and B off with a two-device subthreshold estimate built from a single-device sweep.
 
+doc/leakage.rst gives the leakage of every input vector of eg_ha_1 at both corners from the characteriser's tables, with its least and greatest vectors. tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the terminal voltages of the cell's operating point.
+
 ## 6. Use
 
 The commands below run from the repository root.
