@@ -176,6 +176,7 @@ def main():
     layout.dbu = 0.001
     read_cells(layout, args.cells, args.gds_dir, pdk_root)
     top, cases, pitch = build(layout, args.cells)
+    print(f"diagonal_abutment: cases {pitch:g} um apart")
 
     os.makedirs(args.out, exist_ok=True)
     gds = os.path.abspath(os.path.join(args.out, "diagonal.gds"))

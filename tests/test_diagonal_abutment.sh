@@ -41,6 +41,15 @@ ln -s "$pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds" \
 expect 1 "no rule deck" \
     env PDK_ROOT="$scratch/nodeck" "$python" "${check[@]}" eg_inv_1
 
+# Cases spaced by the widest cell, named first or last: eg_ha_1 is 5.06 um
+# wide and eg_inv_1 1.38 um, which take 2 x 5.06 + 3 and 2 x 1.38 + 3 um
+expect 0 "cases 14 um apart" \
+    env PDK_ROOT="$pdk" "$python" "${check[@]}" eg_ha_1 eg_inv_1
+expect 0 "cases 14 um apart" \
+    env PDK_ROOT="$pdk" "$python" "${check[@]}" eg_inv_1 eg_ha_1
+expect 0 "cases 6 um apart" \
+    env PDK_ROOT="$pdk" "$python" "${check[@]}" eg_inv_1
+
 # No cell named
 expect 1 "usage" \
     env PDK_ROOT="$pdk" "$python" "${check[@]}"
