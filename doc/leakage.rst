@@ -69,7 +69,7 @@ The schematic of eg_fa_1 is written, but its layout is not drawn yet, so it has 
 
 tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the four terminal voltages that the cell's own operating point gives it. An nFET is off when its gate lies below half the supply and a pFET when its gate lies above it. The current is read where it enters the device, at the higher of drain and source. The sum stands for the cell only where each leakage path crosses exactly one off device, so the vector is chosen that way. Junction currents of the on devices are left out.
 
-The run below is tests/test_off_current.sh in .ci/run on 2026-12-20, on eg_ha_1 in state A & !B at tt_025C_0v50. The supply reading of the cell was 22.391 pA and the sum of the off devices 22.390 pA, a ratio of 1.000 against the Liberty's 11.20 pW. The test's band is 1.1, and copies of the Liberty with this state's value doubled, halved, replaced by the value of !A & !B, or moved just past either end of the band all fail.
+The figures below come from tests/off_current.tcl on eg_ha_1 in state A & !B at tt_025C_0v50, run on 2026-12-20 on the extracted netlist and the committed tt Liberty file of commit 024d548. tests/test_off_current.sh repeats that run in .ci/run. The supply reading of the cell was 22.391 pA and the sum of the off devices 22.390 pA, a ratio of 1.000 against the Liberty's 11.20 pW. The test's band is 1.1, and copies of the Liberty with this state's value doubled, halved, replaced by the value of !A & !B, or moved just past either end of the band all fail.
 
 .. list-table::
    :header-rows: 1
