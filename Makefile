@@ -8,7 +8,7 @@ MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON       ?= $(or $(PYTHON_EXE),python3)
 
-CELLS        := eg_inv_1 eg_nand3_1 eg_a21oi_1 eg_maj3_1 eg_ha_1
+CELLS        := eg_inv_1 eg_nand3_1 eg_a21oi_1 eg_maj3_1 eg_ha_1 eg_fa_1
 CORNERS      := tt_025C_0v50 ss_n40C_0v50
 LIBRARY      := eg_nearvt_carrycells
 PCELLS       := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl

@@ -40,3 +40,8 @@ library::cell eg_ha_1 \
     inputs  {A B} \
     outputs {COUT {A & B} SUM {A ^ B}} \
     kit     sky130_fd_sc_hd__ha_1
+
+library::cell eg_fa_1 \
+    inputs  {A B CIN} \
+    outputs {COUT {(A & B) | (A & CIN) | (B & CIN)} SUM {A ^ B ^ CIN}} \
+    kit     sky130_fd_sc_hd__fa_1
