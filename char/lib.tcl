@@ -745,7 +745,7 @@ proc char::leakage_deck {cell corner} {
 # gates of each kind (A and B of eg_fa_1).
 variable char::driver         eg_inv_1
 variable char::copies         4
-variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0 4.0 5.0 6.0}
+variable char::ladder         {0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0 4.0 5.0 6.0 8.0}
 
 # One transient per corner for every cell, so that the models load once:
 # the driver's input takes the rising then the falling edge shape at the

@@ -62,14 +62,48 @@ At tt_025C_0v50 an off pfet_01v8 of 0.65 um carries about 7.3 pA and an off nfet
 2. Full adder
 -------------
 
-The schematic of eg_fa_1 is written, but its layout is not drawn yet, so it has no extracted netlist and no leakage. Its least and greatest vectors are still to be set beside the full adder of the reference article, Leakage Power Analysis and Reduction for Nanoscale Circuits, Section "Runtime techniques, Exploiting natural transistor stacks", Table 2. That table gives 7.8 nA for the best vector (A B Ci = 111) and 62.3 nA for the worst (001), in a 0.18 um process at 1.5 V, as context only.
+eg_fa_1 is a mirror adder: a mirror carry stage to CN = !maj(A, B, CIN), a mirror sum stage to SN from A, B, CIN and CN, and an inverter on each output. The table below gives each vector's leakage from ``make char`` in .ci/run on 2026-12-20, which equals the committed Liberty files. Every state of both corners lies above 0.5 fA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Vector
+     - tt_025C_0v50 (pW)
+     - ss_n40C_0v50 (pW)
+   * - !A & !B & !CIN
+     - 7.783
+     - 6.494e-4
+   * - !A & !B & CIN
+     - 11.34
+     - 9.253e-4
+   * - !A & B & !CIN
+     - 10.42
+     - 8.489e-4
+   * - !A & B & CIN
+     - 11.32
+     - 9.246e-4
+   * - A & !B & !CIN
+     - 10.29
+     - 8.455e-4
+   * - A & !B & CIN
+     - 10.42
+     - 8.441e-4
+   * - A & B & !CIN
+     - 10.23
+     - 8.232e-4
+   * - A & B & CIN
+     - 10.86
+     - 8.336e-4
+
+At both corners the least vector is !A & !B & !CIN and the greatest !A & !B & CIN, with a ratio of 1.46 at tt_025C_0v50 and 1.42 at ss_n40C_0v50. The reference article, Leakage Power Analysis and Reduction for Nanoscale Circuits, Section "Runtime techniques, Exploiting natural transistor stacks", Table 2, gives for its full adder 7.8 nA at the best vector (A B Ci = 111) and 62.3 nA at the worst (001), a ratio of 8, in a 0.18 um process at 1.5 V. Its worst vector is the greatest here too. Its best vector is the third greatest at tt_025C_0v50, and the spread at 0.5 V is far smaller, because the DIBL that makes a single off device leak more than a stack grows with the supply. These figures are context and never pass marks.
 
 3. Off devices alone
 --------------------
 
 tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the four terminal voltages that the cell's own operating point gives it. An nFET is off when its gate lies below half the supply and a pFET when its gate lies above it. The current is read where it enters the device, at the higher of drain and source. The sum stands for the cell only where each leakage path crosses exactly one off device, so the vector is chosen that way. Junction currents of the on devices are left out.
 
-The figures below come from tests/off_current.tcl on eg_ha_1 in state A & !B at tt_025C_0v50, run on 2026-12-20 on the extracted netlist and the committed tt Liberty file of commit 024d548. tests/test_off_current.sh repeats that run in .ci/run. The supply reading of the cell was 22.391 pA and the sum of the off devices 22.390 pA, a ratio of 1.000 against the Liberty's 11.20 pW. The test's band is 1.1, and copies of the Liberty with this state's value doubled, halved, replaced by the value of !A & !B, or moved just past either end of the band all fail.
+In state A & !B & !CIN of eg_fa_1 the same check gives 20.584 pA summed against a supply reading of 20.585 pA, a ratio of 1.000, in tests/test_off_current.sh. The figures below come from tests/off_current.tcl on eg_ha_1 in state A & !B at tt_025C_0v50, run on 2026-12-20 on the extracted netlist and the committed tt Liberty file of commit 024d548. tests/test_off_current.sh repeats that run in .ci/run. The supply reading of the cell was 22.391 pA and the sum of the off devices 22.390 pA, a ratio of 1.000 against the Liberty's 11.20 pW. The test's band is 1.1, and copies of the Liberty with this state's value doubled, halved, replaced by the value of !A & !B, or moved just past either end of the band all fail.
 
 .. list-table::
    :header-rows: 1

@@ -75,7 +75,7 @@ expect 0 "wrote $scratch/three_states.lib" \
 
 # A ladder of capacitors all heavier than the pin cannot match it
 tree=$(copy heavy_ladder)
-sed -i 's/^\(variable char::ladder *\){0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0 4.0 5.0 6.0}$/\1{1.2 1.5}/' $tree/char/lib.tcl
+sed -i 's/^\(variable char::ladder *\){0.4 0.6 0.8 1.0 1.2 1.5 2.0 2.5 3.0 4.0 5.0 6.0 8.0}$/\1{1.2 1.5}/' $tree/char/lib.tcl
 expect 0 "char::ladder         {1.2 1.5}" grep "variable char::ladder" $tree/char/lib.tcl
 expect 1 "eg_inv_1 A fall at tt_025C_0v50: delay .* lies outside the ladder" \
     env CHAR_JOBS=2 tclsh $tree/char/run.tcl --corner tt_025C_0v50 eg_inv_1

@@ -22,6 +22,9 @@ mkdir -p "$scratch"
 expect 0 "off_current: 0 problems"   "${check[@]}" $liberty $netlist $cell "$state"
 expect 0 "reused from"               "${check[@]}" $liberty $netlist $cell "$state"
 
+# The full adder, where each path also crosses one off device
+expect 0 "off_current: 0 problems"   "${check[@]}" $liberty build/extracted/eg_fa_1.spice eg_fa_1 "A & !B & !CIN"
+
 # Just inside and just past the band of 1.1, from the ratio of the run
 ratio=$("${check[@]}" $liberty $netlist $cell "$state" | sed -n 's/.* ratio \([0-9.]*\)$/\1/p')
 for name_factor in inside_high:1.099 past_high:1.101 inside_low:0.9095 past_low:0.9085; do

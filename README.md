@@ -15,8 +15,9 @@ The cells drawn so far are listed below. Area is the `CELL.area_um2` figure of `
 | eg_a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 7.507 | 7.508 | sky130_fd_sc_hd__a21oi_1 (4 sites, 5.005 um2) |
 | eg_maj3_1 | X = maj(A, B, C) | 9 | 11.261 | 15.015 | sky130_fd_sc_hd__maj3_1 (8 sites, 10.010 um2) |
 | eg_ha_1 | COUT = A & B, SUM = A ^ B | 11 | 13.763 | 18.769 | sky130_fd_sc_hd__ha_1 (10 sites, 12.512 um2) |
+| eg_fa_1 | COUT = maj(A, B, CIN), SUM = A ^ B ^ CIN | 23 | 28.778 | 30.030 | sky130_fd_sc_hd__fa_1 (16 sites, 20.019 um2) |
 
-The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. Every pull-down finger is 0.52 um wide in eg_nand3_1, eg_a21oi_1, eg_maj3_1 and eg_ha_1, and every pull-up finger 0.65 um. eg_a21oi_1 draws B1 with two fingers in each network, because its pull-up passes through B1 in series with one of A1 and A2. eg_maj3_1 is a mirror stage to !maj(A, B, C) followed by an output inverter. eg_ha_1 holds 14 devices in two diffusion strips. A NAND2 gives CN = !(A & B) and an inverter COUT, so the carry passes two stages. An OAI21 gives XN = !((A | B) & CN) and an inverter SUM. The schematic of eg_fa_1 is written (cells/eg_fa_1/eg_fa_1.cdl, a 28-device mirror adder whose carry passes two stages), but its layout is not drawn yet, so it is not in the cell catalogue. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
+The device sizes are given in each cell's schematic, cells/CELL/CELL.cdl. Every pull-down finger is 0.52 um wide in eg_nand3_1, eg_a21oi_1, eg_maj3_1 eg_ha_1 and eg_fa_1, and every pull-up finger 0.65 um. eg_a21oi_1 draws B1 with two fingers in each network, because its pull-up passes through B1 in series with one of A1 and A2. eg_maj3_1 is a mirror stage to !maj(A, B, C) followed by an output inverter. eg_ha_1 holds 14 devices in two diffusion strips. A NAND2 gives CN = !(A & B) and an inverter COUT, so the carry passes two stages. An OAI21 gives XN = !((A | B) & CN) and an inverter SUM. eg_fa_1 is a 28-device mirror adder, a mirror carry stage to CN = !maj(A, B, CIN) and a mirror sum stage from A, B, CIN and CN, each with an output inverter, so the carry passes two stages. It is drawn at a gate pitch of 0.68 um, where an li1 strap over each inner gate reaches the met1 lanes. The remaining cells of the plan and every check not yet met are listed in signoff/pending.
 
 ## 2. Row template
 
@@ -32,7 +33,7 @@ Every signal pin must be reachable by OpenROAD's detailed router from met1, beca
 
 - Each pin box is crossed by at least one met1 track with room for an mcon inside the box. For a pin in the head row (y = 1.00 um to 1.33 um) that track is y = 1.19 um.
 - Along each such track, met1 of any other net keeps out of the pin's x-span grown by 0.20 um and of the band 0.255 um either side of the track, which is the pad plus the met1 spacing of 0.14 um. In the head row that band runs from y = 0.935 um to 1.445 um.
-- Internal nets stay on li1 where they fit. Where met1 is needed it runs at the nFET contacts (below y = 0.78 um) or over the pull-ups (above y = 1.445 um).
+- Internal nets stay on li1 where they fit. Where met1 is needed it runs at the nFET contacts (below y = 0.78 um) or over the pull-ups (above y = 1.445 um). eg_fa_1 also runs B and CIN on met1 through the head row (y = 1.05 um to 1.28 um) on two stretches that stay out of every pin's keep-out, because no routing of its inputs within the two bands was found.
 
 eg::access_tracks gives the tracks of a pin box and eg::access_keepout the boxes that other nets' met1 must avoid, and eg::pin refuses a pin box that no track crosses. The met1 itself is not checked in the build, so that `make access` (tests/pin_access.tcl) judges every cell the way the router does. It places each cell of the catalogue in both row orientations at six site offsets on the sky130hd platform's technology LEF and tracks, runs OpenROAD's `pin_access` with met1 as the lowest signal layer, and fails on any signal pin without an access point. The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
 
@@ -83,7 +84,7 @@ tests/edge_reading.tcl compares the characteriser's input with a direct reading 
 
 ### 4.2 Pin capacitance
 
-A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between twelve reference capacitors from 0.4 to 6.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind or more (B1 of eg_a21oi_1, A and B of eg_maj3_1, and A and B of eg_fa_1, which drive four). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
+A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between thirteen reference capacitors from 0.4 to 8.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind or more (B1 of eg_a21oi_1, A and B of eg_maj3_1, and A and B of eg_fa_1, which drive four). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
 
 | Cell, pin | Corner | Rise (fF) | Fall (fF) | Charge over swing, rise (fF) |
 |---|---|---|---|---|
@@ -125,8 +126,10 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 | eg_maj3_1 (B to X) | ss_n40C_0v50 | 19918 | 23368 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
 | eg_ha_1 (A to SUM, B high) | tt_025C_0v50 | 295.0 | 289.9 | !A & !B, 7.61 pW | A & !B, 11.2 pW |
 | eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28513 | 27028 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
+| eg_fa_1 (A to SUM, negative) | tt_025C_0v50 | 450.5 | 403.5 | !A & !B & !CIN, 7.78 pW | !A & !B & CIN, 11.3 pW |
+| eg_fa_1 (A to SUM, negative) | ss_n40C_0v50 | 44811 | 38700 | !A & !B & !CIN, 6.5e-4 pW | !A & !B & CIN, 9.3e-4 pW |
 
-Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.1 ns rising and 175.3 ns falling at tt, and 21564 ns and 17378 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
+Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.1 ns rising and 175.3 ns falling at tt, and 21564 ns and 17378 ns at ss. The carry arc of eg_fa_1, CIN to COUT, takes 257.8 ns rising and 312.2 ns falling at tt, and 24186 ns and 31540 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
 
 Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.8 ns) is 1.78 times its fall (77.2 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
@@ -140,7 +143,7 @@ The leakage studies run as `signoff` benches under benches/, each an ngspice dec
 
 The specification's stack factor, leakage_ratio_1off_2off, is the least pull-down leakage with one device off over the greatest with two off. In `signoff sim` on 2026-12-20 it is 2.506 at tt_025C_0v50. At ss_n40C_0v50 every state lies below 0.5 fA, so no ratio is given there. tests/stack_estimate.tcl compares the vector with A and B off with a two-device subthreshold estimate built from a single-device sweep.
 
-doc/leakage.rst gives the leakage of every input vector of eg_ha_1 at both corners from the characteriser's tables, with its least and greatest vectors. tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the terminal voltages of the cell's operating point.
+doc/leakage.rst gives the leakage of every input vector of eg_ha_1 and eg_fa_1 at both corners from the characteriser's tables, with its least and greatest vectors. tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the terminal voltages of the cell's operating point.
 
 ## 6. Use
 
