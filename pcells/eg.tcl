@@ -762,12 +762,17 @@ proc eg::access_tracks {box} {
 
 # Boxes that met1 of other nets must keep out of, one for each track that
 # crosses the pin: the pin's width and a landing pad on the track, grown
-# by the met1 spacing. The pad is the kit's L1M1_PR, wide along the track.
+# by the met1 spacing. The pad is the larger of the kit's L1M1_PR and
+# M1M2_PR, both wide along the track. With room for the mcon pad alone,
+# an access point can have no way on from its pad, and the router shorts.
 proc eg::access_keepout {box} {
     set tracks [eg::access_tracks $box]
     lassign $box x0 y0 x1 y1
-    set along  [expr {$eg::rule::m1_mcon_dir + $eg::rule::m1_space}]
-    set across [expr {$eg::rule::mcon / 2.0 + $eg::rule::m1_mcon_enc + $eg::rule::m1_space}]
+    set half_mcon [expr {$eg::rule::mcon / 2.0}]
+    set half_via1 [expr {$eg::rule::via1 / 2.0}]
+    set along  [expr {max($eg::rule::m1_mcon_dir, $half_via1 + $eg::rule::m_via1_dir - $half_mcon)
+                      + $eg::rule::m1_space}]
+    set across [expr {max($half_mcon + $eg::rule::m1_mcon_enc, $half_via1) + $eg::rule::m1_space}]
     set boxes {}
     foreach y $tracks {
         lappend boxes [list [eg::um [eg::steps [expr {$x0 - $along}]]] \

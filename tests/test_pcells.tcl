@@ -692,11 +692,11 @@ pcell_test::refuses_call "pin box narrower than an mcon refused" "*narrower than
     {eg::access_tracks {0.0 1.0 0.165 1.33}}
 pcell_test::refuses_call "garbled pin box refused" "*pin box*" {eg::access_tracks {0.0 1.0 0.17}}
 
-# The pad reaches 0.06 um past the mcon along the track and 0.03 across
-# it, and met1 keeps 0.14 um from the pad.
+# The M1M2_PR pad, 0.32 um along the track and 0.26 um across it, is the
+# larger, and met1 keeps 0.14 um from it.
 pcell_test::run "keep-out of a head-row pin" {
     set boxes [eg::access_keepout {0.215 1.0 0.57 1.33}]
-    expect {$boxes eq {{0.015 0.935 0.770 1.445}}} "keep-out '$boxes'"
+    expect {$boxes eq {{0.000 0.920 0.785 1.460}}} "keep-out '$boxes'"
 }
 
 pcell_test::run "pin without a track refused before anything is painted" {

@@ -63,7 +63,7 @@ lassign [eg::column_li $pfet 1] px0 py0 px1 py1
 eg::wire li1 [list $nx0 $ny0 $nx1 $py1]
 
 # XN to the inverter head on met1, between node m and the keep-out of
-# the head-row pins (y 0.935 to 1.445 around track 1.19)
+# the head-row pins (y 0.92 to 1.46 around track 1.19)
 lassign [eg::head_li $nfet 4] hx0 hy0 hx1 hy1
 set xn_pad 0.68
 set xn_y0  0.75
@@ -79,7 +79,7 @@ eg::wire met1 [list [lindex $riser 0] $xn_y0 [lindex $riser 2] [lindex $riser 3]
 # each riser is as narrow as its mcon allows, to let the A stub pass, and
 # its mcon sits at the top of the head, to clear the XN bar.
 set b_y0   [lindex [eg::access_keepout [eg::head_li $nfet 2]] 0 3]
-set b_y1   [expr {$b_y0 + 0.23}]
+set b_y1   [expr {min($b_y0 + 0.23, $riser_y0 - $eg::rule::m1_space)}]
 set b_x {}
 foreach k {1 3} {
     lassign [eg::head_li $nfet $k] x0 y0 x1 y1
