@@ -94,6 +94,15 @@ proc run {name xa xb} {
     eg::wire met1 [list [expr {$xa - 0.145}] $w0 [expr {$xb + 0.145}] $w1]
 }
 
+# Two columns joined on each of the given lanes
+proc bridge {names xa xb} {
+    foreach name $names {
+        pad $name $xa
+        pad $name $xb
+        run $name $xa $xb
+    }
+}
+
 # li1 straps over a gate, from its head down or up to y
 proc strap_down {x y} {
     eg::wire li1 [list [expr {$x - $::half_li}] $y [expr {$x + $::half_li}] 1.1]
@@ -141,22 +150,10 @@ foreach {fet_n fet_p k} [list $left_n $left_p 0 $right_n $right_p 2 \
 # ------------------------------------------------------------------------
 
 # m from the end of the left strip to the second column of the right one
-set m_left  [column_x $left_n 2]
-set m_right [column_x $right_n 1]
-foreach name {L1 U2} {
-    pad $name $m_left
-    pad $name $m_right
-    run $name $m_left $m_right
-}
+bridge {L1 U2} [column_x $left_n 2] [column_x $right_n 1]
 
 # s
-set s_left  [column_x $right_n 8]
-set s_right [column_x $right_n 10]
-foreach name {L1 U1} {
-    pad $name $s_left
-    pad $name $s_right
-    run $name $s_left $s_right
-}
+bridge {L1 U1} [column_x $right_n 8] [column_x $right_n 10]
 
 # ------------------------------------------------------------------------
 # Gate nets
