@@ -22,7 +22,7 @@ LIBS         := $(CORNERS:%=build/lib/$(LIBRARY)__%.lib)
 
 export PDK_ROOT
 
-.PHONY: all cells extract edges char liberty verilog sweep views test unit pins access diagonal implants signoff clean
+.PHONY: all cells extract edges char liberty verilog sweep views block block-timing test unit pins access diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -101,12 +101,45 @@ views: $(LEF)
 	cp build/char/edge_shapes.txt char/edge_shapes.txt
 
 # ------------------------------------------------------------------------
+# Routed block eg_arith8
+# ------------------------------------------------------------------------
+
+# Outputs of an earlier run are removed first, so a failed step leaves
+# nothing for signoff to judge.
+block: $(GDS) $(LEF)
+	@mkdir -p build/block
+	rm -f build/block/6_final.* build/block/eg_arith8_routed.v build/block/eg_arith8.spef
+	yosys -q -l build/block/synth.log block/synth.ys \
+		|| { tail -20 build/block/synth.log; echo "make: eg_arith8 was not synthesised"; exit 1; }
+	python3 block/check_cells.py lib/$(LIBRARY)__tt_025C_0v50.lib build/block/stat.json eg_arith8
+	bash block/equiv.sh build/block/eg_arith8.v build/block/equiv.log
+	openroad -exit -no_init -no_splash block/place_route.tcl >build/block/place_route.log 2>&1 \
+		|| { tail -20 build/block/place_route.log; echo "make: eg_arith8 was not placed and routed"; exit 1; }
+	@grep '^place_route:' build/block/place_route.log
+	bash block/equiv.sh build/block/eg_arith8_routed.v build/block/equiv_routed.log
+	$(PYTHON) block/stream_gds.py >build/block/stream_gds.log 2>&1 \
+		|| { tail -20 build/block/stream_gds.log; echo "make: eg_arith8 was not streamed"; exit 1; }
+	@tail -1 build/block/stream_gds.log
+	$(PYTHON) tests/implant_check.py --top eg_arith8 build/block/6_final.gds
+
+# Worst path of each sub-block at each corner, on the routed parasitics
+block-timing:
+	for corner in $(CORNERS); do \
+		EG_STA_CORNER=$$corner EG_STA_LIB=lib/$(LIBRARY)__$$corner.lib \
+		EG_STA_NETLIST=build/block/eg_arith8_routed.v EG_STA_SPEF=build/block/eg_arith8.spef \
+		EG_STA_REPORT=build/block/timing_$$corner.txt \
+		sta -no_init -exit block/sta.tcl >build/block/sta_$$corner.log 2>&1 \
+			|| { tail -20 build/block/sta_$$corner.log; echo "make: eg_arith8 was not timed at $$corner"; exit 1; }; \
+		grep '^block_timing:' build/block/sta_$$corner.log; \
+	done
+
+# ------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
 test: unit pins access implants diagonal signoff
 
-unit: cells sweep
+unit: cells sweep block
 	bash tests/run_magic_test.sh tests/test_pcells.tcl
 	bash tests/test_sweep.sh
 	bash tests/test_diagonal_abutment.sh
@@ -114,12 +147,17 @@ unit: cells sweep
 	bash tests/test_gate_near_edge.sh
 	bash tests/test_pin_grid.sh
 	bash tests/test_pin_access.sh
+	bash tests/test_pin_escape.sh
 	bash tests/test_char.sh
 	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
 	bash tests/test_off_current.sh
 	bash tests/test_path.sh
 	bash tests/test_stack.sh
+	bash tests/test_block_synth.sh
+	bash tests/test_block_flow.sh
+	bash tests/test_block_timing.sh
+	bash tests/test_block_path.sh
 
 pins:
 	python3 tests/pin_grid.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
@@ -128,6 +166,7 @@ pins:
 # orientations, from met1 on the platform's tracks
 access: cells
 	tclsh tests/pin_access.tcl --lef-dir build/lef
+	$(PYTHON) tests/pin_escape.py $(LEF)
 
 # Stands in where signoff's abutment places no diagonal neighbours
 diagonal: cells
@@ -148,7 +187,7 @@ implants: cells
 endif
 
 # Both runs go ahead, and either one's failure fails the target.
-signoff: cells sweep
+signoff: cells sweep block
 	status=0; \
 	signoff run $(SWEEP_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \

@@ -22,20 +22,20 @@ The first table gives the twelve findings of the plan review, as the review stat
      - Yosys abc crashed ("ABC failed with status B") on a Liberty file with no buffer.
      - high
      - Explicit abc script ``+strash;dch,-f;map,-M,1;topo``, and synthesis fails on any cell that is not the library's.
-     - Block synthesis of eg_arith8 in CI.
-     - Open. The block is a release 2 part (row ``routed:run``).
+     - ``make block`` in CI: block/synth.ys gives abc the explicit script, and block/check_cells.py fails on a cell outside the Liberty file. tests/test_block_synth.sh holds its cases, among them a copy with no rule for the two-input NAND, whose netlist keeps Yosys's own gates.
+     - Covered for the release 2 block, where abc maps onto generic gates (DR-22, Section 9). No abc run onto the Liberty file exists yet.
    * - DR-2
      - Magic grows lvtn 0.055 um above the VGND rail, so flipped rows put two lvtn shapes 0.11 um apart (lvtn.2, 0.38 um).
      - high
      - The row frame draws lvtn with MASKHINTS_LVTN across the full cell width. It starts 0.19 um above the VGND centre line rather than on it, and every nFET gate starts 0.37 um above it, so Magic's own lvtn around a gate never reaches below the hint. Section 3 gives the reason for the 0.19 um.
      - ``signoff`` abutment (rows_2.72um, every pair and flip of the drawn cells with the kit's cells) and drc of each cell.
-     - Covered for eg_inv_1, eg_nand3_1, eg_a21oi_1 and eg_maj3_1. The routed block's DRC is open (row ``routed:run``).
+     - Covered for every drawn cell, and for the routed block eg_arith8, whose flipped rows pass ``signoff`` routed drc.
    * - DR-3
      - extract_fa absorbed every XOR and majority, so four cells were never placed.
      - high
      - Each bit slice's cell is chosen by construction, with no dummy instance.
      - ``signoff`` routed, items uses/CELL.
-     - Open (rows ``routed:uses/CELL``).
+     - Covered for the six drawn cells, which eg_arith8 places by slice rules and gate rules (doc/block.rst, Section 2). The cells not drawn yet keep their rows ``routed:uses/CELL``.
    * - DR-4
      - The lock held no limits file, so ``signoff validate`` failed on the include.
      - high
@@ -190,7 +190,7 @@ A later review of the Release 1 row template (lvtn from 0.19 um with lowered edg
      - high
      - eg::row_frame records the frame of its cell, and pcells/build_cell.tcl refuses a cell script that draws a fet before its frame or no frame at all. eg::fet refuses, before painting, a gate nearer either side edge than gate_edge_min (0.56 um), a pull-down above nfet_top_max (0.89 um) or below nfet_bottom (0.37 um), and a pull-up above pfet_top_max (2.16 um) or below pfet_bottom (1.485 um). tests/implant_check.py checks lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5 with the values of the FEOL section of the kit's sky130A.lydrc.
      - tests/test_pcells.tcl puts every limit at the margin and 5 nm past it, on both side edges and for each device. The fault inv_gate_near_edge is refused by eg::fet in ``make cells``. tests/test_gate_near_edge.sh draws the same layout with the margin check replaced, and the implant check finds lvtn.9 on its diagonal arrays where the kit's deck finds nothing. ``make implants`` and ``make diagonal`` run the check on every cell and array.
-     - Covered for eg_inv_1, eg_nand3_1 and the diagonal arrays. The routed block is open (row ``routed:run``).
+     - Covered for eg_inv_1, eg_nand3_1, the diagonal arrays and the routed block eg_arith8, whose GDS ``make block`` checks.
    * - DR-15
      - scpfethvt and scpfet gates on one diffusion at the contacted pitch are 0.28 um apart, so the grown hvtp lies 0.10 um from the pfet_01v8 gate. Magic's hvtp.4 names pfethvt and not scpfethvt, and the deck that ``signoff`` runs has no hvtp.4.
      - medium
@@ -323,3 +323,31 @@ The least number of access points of each pin over the 12 placements is given be
      - 2, 3, 5, 3
 
 Keeping other nets' met1 out of a pin's keep-out is necessary but not enough. OpenROAD accepts an access point only where a via up to met2 or a met1 stub of about 0.42 um along the track fits as well, and in the first redraw of eg_maj3_1 the pads of the B risers, 0.29 um wide, left A with none although they kept out of its keep-out. The risers were narrowed to 0.23 um. ``make access`` is the check, and the keep-out boxes only guide a cell script.
+
+9. Findings of the routed block
+-------------------------------
+
+The first placement and routing of eg_arith8 met the two cases below. The table follows DR-24 as in Section 1, with DR-22 of the design review, which the block's synthesis answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-22
+     - abc stopped with "Could not match both phases of AIG node" on the release 2 cells, because no cell gives a two-input AND or NAND without a constant.
+     - high
+     - The release 2 block is mapped by construction. Slice rules put the adders on eg_fa_1, eg_ha_1 and eg_maj3_1, and abc maps the encoder onto generic NAND, NOR and AOI3 gates, which rules put on eg_nand3_1 and eg_a21oi_1 with two inputs joined and on eg_inv_1.
+     - ``make block`` in CI, with block/equiv.sh proving the synthesised and the routed netlists equal to the RTL. tests/test_block_path.sh simulates a path through six joined eg_nand3_1.
+     - Covered. The joined path is 28 to 42 % slow in OpenSTA and is listed as miss:block_joined_path (doc/block.rst, Section 5).
+   * - DR-24
+     - Detailed routing of eg_arith8 kept 11 to 17 met1 shorts at every eg_ha_1 and at eg_maj3_1 through 56 iterations (37 minutes), on the layouts of commit a629b90. Pin B of eg_ha_1 and pin A of eg_maj3_1 sat in a met1 pocket 0.535 um high, between the A strap (eg_ha_1) or XN strap (eg_maj3_1) below and the CN or B bar above. An mcon pad fitted on the pin, so ``make access`` found access points, but a via1 pad (0.26 um across) with 0.14 um of spacing each side needs 0.54 um, and no met1 could leave the pocket.
+     - high
+     - eg::access_keepout reserves the larger of the mcon pad and the via1 pad, so its box around a head-row track reaches 0.27 um each side instead of 0.255 um. The CN bar of eg_ha_1 and the B bar of eg_maj3_1 start at its top, 1.46 um, and the B bar stops 0.14 um below the VPWR riser of eg_maj3_1. The devices and sites are unchanged.
+     - tests/pin_escape.py, run by ``make access``, fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell. tests/test_pin_escape.sh holds the two layouts of commit a629b90 and a CN bar 5 nm short. tests/test_block_flow.sh routes the block with the old eg_ha_1, its routing cut to one pass in a copy, and fails on the violations.
+     - Covered for every drawn cell. Routing of eg_arith8 is clean by the third iteration.

@@ -29,13 +29,13 @@ Rails, wells and implants follow sky130_fd_sc_hd, and pcells/rules.tcl holds eve
 
 eg::row_frame records each cell's frame, and eg::fet refuses a transistor that breaks these margins before it paints anything.
 
-Every signal pin must be reachable by OpenROAD's detailed router from met1, because a block is routed with met1 as its lowest signal layer. The router lands on an li1 pin with an mcon and a met1 pad (the kit's L1M1_PR, 0.29 um along the track and 0.23 um across it) on a horizontal met1 track, at y = 0.17 + 0.34 k um in the cell in both row orientations. The rule below follows from that.
+Every signal pin must be reachable by OpenROAD's detailed router from met1, because a block is routed with met1 as its lowest signal layer. The router lands on an li1 pin with an mcon and a met1 pad (the kit's L1M1_PR, 0.29 um along the track and 0.23 um across it) on a horizontal met1 track, at y = 0.17 + 0.34 k um in the cell in both row orientations, and goes on from that pad along met1 or up through a via1 pad (M1M2_PR, 0.32 um along the track and 0.26 um across it). The rule below follows from that.
 
 - Each pin box is crossed by at least one met1 track with room for an mcon inside the box. For a pin in the head row (y = 1.00 um to 1.33 um) that track is y = 1.19 um.
-- Along each such track, met1 of any other net keeps out of the pin's x-span grown by 0.20 um and of the band 0.255 um either side of the track, which is the pad plus the met1 spacing of 0.14 um. In the head row that band runs from y = 0.935 um to 1.445 um.
-- Internal nets stay on li1 where they fit. Where met1 is needed it runs at the nFET contacts (below y = 0.78 um) or over the pull-ups (above y = 1.445 um). eg_fa_1 also runs B and CIN on met1 through the head row (y = 1.05 um to 1.28 um) on two stretches that stay out of every pin's keep-out, because no routing of its inputs within the two bands was found.
+- Along each such track, met1 of any other net keeps out of the pin's x-span grown by 0.215 um and of the band 0.27 um either side of the track, which is the larger pad plus the met1 spacing of 0.14 um. In the head row that band runs from y = 0.92 um to 1.46 um.
+- Internal nets stay on li1 where they fit. Where met1 is needed it runs below the head-row band (under y = 0.92 um) or over the pull-ups (above y = 1.46 um). eg_fa_1 also runs B and CIN on met1 through the head row (y = 1.05 um to 1.28 um) on two stretches that stay out of every pin's keep-out, because no routing of its inputs within the two bands was found.
 
-eg::access_tracks gives the tracks of a pin box and eg::access_keepout the boxes that other nets' met1 must avoid, and eg::pin refuses a pin box that no track crosses. The met1 itself is not checked in the build, so that `make access` (tests/pin_access.tcl) judges every cell the way the router does. It places each cell of the catalogue in both row orientations at six site offsets on the sky130hd platform's technology LEF and tracks, runs OpenROAD's `pin_access` with met1 as the lowest signal layer, and fails on any signal pin without an access point. The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
+eg::access_tracks gives the tracks of a pin box and eg::access_keepout the boxes that other nets' met1 must avoid, and eg::pin refuses a pin box that no track crosses. The met1 itself is not checked in the build, so that `make access` (tests/pin_access.tcl) judges every cell the way the router does. It places each cell of the catalogue in both row orientations at six site offsets on the sky130hd platform's technology LEF and tracks, runs OpenROAD's `pin_access` with met1 as the lowest signal layer, and fails on any signal pin without an access point. An access point only needs room for the mcon pad, so `make access` also runs tests/pin_escape.py, which fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell (doc/design_review.rst, DR-24). The kit's KLayout deck that `signoff` runs checks lvtn and hvtp width and spacing only, so tests/implant_check.py checks the remaining threshold-implant rules (lvtn.3a, lvtn.3b, lvtn.4b, lvtn.9, lvtn.13, hvtp.3, hvtp.4 and hvtp.5, with the values of the kit's sky130A.lydrc) and that areaid.standardc (81/4) equals each cell's boundary. doc/design_review.rst gives the failing cases behind the template.
 
 ## 3. PCells
 
@@ -94,8 +94,8 @@ A gate near threshold takes less charge before its driver's 50 % point than its 
 | eg_nand3_1, B | tt_025C_0v50 | 1.120 | 1.171 | 1.329 |
 | eg_nand3_1, C | tt_025C_0v50 | 1.093 | 1.143 | 1.284 |
 | eg_a21oi_1, B1 | tt_025C_0v50 | 2.220 | 2.279 | 2.696 |
-| eg_maj3_1, B | tt_025C_0v50 | 2.624 | 2.675 | 3.296 |
-| eg_ha_1, A | tt_025C_0v50 | 2.745 | 2.722 | 2.969 |
+| eg_maj3_1, B | tt_025C_0v50 | 2.622 | 2.673 | 3.292 |
+| eg_ha_1, A | tt_025C_0v50 | 2.742 | 2.719 | 2.962 |
 
 With the charge over the swing as pin capacitance, the measured edge alone made the stages of a fanout-of-four chain of eg_inv_1 5 to 17 % slow in OpenSTA (tests/path_check.tcl on tests/cases/path/fo4.v with the Liberty of commit 48ae7d1), because a capacitor of that size charges more slowly than the four gates (doc/design_review.rst, CH-6).
 
@@ -122,14 +122,14 @@ The figures below come from `make char` in .ci/run on 2026-12-20. The delay is a
 | eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11217 | 18261 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
 | eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 179.6 | 164.2 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
 | eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 18111 | 14736 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | A1 & !A2 & B1, 5.7e-4 pW |
-| eg_maj3_1 (B to X) | tt_025C_0v50 | 210.0 | 236.9 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
-| eg_maj3_1 (B to X) | ss_n40C_0v50 | 19918 | 23368 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
+| eg_maj3_1 (B to X) | tt_025C_0v50 | 210.0 | 236.8 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
+| eg_maj3_1 (B to X) | ss_n40C_0v50 | 19913 | 23358 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
 | eg_ha_1 (A to SUM, B high) | tt_025C_0v50 | 295.0 | 289.9 | !A & !B, 7.61 pW | A & !B, 11.2 pW |
-| eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28513 | 27028 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
+| eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28520 | 27034 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
 | eg_fa_1 (A to SUM, negative) | tt_025C_0v50 | 450.5 | 403.5 | !A & !B & !CIN, 7.78 pW | !A & !B & CIN, 11.3 pW |
 | eg_fa_1 (A to SUM, negative) | ss_n40C_0v50 | 44811 | 38700 | !A & !B & !CIN, 6.5e-4 pW | !A & !B & CIN, 9.3e-4 pW |
 
-Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.1 ns rising and 175.3 ns falling at tt, and 21564 ns and 17378 ns at ss. The carry arc of eg_fa_1, CIN to COUT, takes 257.8 ns rising and 312.2 ns falling at tt, and 24186 ns and 31540 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
+Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.0 ns rising and 175.3 ns falling at tt, and 21559 ns and 17373 ns at ss. The carry arc of eg_fa_1, CIN to COUT, takes 257.8 ns rising and 312.2 ns falling at tt, and 24186 ns and 31540 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
 
 Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.8 ns) is 1.78 times its fall (77.2 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
@@ -145,7 +145,11 @@ The specification's stack factor, leakage_ratio_1off_2off, is the least pull-dow
 
 doc/leakage.rst gives the leakage of every input vector of eg_ha_1 and eg_fa_1 at both corners from the characteriser's tables, with its least and greatest vectors. tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the terminal voltages of the cell's operating point.
 
-## 6. Use
+## 6. Routed block
+
+eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path takes 2338.5 ns at tt_025C_0v50 and 272.3 us at ss_n40C_0v50 (`make block-timing` in .ci/run on 2026-12-20). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
+
+## 7. Use
 
 The commands below run from the repository root.
 
@@ -161,15 +165,17 @@ The commands below run from the repository root.
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `signoff sim signoff/eg_nearvt_carrycells.toml stack_nand3 --corner CORNER` | runs the stack bench at one corner and prints its figures |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and edge shapes over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
-| `make access` | runs OpenROAD's pin access on every built cell in both row orientations and prints the least access points of each pin |
+| `make access` | runs OpenROAD's pin access on every built cell in both row orientations and prints the least access points of each pin, then checks that a wire can leave every pin |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
 | `make implants LAYOUT=FILE TOP=CELL` | checks the threshold implants of any layout, such as a routed block |
+| `make block` | synthesises, places, routes and streams eg_arith8 into build/block, and proves the synthesised and routed netlists equal to the RTL |
+| `make block-timing` | times the routed eg_arith8 with OpenSTA at both corners into build/block/timing_CORNER.txt |
 | `make test` | runs the project's own tests, then `signoff run` on signoff/eg_pcells.toml and on signoff/eg_nearvt_carrycells.toml |
 
-The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (`openroad`) with the sky130hd platform of OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
+The project needs the kit under PDK_ROOT (default /opt/pdk), Magic 8.3, Netgen, KLayout with its Python module, ngspice, Yosys, Python 3, OpenROAD (`openroad`) with the sky130hd platform of OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), OpenSTA (`sta`), tclsh 8.6 and the installed sign-off command `signoff`. The library is signed off by `signoff` alone, and a configuration is signed off only by a run whose last line is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. .ci/run installs what it can, builds, and runs `make test`.
 
-## 7. Repository
+## 8. Repository
 
 The folders are listed below. Nothing under build/ is committed.
 
@@ -179,6 +185,7 @@ The folders are listed below. Nothing under build/ is committed.
 | cells/ | the cell catalogue library.tcl, and one folder per cell with its schematic, layout script, LEF and Verilog |
 | char/ | the edge bench and its shapes, the characterisation runner, the Liberty writer and the Verilog generator |
 | lib/ | the Liberty file of each corner |
+| block/ | RTL of eg_arith8, its synthesis script and construction rules, the place-and-route, streaming and timing scripts, and the block's cell and equivalence checks |
 | signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
 | benches/ | ngspice benches of the leakage studies and their post scripts |
 | doc/ | design review table and study reports |
