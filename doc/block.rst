@@ -101,7 +101,7 @@ The floorplan and routing figures below come from the same run.
    * - Kit cells
      - 15 tapvpwrvgnd_1, and 16 fill_1, 21 fill_2, 20 fill_4 and 62 fill_8
    * - Wire
-     - 1115 um and 284 vias, violations cleared in the third iteration
+     - 1115 um and 284 vias, with no violation left after detailed routing's iteration 3 (its fourth pass)
 
 ``signoff`` routed passes on this block: it uses every drawn row cell as drawn, its GDS is clean in Magic's and KLayout's DRC, and LVS matches 450 devices.
 

@@ -350,4 +350,4 @@ The first placement and routing of eg_arith8 met the two cases below. The table 
      - high
      - eg::access_keepout reserves the larger of the mcon pad and the via1 pad, so its box around a head-row track reaches 0.27 um each side instead of 0.255 um. The CN bar of eg_ha_1 and the B bar of eg_maj3_1 start at its top, 1.46 um, and the B bar stops 0.14 um below the VPWR riser of eg_maj3_1. The devices and sites are unchanged.
      - tests/pin_escape.py, run by ``make access``, fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell. tests/test_pin_escape.sh holds the two layouts of commit a629b90 and a CN bar 5 nm short. tests/test_block_flow.sh routes the block with the old eg_ha_1, its routing cut to one pass in a copy, and fails on the violations.
-     - Covered for every drawn cell. Routing of eg_arith8 is clean by the third iteration.
+     - Covered for every drawn cell. Detailed routing of eg_arith8 leaves no violation after its iteration 3 (the fourth pass).
