@@ -19,6 +19,7 @@ SWEEP_CONFIG := signoff/eg_pcells.toml
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)
 LIBS         := $(CORNERS:%=build/lib/$(LIBRARY)__%.lib)
+BLOCK        := build/block/6_final.gds
 
 export PDK_ROOT
 
@@ -104,9 +105,11 @@ views: $(LEF)
 # Routed block eg_arith8
 # ------------------------------------------------------------------------
 
+block: $(BLOCK)
+
 # Outputs of an earlier run are removed first, so a failed step leaves
 # nothing for signoff to judge.
-block: $(GDS) $(LEF)
+$(BLOCK): $(GDS) $(LEF) $(wildcard block/*) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) lib/$(LIBRARY)__tt_025C_0v50.lib
 	@mkdir -p build/block
 	rm -f build/block/6_final.* build/block/eg_arith8_routed.v build/block/eg_arith8.spef
 	yosys -q -l build/block/synth.log block/synth.ys \
@@ -139,7 +142,7 @@ block-timing:
 
 test: unit pins access implants diagonal signoff
 
-unit: cells sweep block
+unit: cells sweep $(BLOCK)
 	bash tests/run_magic_test.sh tests/test_pcells.tcl
 	bash tests/test_sweep.sh
 	bash tests/test_diagonal_abutment.sh
@@ -187,7 +190,7 @@ implants: cells
 endif
 
 # Both runs go ahead, and either one's failure fails the target.
-signoff: cells sweep block
+signoff: cells sweep $(BLOCK)
 	status=0; \
 	signoff run $(SWEEP_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
