@@ -23,7 +23,7 @@ BLOCK        := build/block/6_final.gds
 
 export PDK_ROOT
 
-.PHONY: all cells extract edges char liberty verilog sweep views block block-timing test unit pins access diagonal implants signoff clean
+.PHONY: all cells extract edges char liberty verilog sweep views block block-timing carry-path test unit pins access diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -73,8 +73,9 @@ build/sweep/instances.txt: $(SWEEP) tests/sweep_build.tcl tests/sweep_list.tcl $
 extract: cells
 	signoff extract $(CONFIG) $(CELLS)
 
-# Input edge shapes from an eg_inv_1 chain. The characteriser takes the
-# committed char/edge_shapes.txt, which make views replaces.
+# Input edge rows chosen from the stage-input edges of the paths in
+# char/paths. The characteriser takes the committed char/edge_shapes.txt,
+# which make views replaces.
 edges:
 	tclsh char/edge.tcl build/char/edge_shapes.txt $(CORNERS:%=--corner %)
 
@@ -135,6 +136,12 @@ block-timing:
 			|| { tail -20 build/block/sta_$$corner.log; echo "make: eg_arith8 was not timed at $$corner"; exit 1; }; \
 		grep '^block_timing:' build/block/sta_$$corner.log; \
 	done
+
+# The adder's carry path as a structural netlist with its routed wire
+# capacitance. char/paths/ holds the committed copy, which the edge bench
+# and tests/test_path.sh read.
+carry-path: $(BLOCK)
+	tclsh tests/block_path.tcl extract carry build/block/eg_arith8_routed.v build/block/eg_arith8.spef build/paths
 
 # ------------------------------------------------------------------------
 # Tests and sign-off

@@ -282,9 +282,11 @@ proc char::weakest_current {netlist corner} {
 variable char::shape_points  12
 variable char::shape_unit    0.002
 
-# Reads a shape file of char/edge.tcl into a dict: shares, tolerance,
-# difference, and shape CORNER EDGE -> times. A time is in units of the
-# edge's own 20 to 80 % time, counted from share 0.
+# Reads a shape file of char/edge.tcl into a dict: shares, shape CORNER
+# EDGE SLEW -> times, and chosen CORNER EDGE SLEW -> {edge worst count}.
+# A time is in units of the edge's own 20 to 80 % time, counted from share
+# 0. Each corner has a rising and a falling row at every slew of its
+# tables in char/corners.tcl.
 proc char::read_shapes {path} {
     variable shape_points
     variable shape_unit
@@ -294,7 +296,7 @@ proc char::read_shapes {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set result [dict create shape {}]
+    set result [dict create shape {} chosen {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -311,40 +313,32 @@ proc char::read_shapes {path} {
                 number_check $path $number [lrange $line 1 end]
                 dict set result shares [lrange $line 1 end]
             }
-            tolerance {
-                if {[llength $line] != 2} {
-                    fail "$path:$number: 'tolerance' takes one value: '$line'"
-                }
-                number_check $path $number [lrange $line 1 end]
-                dict set result tolerance [lindex $line 1]
-            }
-            difference {
-                if {[llength $line] != 5} {
-                    fail "$path:$number: 'difference' takes four values: '$line'"
-                }
-                number_check $path $number [list [lindex $line 1] [lindex $line 4]]
-                dict set result difference [lrange $line 1 end]
-            }
             shape {
-                lassign $line - corner edge
+                lassign $line - corner edge slew
                 if {$edge ni {rise fall}} {
                     fail "$path:$number: edge '$edge' is neither rise nor fall"
                 }
-                if {[dict exists $result shape $corner $edge]} {
-                    fail "$path:$number: a second $edge shape of $corner"
-                }
                 number_check $path $number [lrange $line 3 end]
-                dict set result shape $corner $edge [lrange $line 3 end]
+                if {[dict exists $result shape $corner $edge $slew]} {
+                    fail "$path:$number: a second $edge shape of $corner at $slew ns"
+                }
+                dict set result shape $corner $edge $slew [lrange $line 4 end]
+            }
+            chosen {
+                if {[llength $line] != 7} {
+                    fail "$path:$number: 'chosen' takes six values: '$line'"
+                }
+                lassign $line - corner edge slew name worst count
+                number_check $path $number [list $slew $worst $count]
+                dict set result chosen $corner $edge $slew [list $name $worst $count]
             }
             default {
                 fail "$path:$number: unknown line '$line'"
             }
         }
     }
-    foreach word {shares tolerance difference} {
-        if {![dict exists $result $word]} {
-            fail "$path has no '$word' line"
-        }
+    if {![dict exists $result shares]} {
+        fail "$path has no 'shares' line"
     }
 
     # Shares from 0 to 1, rising, with 20 % and 80 % among them
@@ -365,21 +359,29 @@ proc char::read_shapes {path} {
         fail "$path holds no shape"
     }
     dict for {corner edges} [dict get $result shape] {
+        set slews [lsort -real [dict get [corner_info $corner] slews]]
         foreach edge {rise fall} {
             if {![dict exists $edges $edge]} {
                 fail "$path has no $edge shape of $corner"
             }
-            set times [dict get $edges $edge]
-            if {[llength $times] != [llength $shares]} {
-                fail "$path: the $edge shape of $corner has [llength $times] times for [llength $shares] shares"
+            set rows [lsort -real [dict keys [dict get $edges $edge]]]
+            if {[llength $rows] != [llength $slews]
+                    || [lsearch -not -exact [lmap row $rows slew $slews {expr {$row == $slew}}] 1] >= 0} {
+                fail "$path: the $edge shape of $corner has rows at {$rows} ns, not at the table slews {$slews}"
             }
-            if {[lindex $times 0] != 0} {
-                fail "$path: the $edge shape of $corner starts at [lindex $times 0], not 0"
-            }
-            rising_check $path "the $edge shape of $corner" $times
-            set unit [expr {[shape_time $shares $times 0.8] - [shape_time $shares $times 0.2]}]
-            if {abs($unit - 1) > $shape_unit + 1e-9} {
-                fail "$path: the $edge shape of $corner takes $unit from 20 % to 80 %, not 1"
+            dict for {slew times} [dict get $edges $edge] {
+                set what "the $edge shape of $corner at $slew ns"
+                if {[llength $times] != [llength $shares]} {
+                    fail "$path: $what has [llength $times] times for [llength $shares] shares"
+                }
+                if {[lindex $times 0] != 0} {
+                    fail "$path: $what starts at [lindex $times 0], not 0"
+                }
+                rising_check $path $what $times
+                set unit [expr {[shape_time $shares $times 0.8] - [shape_time $shares $times 0.2]}]
+                if {abs($unit - 1) > $shape_unit + 1e-9} {
+                    fail "$path: $what takes $unit from 20 % to 80 %, not 1"
+                }
             }
         }
     }
@@ -404,15 +406,10 @@ proc char::shape_time {shares times share} {
 }
 
 # ------------------------------------------------------------------------
-# Edge shapes from the chain
+# Edge shapes of the library's paths
 # ------------------------------------------------------------------------
 
-# Two edges share one shape when, aligned at 50 %, their times differ by
-# at most this many 20 to 80 % times at every share from 1 % to 99 %.
-# 0.03 moved the fanout-of-four delay of eg_inv_1 by about 1 %.
-variable char::shape_tolerance 0.03
-
-# Shares of the written shape, and the levels read for them in the chain.
+# Shares of the written shape, and the levels read for them in a path.
 # The ends are read 0.1 % short of the rails, where the edge still moves.
 variable char::edge_shares {0 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
                             0.85 0.9 0.925 0.95 0.97 0.98 0.99 0.995 1}
@@ -456,31 +453,12 @@ proc char::shape_difference {shares one other} {
     return $greatest
 }
 
-# Greatest difference over every pair of named shapes:
-# {difference name name share}
-proc char::greatest_difference {shares named} {
-    set names [dict keys $named]
-    if {[llength $names] < 2} {
-        fail "fewer than two shapes to compare"
-    }
-    set greatest {}
-    for {set k 0} {$k < [llength $names]} {incr k} {
-        for {set j [expr {$k + 1}]} {$j < [llength $names]} {incr j} {
-            set one [lindex $names $k]
-            set other [lindex $names $j]
-            lassign [shape_difference $shares [dict get $named $one] [dict get $named $other]] \
-                difference share
-            if {$greatest eq "" || $difference > [lindex $greatest 0]} {
-                set greatest [list $difference $one $other $share]
-            }
-        }
-    }
-    return $greatest
-}
-
 # Mean of the named shapes aligned at 50 %, counted again from share 0
 proc char::mean_shape {shares named} {
     set count [dict size $named]
+    if {$count == 0} {
+        fail "no shape to take the mean of"
+    }
     set sums [lrepeat [llength $shares] 0.0]
     dict for {name times} $named {
         set middle [shape_time $shares $times 0.5]
@@ -490,21 +468,123 @@ proc char::mean_shape {shares named} {
     return [lmap sum $sums {format %.4f [expr {$sum / $count - $first}]}]
 }
 
-# The shapes to write: every named shape replaced by their mean when the
-# greatest difference is within tolerance, else each kept. Returns
-# {shared difference shapes}.
-proc char::choose_shapes {shares named tolerance} {
-    set difference [greatest_difference $shares $named]
-    set shared [expr {[lindex $difference 0] <= $tolerance}]
-    if {$shared} {
-        set mean [mean_shape $shares $named]
-        set named [dict map {name times} $named {set mean}]
+# Tail of a shape: the sum of its times after 50 %, from 60 % to 99 %
+proc char::tail {shares times} {
+    set middle [shape_time $shares $times 0.5]
+    set sum 0.0
+    foreach share $shares time $times {
+        if {$share >= 0.6 && $share <= 0.99} {
+            set sum [expr {$sum + $time - $middle}]
+        }
     }
-    return [list $shared $difference $named]
+    return $sum
 }
 
-# Shape of one edge at one corner, from char/edge_shapes.txt
-proc char::edge_shape {corner edge} {
+# Names of the shapes with the shortest and the longest tail; a tie keeps
+# the earlier shape
+proc char::tail_extremes {shares named} {
+    if {[dict size $named] == 0} {
+        fail "no shape to compare tails of"
+    }
+    set shortest {}
+    set longest {}
+    dict for {name times} $named {
+        set tail [tail $shares $times]
+        if {$shortest eq "" || $tail < [lindex $shortest 1]} {
+            set shortest [list $name $tail]
+        }
+        if {$longest eq "" || $tail > [lindex $longest 1]} {
+            set longest [list $name $tail]
+        }
+    }
+    return [list [lindex $shortest 0] [lindex $longest 0]]
+}
+
+# Names of the shapes at the given shares of the order by tail, from the
+# shortest (0) to the longest (1), each share rounded to the nearest
+# place; a tie in tail keeps the earlier shape first
+proc char::tail_quantiles {shares named quantiles} {
+    if {[dict size $named] == 0} {
+        fail "no shape to order by tail"
+    }
+    set order {}
+    set index 0
+    dict for {name times} $named {
+        lappend order [list $name [tail $shares $times] $index]
+        incr index
+    }
+    set order [lsort -real -index 1 [lsort -integer -index 2 $order]]
+    set last [expr {[llength $order] - 1}]
+    set picked {}
+    foreach quantile $quantiles {
+        if {![is_number $quantile] || $quantile < 0 || $quantile > 1} {
+            fail "share '$quantile' does not lie from 0 to 1"
+        }
+        set name [lindex $order [expr {round($quantile * $last)}] 0]
+        if {$name ni $picked} {
+            lappend picked $name
+        }
+    }
+    return $picked
+}
+
+# Row of the table slews nearest to slew on a log scale; a tie goes to
+# the lower row
+proc char::nearest_row {slews slew} {
+    if {![is_number $slew] || $slew <= 0} {
+        fail "slew '$slew' is not a positive number"
+    }
+    set nearest {}
+    foreach row [lsort -real $slews] {
+        set distance [expr {abs(log(double($slew) / $row))}]
+        if {$nearest eq "" || $distance < [lindex $nearest 1] - 1e-12} {
+            set nearest [list $row $distance]
+        }
+    }
+    return [lindex $nearest 0]
+}
+
+# The candidate to choose from errors, a dict candidate -> list of errors
+# in %: of those whose greatest absolute error is within margin of the
+# least, the one whose mean absolute error is least. A tie keeps the
+# earlier candidate. Returns {candidate worst mean}.
+proc char::least_worst {errors margin} {
+    if {[dict size $errors] == 0} {
+        fail "no candidate shape to choose from"
+    }
+    if {![is_number $margin] || $margin < 0} {
+        fail "margin '$margin' is not a number of at least 0"
+    }
+    set scores {}
+    dict for {candidate values} $errors {
+        if {[llength $values] == 0} {
+            fail "candidate $candidate has no error"
+        }
+        set worst 0.0
+        set sum 0.0
+        foreach value $values {
+            if {![is_number $value]} {
+                fail "error '$value' of candidate $candidate is not a number"
+            }
+            set worst [expr {max($worst, abs($value))}]
+            set sum [expr {$sum + abs($value)}]
+        }
+        lappend scores [list $candidate $worst [expr {$sum / [llength $values]}]]
+    }
+    set least [lindex [lsort -real -index 1 $scores] 0 1]
+    set best {}
+    foreach score $scores {
+        if {[lindex $score 1] <= $least + $margin + 1e-12
+                && ($best eq "" || [lindex $score 2] < [lindex $best 2])} {
+            set best $score
+        }
+    }
+    return $best
+}
+
+# Shape of one edge at one corner and table slew (ns), from
+# char/edge_shapes.txt: {shares times}
+proc char::edge_shape {corner edge slew} {
     variable shapes
     variable shape_cache
     if {![info exists shape_cache]} {
@@ -513,19 +593,24 @@ proc char::edge_shape {corner edge} {
     if {![dict exists $shape_cache shape $corner $edge]} {
         fail "$shapes has no $edge shape of $corner"
     }
-    return [list [dict get $shape_cache shares] [dict get $shape_cache shape $corner $edge]]
+    dict for {row times} [dict get $shape_cache shape $corner $edge] {
+        if {[is_number $slew] && abs($row - $slew) <= 1e-6 * $row} {
+            return [list [dict get $shape_cache shares] $times]
+        }
+    }
+    fail "$shapes has no $edge shape of $corner at $slew ns"
 }
 
 # Length of an edge in units of its 20 to 80 % time
-proc char::edge_length {corner edge} {
-    lassign [edge_shape $corner $edge] shares times
+proc char::edge_length {corner edge slew} {
+    lassign [edge_shape $corner $edge $slew] shares times
     return [lindex $times end]
 }
 
 # Points {time share-of-VDD ...} of one input edge in units of its 20 to
 # 80 % time. A falling edge takes the falling shape, travelled from VDD.
-proc char::edge_pairs {corner edge} {
-    lassign [edge_shape $corner $edge] shares times
+proc char::edge_pairs {corner edge slew} {
+    lassign [edge_shape $corner $edge $slew] shares times
     set pairs {}
     foreach share $shares time $times {
         lappend pairs $time [expr {$edge eq "rise" ? $share : 1.0 - $share}]
@@ -534,10 +619,10 @@ proc char::edge_pairs {corner edge} {
 }
 
 # PWL points {time volts ...} of one input edge that starts at start (s)
-# with a 20 to 80 % time of slew (s)
+# with a 20 to 80 % time of slew (s), which must be a table slew
 proc char::edge_points {corner edge start slew vdd} {
     set points {}
-    foreach {time level} [edge_pairs $corner $edge] {
+    foreach {time level} [edge_pairs $corner $edge [expr {$slew * 1e9}]] {
         lappend points [format %.9g [expr {$start + $time * $slew}]] \
             [format %.6g [expr {$level * $vdd}]]
     }
@@ -545,13 +630,29 @@ proc char::edge_points {corner edge start slew vdd} {
 }
 
 # The same points as ngspice expressions of the parameters start and
-# slew, so that alterparam moves them
+# slew and of one time parameter per point (r0, r1 ... for a rising edge,
+# f0, f1 ... for a falling one), so that alterparam moves them
 proc char::edge_terms {corner edge start slew} {
     set terms {}
-    foreach {time level} [edge_pairs $corner $edge] {
-        lappend terms "{$start+[format %.6g $time]*$slew}" "{[format %.6g $level]*vdd}"
+    set index 0
+    set prefix [string index $edge 0]
+    foreach {time level} [edge_pairs $corner $edge [lindex [dict get [corner_info $corner] slews] 0]] {
+        lappend terms "{$start+$prefix$index*$slew}" "{[format %.6g $level]*vdd}"
+        incr index
     }
     return $terms
+}
+
+# Values of edge_terms' time parameters for the row of one table slew (ns)
+proc char::edge_parameters {corner edge slew} {
+    set values {}
+    set index 0
+    set prefix [string index $edge 0]
+    foreach {time level} [edge_pairs $corner $edge $slew] {
+        lappend values $prefix$index=[format %.6g $time]
+        incr index
+    }
+    return $values
 }
 
 # ------------------------------------------------------------------------
@@ -612,7 +713,7 @@ proc char::timing {slew load netlist output corner} {
     set vdd [dict get [corner_info $corner] vdd]
     set caps [dict get $netlist caps]
     set own [expr {[dict exists $caps $output] ? [dict get $caps $output] : 0.0}]
-    set span [expr {max([edge_length $corner rise], [edge_length $corner fall])}]
+    set span [expr {max([edge_length $corner rise $slew], [edge_length $corner fall $slew])}]
     set edge [expr {$span * $slew * 1e-9}]
     set window [expr {$settle * ($load * 1e-12 + $own) * $vdd
                       / [weakest_current $netlist $corner]}]
@@ -639,6 +740,11 @@ proc char::point_lines {key pin output sense slew load netlist corner} {
     set out v(out_$output)
 
     set lines {}
+    foreach edge {rise fall} {
+        foreach value [edge_parameters $corner $edge $slew] {
+            lappend lines "alterparam $value"
+        }
+    }
     lappend lines "alterparam start=[format %.6g $start]"
     lappend lines "alterparam second=[format %.6g $second]"
     lappend lines "alterparam slew=[format %.6g [expr {$slew * 1e-9}]]"
@@ -672,10 +778,14 @@ proc char::arc_deck {cell corner pin output sense points} {
     # the charge integrals, so the transients use Gear integration
     lappend lines ".option method=gear"
     lappend lines ".param start=1n second=1u slew=1n cl=1f"
+    set first [lindex [dict get [corner_info $corner] slews] 0]
+    lappend lines ".param [edge_parameters $corner rise $first]"
+    lappend lines ".param [edge_parameters $corner fall $first]"
     foreach side [dict get $info inputs] {
         if {$side eq $pin} {
 
-            # The measured edges of char/edge_shapes.txt, scaled to the slew
+            # The edges of char/edge_shapes.txt, each point's time set with
+            # the row of the point's slew
             set rise [edge_terms $corner rise start slew]
             set fall [edge_terms $corner fall second slew]
             lappend lines "Vin in_$pin 0 pwl(0 0 [join $rise] [join $fall])"
@@ -1015,12 +1125,15 @@ proc char::read_tables {path} {
                 dict set result shares $values
             }
             edge {
-                set edge [lindex $values 0]
+                lassign $values edge slew
                 if {$edge ni {rise fall}} {
                     fail "$path:$number: edge '$edge' is neither rise nor fall"
                 }
                 number_check $path $number [lrange $values 1 end]
-                dict set result edge $edge [lrange $values 1 end]
+                if {[dict exists $result edge $edge $slew]} {
+                    fail "$path:$number: a second $edge input edge at $slew ns"
+                }
+                dict set result edge $edge $slew [lrange $values 2 end]
             }
             leakage {
                 lassign $values when watts low moved status
@@ -1040,11 +1153,17 @@ proc char::read_tables {path} {
         }
     }
     foreach edge {rise fall} {
-        if {![dict exists $result edge $edge]} {
-            fail "$path has no '$edge' input edge"
+        foreach slew [dict get $result index_1] {
+            if {![dict exists $result edge $edge $slew]} {
+                fail "$path has no '$edge' input edge at $slew ns"
+            }
+            set times [dict get $result edge $edge $slew]
+            if {[llength $times] != [llength [dict get $result shares]]} {
+                fail "$path: the $edge input edge at $slew ns has [llength $times] times for [llength [dict get $result shares]] shares"
+            }
         }
-        if {[llength [dict get $result edge $edge]] != [llength [dict get $result shares]]} {
-            fail "$path: the $edge input edge has [llength [dict get $result edge $edge]] times for [llength [dict get $result shares]] shares"
+        if {[dict size [dict get $result edge $edge]] != [llength [dict get $result index_1]]} {
+            fail "$path: the $edge input edge has rows at {[dict keys [dict get $result edge $edge]]} ns, not at index_1"
         }
     }
     return $result

@@ -123,11 +123,12 @@ set lines [list \
     "        index_2 (\"[numbers $shares]\");" \
     "    \}"]
 
-# Every table was taken with these edges, each scaled to its slew
+# Every table was taken with these edges, each row's shape scaled to its
+# slew
 foreach edge {rise fall} {
     set rows {}
     foreach slew $slews {
-        lappend rows "\"[numbers [lmap time [dict get $first edge $edge] {expr {$time * $slew}}]]\""
+        lappend rows "\"[numbers [lmap time [dict get $first edge $edge $slew] {expr {$time * $slew}}]]\""
     }
     lappend lines "    normalized_driver_waveform (\"$waveform_template\") \{" \
         "        driver_waveform_name : \"eg_edge_$edge\";" \

@@ -254,9 +254,12 @@ proc write_tables {unit} {
         [list cell $cell] [list corner $corner] [list vdd $vdd] \
         [list temp [dict get $info temp]] [list area [cell_area $cell]] \
         [list index_1 {*}$slews] [list index_2 {*}$loads]]
-    lassign [char::edge_shape $corner rise] shares rise
-    lassign [char::edge_shape $corner fall] shares fall
-    lappend lines [list shares {*}$shares] [list edge rise {*}$rise] [list edge fall {*}$fall]
+    lappend lines [list shares {*}[lindex [char::edge_shape $corner rise [lindex $slews 0]] 0]]
+    foreach edge {rise fall} {
+        foreach slew $slews {
+            lappend lines [list edge $edge $slew {*}[lindex [char::edge_shape $corner $edge $slew] 1]]
+        }
+    }
     set catalogue [char::cell_info $cell]
     foreach pin [dict get $catalogue inputs] {
         lappend lines [list input $pin]

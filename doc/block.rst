@@ -108,7 +108,7 @@ The floorplan and routing figures below come from the same run.
 4. Timing
 ---------
 
-``make block-timing`` runs OpenSTA (block/sta.tcl) on the routed netlist with the parasitics that OpenROAD's extract_parasitics gave with the platform's rules. Every input has the middle slew of the corner's tables and every output the middle load (60 ns and 4.4 fF at tt, 6 us and 4.1 fF at ss). The run fails if any driver of a signal net has no parasitics. The clock rate below is the reciprocal of the delay, with the sub-block between ideal registers. The figures come from ``make block-timing`` in .ci/run on 2026-12-20.
+``make block-timing`` runs OpenSTA (block/sta.tcl) on the routed netlist with the parasitics that OpenROAD's extract_parasitics gave with the platform's rules. Every input has the middle slew of the corner's tables and every output the middle load (60 ns and 4.4 fF at tt, 6 us and 4.1 fF at ss). The run fails if any driver of a signal net has no parasitics. The clock rate below is the reciprocal of the delay, with the sub-block between ideal registers. The figures come from ``make block-timing`` on 2026-12-21 with the Liberty of the per-slew edge rows (doc/input_edge.rst).
 
 .. list-table::
    :header-rows: 1
@@ -124,43 +124,43 @@ The floorplan and routing figures below come from the same run.
      - tt_025C_0v50
      - inc_a[1] to inc_co
      - 7
-     - 1412.1 ns
-     - 708 kHz
+     - 1376.8 ns
+     - 726 kHz
    * - incrementer
      - ss_n40C_0v50
      - inc_a[1] to inc_y[7]
      - 7
-     - 135.9 us
-     - 7.4 kHz
+     - 133.6 us
+     - 7.5 kHz
    * - adder
      - tt_025C_0v50
      - add_a[0] to add_co
      - 8
-     - 2338.5 ns
-     - 428 kHz
+     - 2301.2 ns
+     - 435 kHz
    * - adder
      - ss_n40C_0v50
      - add_a[0] to add_s[7]
      - 8
-     - 272.3 us
+     - 271.1 us
      - 3.7 kHz
    * - encoder
      - tt_025C_0v50
      - enc_req[2] to enc_idx[0]
      - 7
-     - 1080.8 ns
-     - 925 kHz
+     - 1054.2 ns
+     - 949 kHz
    * - encoder
      - ss_n40C_0v50
      - enc_req[2] to enc_idx[0]
      - 7
-     - 105.1 us
-     - 9.5 kHz
+     - 101.0 us
+     - 9.9 kHz
 
 5. Second simulation
 --------------------
 
-tests/block_path.tcl builds each path below in ngspice from the cells' extracted netlists, loads every net with its routed capacitance from the SPEF and with the real cells off the path, drives the input with the corner's edge at the middle slew, and compares the delay with OpenSTA on the same netlist and SPEF. The carry path runs from add_ci to add_co with add_a all 1 and add_b all 0, so that every slice passes the carry on. The joined path runs from enc_req[1] to enc_idx[0] with the other requests at 0, through six eg_nand3_1 whose A and B are joined on the path. The bound is 25 % on the whole path. The figures come from tests/test_block_path.sh in .ci/run on 2026-12-20.
+tests/block_path.tcl builds each path below in ngspice from the cells' extracted netlists, loads every net with its routed capacitance from the SPEF and with the real cells off the path, drives the input with the corner's edge at the middle slew, and compares the delay with OpenSTA on the same netlist and SPEF. The carry path runs from add_ci to add_co with add_a all 1 and add_b all 0, so that every slice passes the carry on. The joined path runs from enc_req[1] to enc_idx[0] with the other requests at 0, through six eg_nand3_1 whose A and B are joined on the path. The bound is 25 % on the whole path. The figures come from tests/test_block_path.sh on 2026-12-21 with the same Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -175,50 +175,50 @@ tests/block_path.tcl builds each path below in ngspice from the cells' extracted
    * - carry
      - tt_025C_0v50
      - rise
-     - 2276.0 ns
-     - 2171.0 ns
-     - +4.8 %
+     - 2239.6 ns
+     - 2166.0 ns
+     - +3.4 %
    * - carry
      - tt_025C_0v50
      - fall
-     - 2499.8 ns
-     - 2475.0 ns
-     - +1.0 %
+     - 2488.0 ns
+     - 2473.0 ns
+     - +0.6 %
    * - carry
      - ss_n40C_0v50
      - rise
-     - 214.5 us
-     - 204.5 us
-     - +4.9 %
+     - 211.3 us
+     - 204.3 us
+     - +3.5 %
    * - carry
      - ss_n40C_0v50
      - fall
-     - 246.5 us
-     - 243.9 us
-     - +1.1 %
+     - 245.4 us
+     - 243.8 us
+     - +0.7 %
    * - joined
      - tt_025C_0v50
      - rise
-     - 948.1 ns
-     - 739.1 ns
-     - +28.3 %
+     - 928.9 ns
+     - 733.5 ns
+     - +26.7 %
    * - joined
      - tt_025C_0v50
      - fall
-     - 903.4 ns
-     - 658.8 ns
-     - +37.1 %
+     - 880.7 ns
+     - 656.1 ns
+     - +34.2 %
    * - joined
      - ss_n40C_0v50
      - rise
-     - 91.9 us
-     - 69.9 us
-     - +31.5 %
+     - 88.7 us
+     - 69.5 us
+     - +27.6 %
    * - joined
      - ss_n40C_0v50
      - fall
-     - 88.2 us
-     - 62.1 us
-     - +42.1 %
+     - 84.8 us
+     - 61.8 us
+     - +37.2 %
 
-The carry path is within the bound at both corners. Its rising stages read 5.0 to 5.4 % slow in OpenSTA at tt, and the eg_maj3_1 stage 6.1 %, against 1.0 to 1.4 % on the falling ones. The joined path is beyond it on every edge and stands in signoff/pending as miss:block_joined_path. OpenSTA times a joined pin by its single-pin arc, with the other input held on, while in silicon both inputs switch together, so both pull-up pFETs turn on at once. The first stage, which falls through its series pull-down from the input's edge, agrees within 0.2 %. Every later stage is 30 to 47 % slow in OpenSTA, because a rising output is quicker with both pull-ups on, and its sharper edge then speeds up the falling stage after it. In a one-off run outside the repository on an earlier route of the block, with each stage driven on A alone and B moved to the held side net, OpenSTA was within 6.1 % at tt and 8.0 % at ss on the same path. The error is pessimistic, and it goes once abc maps the encoder onto two-input cells.
+The carry path is within the bound at both corners. Its rising stages read 3.5 to 3.8 % slow in OpenSTA at tt, and 3.4 to 3.7 % at ss, against -0.7 to +1.0 % on the falling ones. With the edge rows of one eg_inv_1 chain (commit ec1fa33) the rising stages read 5.0 to 5.4 % slow at tt and the eg_maj3_1 stage 6.1 %. The joined path is beyond it on every edge and stands in signoff/pending as miss:block_joined_path. OpenSTA times a joined pin by its single-pin arc, with the other input held on, while in silicon both inputs switch together, so both pull-up pFETs turn on at once. The first stage, which falls through its series pull-down from the input's edge, agrees within 0.2 %. Every later stage is 26 to 45 % slow in OpenSTA, because a rising output is quicker with both pull-ups on, and its sharper edge then speeds up the falling stage after it. In a one-off run outside the repository on an earlier route of the block, with each stage driven on A alone and B moved to the held side net, OpenSTA was within 6.1 % at tt and 8.0 % at ss on the same path. The error is pessimistic, and it goes once abc maps the encoder onto two-input cells.

@@ -270,7 +270,7 @@ The repair of DR-18 raised the two cases below. CH-5 is DR-18 of the design revi
      - high
      - char/edge.tcl reads the rising and falling input edge of the third stage of that chain at each corner, and every table is driven by the edge of its corner and direction, scaled to the slew. The four edges differ by 0.187 of their 20 to 80 % time in char/edge_shapes.txt of the .ci/run of this landing, beyond the tolerance of 0.03, so each keeps its own shape. Each Liberty file carries its corner's two edges as driver waveforms, which ``signoff`` arcs uses. The configuration declares no ``[models] waveform``, because that key would put one shape on both directions and both corners.
      - tests/test_edge.sh: the bench's missing netlist, models and corner, and tests/edge_reading.tcl, which reads the tail of each edge from the chain's waveform and from a characteriser deck, and fails a copy with the falling edge drawn from the rising shape (tests/faults/fall_takes_rise_shape.patch). tests/test_char.tcl puts two shapes 0.0299 and 0.0301 apart. tests/test_path.sh and ``signoff`` arcs in .ci/run.
-     - Covered for eg_inv_1 and eg_nand3_1. In tests/test_path.sh of the .ci/run of this landing, the fanout-of-four path is within 1.9 % at both corners. Four stage edges of the mixed path at tt and five at ss are beyond 5 % and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
+     - Replaced by CH-7 (Section 10), whose rows come from the library's own paths at every table slew. Covered for eg_inv_1 and eg_nand3_1 as first built. In tests/test_path.sh of the .ci/run of this landing, the fanout-of-four path is within 1.9 % at both corners. Four stage edges of the mixed path at tt and five at ss are beyond 5 % and stand in signoff/pending as rows ``miss:path_mixed``. Their inputs come from drivers at a fanout of one or two, whose edges reach 90 % about 0.65 slews after 50 %, close to a straight ramp, against 0.77 to 0.84 for the chain's edges.
    * - CH-6
      - With the measured edge and the charge over the swing as pin capacitance, OpenSTA put the stages of the same chain 5 to 17 % slow, with output slews up to 17 % long (tests/path_check.tcl with the Liberty of commit 48ae7d1, 2026-12-20). In a one-off ngspice run at tt, an eg_inv_1 driving four of its kind fell in 99.1 ns, but in 104.4 ns into 5.19 fF, four times that capacitance. Near threshold a gate takes less charge before its driver's 50 % point than its average over the swing.
      - high
@@ -344,10 +344,32 @@ The first placement and routing of eg_arith8 met the two cases below. The table 
      - high
      - The release 2 block is mapped by construction. Slice rules put the adders on eg_fa_1, eg_ha_1 and eg_maj3_1, and abc maps the encoder onto generic NAND, NOR and AOI3 gates, which rules put on eg_nand3_1 and eg_a21oi_1 with two inputs joined and on eg_inv_1.
      - ``make block`` in CI, with block/equiv.sh proving the synthesised and the routed netlists equal to the RTL. tests/test_block_path.sh simulates a path through six joined eg_nand3_1.
-     - Covered. The joined path is 28 to 42 % slow in OpenSTA and is listed as miss:block_joined_path (doc/block.rst, Section 5).
+     - Covered. The joined path is 27 to 37 % slow in OpenSTA on the Liberty of the per-slew edge rows and is listed as miss:block_joined_path (doc/block.rst, Section 5).
    * - DR-24
      - Detailed routing of eg_arith8 kept 11 to 17 met1 shorts at every eg_ha_1 and at eg_maj3_1 through 56 iterations (37 minutes), on the layouts of commit a629b90. Pin B of eg_ha_1 and pin A of eg_maj3_1 sat in a met1 pocket 0.535 um high, between the A strap (eg_ha_1) or XN strap (eg_maj3_1) below and the CN or B bar above. An mcon pad fitted on the pin, so ``make access`` found access points, but a via1 pad (0.26 um across) with 0.14 um of spacing each side needs 0.54 um, and no met1 could leave the pocket.
      - high
      - eg::access_keepout reserves the larger of the mcon pad and the via1 pad, so its box around a head-row track reaches 0.27 um each side instead of 0.255 um. The CN bar of eg_ha_1 and the B bar of eg_maj3_1 start at its top, 1.46 um, and the B bar stops 0.14 um below the VPWR riser of eg_maj3_1. The devices and sites are unchanged.
      - tests/pin_escape.py, run by ``make access``, fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell. tests/test_pin_escape.sh holds the two layouts of commit a629b90 and a CN bar 5 nm short. tests/test_block_flow.sh routes the block with the old eg_ha_1, its routing cut to one pass in a copy, and fails on the violations.
      - Covered for every drawn cell. Detailed routing of eg_arith8 leaves no violation after its iteration 3 (the fourth pass).
+
+10. Findings of the per-slew edge repair
+----------------------------------------
+
+The edge rows of CH-5 came from one driver. DR-19 of the design review showed that they cannot fit the other drivers, and DR-21 asked for a probe before any pin names its own groups. This repair answers both as CH-7. The table follows it as in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 24 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - CH-7
+     - With the rows of the eg_inv_1 fanout-of-four chain, 39 of 140 stage edges of five paths lay beyond 5 % of ngspice in OpenSTA, up to +25.1 % (eg_inv_1 fed by eg_nand3_1 at a fanout of two, ss) and +22.7 % (tt), on the Liberty of commit ec1fa33. Near threshold a lightly loaded stage ends its edge nearly as a ramp, while eg_ha_1 SUM at a fanout of three ends its edge later than the chain at the same slew (DR-19). Whether ``signoff`` arcs follows a pin that names other groups was unknown (DR-21).
+     - high
+     - char/edge.tcl reads every stage-input edge of char/paths/mixed.v, cells.v and carry.v (the routed carry path of eg_arith8) at both corners, assigns each to the nearest table slew, simulates each stage with its own edge and with each candidate of its row, and keeps for each corner, direction and slew the candidate of least mean error among those within 0.5 points of the least worst error. Every table point takes the row of its slew, and each Liberty group holds one row per slew. A probe with straight-ramp groups on pin A of eg_inv_1 showed that arcs follows a pin's own groups, but no pin names its own, because none is always fed by one kind of driver. doc/input_edge.rst gives the population, the choice, the probe and the spread.
+     - tests/test_path.sh on the three paths of the population, the held-out path tests/cases/path/holdout.v and tests/cases/path/fo4.v, at both corners, each stage edge beyond 5 % listed in signoff/pending. tests/edge_reading.tcl compares the middle-slew row of each Liberty file and the characteriser's input with a hand reading of the edges that chose it, and fails a Liberty copy with the row of another slew, one with the other edge's row, and a characteriser copy that draws the falling edge with the rising row (tests/faults/fall_takes_rise_shape.patch). tests/test_char.tcl holds the row reader, the nearest row, the pick of the least worst error and the tail order with cases in both orders. tests/test_edge.sh fails the bench on a missing netlist, model file, path or corner. The ``rebuilt`` check compares char/edge_shapes.txt with the one that ``make edges`` writes in CI.
+     - Covered, with misses listed. On 2026-12-21, 25 of the 140 stage edges lie beyond 5 %, up to +11.6 % (doc/input_edge.rst, Section 5). Six lie in the four rows whose edges no single shape holds within 5 % (-8.4 to +10.8 % at the rising middle row at tt), five lie within 3.4 % of their row's shape in the bench and are not isolated, and ten are the fanout-of-four path and four the held-out path, whose edges the population does not hold. The fanout-of-four path passed with the old rows by construction.

@@ -11,6 +11,7 @@ source [file join $root char lib.tcl]
 source [file join $root char pool.tcl]
 source [file join $root tests lib.tcl]
 source [file join $root tests path_lib.tcl]
+source [file join $root char paths.tcl]
 
 # Judged paths, each from an input port to an output port with the held
 # ports and their levels, as a bus, a bit or a range of bits, and the
@@ -26,10 +27,10 @@ set block_paths {
 set bound       25.0
 
 # The maximum step is this share of the quickest stage's estimated delay.
-# Against 0.1, as in path_check.tcl, no path delay moved by more than
-# 0.04 % at either corner, and at 1.0 one moved by 0.18 %. A deck that
-# needs more steps than max_steps is refused before it runs, so the run
-# is bounded by a count and not by a timer.
+# Against 0.1, no path delay moved by more than 0.04 % at either corner,
+# and at 1.0 one moved by 0.18 %. A deck that needs more steps than
+# max_steps is refused before it runs, so the run is bounded by a count
+# and not by a timer.
 set step_share  0.3
 set max_steps   50000
 
@@ -39,6 +40,7 @@ proc usage {} {
     puts stderr "       tclsh tests/block_path.tcl sta PATH NETLIST.v SPEF LIBERTY CORNER OUTFILE"
     puts stderr "       tclsh tests/block_path.tcl compare RESULTS REPORT"
     puts stderr "       tclsh tests/block_path.tcl run NETLIST.v SPEF OUTFOLDER LIBERTY..."
+    puts stderr "       tclsh tests/block_path.tcl extract PATH NETLIST.v SPEF OUTFOLDER"
     puts stderr "PATH is one of: [dict keys $::block_paths]"
     exit 2
 }
@@ -908,6 +910,114 @@ proc print_trace {name netlist} {
 }
 
 # ------------------------------------------------------------------------
+# Structural path
+# ------------------------------------------------------------------------
+
+# A block name as a plain Verilog name, each run of other characters
+# made one underscore
+proc plain_name {name} {
+    return [string trim [regsub -all {[^A-Za-z0-9_]+} $name _] _]
+}
+
+# Writes the path as a netlist of tests/path_check.tcl, FOLDER/NAME.v, and
+# the routed capacitance of each of its nets as FOLDER/NAME.caps. The cells
+# are those of the deck. Held inputs take the ports hi and lo, and every
+# other output of a cell is a wire that carries its routed capacitance
+# alone, as in the deck.
+proc extract_path {name netlist spef_path folder} {
+    set definition [path_definition $name]
+    set design [read_block $netlist]
+    set spef [read_spef $spef_path]
+    set trace [trace_block $design $definition]
+    if {[dict get $trace joined] > 0} {
+        char::fail "the $name path has joined stages, which tests/path_check.tcl cannot trace"
+    }
+    set caps [deck_capacitances $design $trace $spef $spef_path]
+    set held [dict get $trace held]
+    set input [dict get $definition input]
+    set output [dict get $definition output]
+    set module [dict get $design module]
+
+    # Names: the path ends and the held levels take the ports
+    set nets [dict create $input in $output out]
+    set used [dict create in $input out $output hi "port hi" lo "port lo"]
+    set levels {}
+    set lines {}
+    set instances {}
+    set count 0
+    foreach instance [concat [dict get $trace stages] [dict get $trace loads]] {
+        set cell [dict get $instance cell]
+        set info [char::cell_info $cell]
+        set inputs [dict get $info inputs]
+        set connections {}
+        foreach pin [concat $inputs [dict keys [dict get $info outputs]]] {
+            set net [dict get $instance pins $pin]
+            if {$net eq ""} {
+                lappend connections ".$pin\()"
+                continue
+            }
+            if {$pin in $inputs && [dict exists $held $net]} {
+                set level [dict get $held $net]
+                lappend levels $level
+                lappend connections ".$pin\([expr {$level ? "hi" : "lo"}])"
+                continue
+            }
+            if {![dict exists $nets $net]} {
+                set plain [plain_name $net]
+                if {[dict exists $used $plain]} {
+                    char::fail "nets $net and [dict get $used $plain] would both be $plain"
+                }
+                dict set used $plain $net
+                dict set nets $net $plain
+            }
+            lappend connections ".$pin\([dict get $nets $net])"
+        }
+        set plain [plain_name [dict get $instance instance]]
+        if {[dict exists $instances $plain]} {
+            char::fail "instances [dict get $instance instance] and [dict get $instances $plain] would both be $plain"
+        }
+        dict set instances $plain [dict get $instance instance]
+        set role [expr {[dict exists $instance pin] ? "stage [incr count]" : "load"}]
+        lappend lines [list $cell $plain [join $connections ", "] "$role: [dict get $instance instance]"]
+    }
+    set ports [list in {*}[expr {1 in $levels ? "hi" : ""}] {*}[expr {0 in $levels ? "lo" : ""}] out]
+
+    # Netlist
+    set header [list "written by tests/block_path.tcl extract $name from the block $module" \
+        "in $netlist with the routed parasitics of $spef_path"]
+    set text [list "// $name.v, [lindex $header 0]" "// [lindex $header 1]"]
+    lappend text "" "module path_$name ([join $ports ", "]);"
+    foreach port $ports {
+        lappend text [format "    %-6s %s;" [expr {$port eq "out" ? "output" : "input"}] $port]
+    }
+    foreach plain [dict values $nets] {
+        if {$plain ni $ports} {
+            lappend text "    wire   $plain;"
+        }
+    }
+    set width [tcl::mathfunc::max {*}[lmap line $lines {string length [lindex $line 0]}]]
+    foreach line $lines {
+        lassign $line cell plain connections role
+        lappend text "" "    // $role" [format "    %-*s %s (%s);" $width $cell $plain $connections]
+    }
+    lappend text "endmodule"
+
+    # Capacitance of every net, the input's as well
+    dict set caps $input [net_capacitance $design $spef $spef_path $input]
+    set wires [list "# $name.caps, [lindex $header 0]" "# [lindex $header 1]" \
+        "# Each net's total capacitance in fF"]
+    dict for {net plain} $nets {
+        lappend wires [format "wire %s %.6g" $plain [expr {[dict get $caps $net] * 1e15}]]
+    }
+
+    file mkdir $folder
+    tests::write_text [file join $folder $name.v] [join $text \n]\n
+    tests::write_text [file join $folder $name.caps] [join $wires \n]\n
+    puts "block_path: wrote the $name path of $netlist, [llength $lines] cells and\
+        [dict size $nets] nets, to [file join $folder $name].v and .caps"
+}
+
+# ------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------
 
@@ -975,7 +1085,7 @@ proc block_deck {name design trace netlists paths corner} {
     set keys {}
     foreach edge {rise fall} from [list $start $second] {
         set td [format %.6g $from]
-        set edges [stage_edges $stages $edge]
+        set edges [paths::stage_edges $stages $edge]
         lappend lines {*}[edge_measures path/$edge path_$edge v($input) $edge \
             $output [lindex $edges end] $td $vdd]
         lappend keys path/$edge
@@ -1030,7 +1140,7 @@ proc simulation_done {name netlist spef_path design trace corner keys folder} {
         [list corner $corner] \
         [list slew [middle [dict get [char::corner_info $corner] slews]]]]
     foreach edge {rise fall} {
-        set edges [stage_edges $stages $edge]
+        set edges [paths::stage_edges $stages $edge]
         lassign [dict get $found path/$edge] delay slew
         lappend lines [list path $edge [lindex $edges end] \
             [format %.6g [expr {$delay * 1e9}]] [format %.6g [expr {$slew * 1e9}]]]
@@ -1317,6 +1427,13 @@ proc main {arguments} {
             }
             set liberties [lassign $arguments netlist spef_path folder]
             return [run_all $netlist $spef_path $folder $liberties]
+        }
+        extract {
+            if {[llength $arguments] != 4} {
+                usage
+            }
+            extract_path {*}$arguments
+            return 0
         }
         default {
             usage

@@ -313,9 +313,9 @@ foreach {kind role} {cell_fall down cell_rise up} {
     set total [expr {$load * 1e-12 + $output_cap + $drain_cap}]
 
     # The device nears full drive only once the input edge is nearly over,
-    # taken as the edge's time from 50 % to 95 % of its swing
+    # taken as the time from 50 % to 95 % of the edge row at this slew
     set edge [expr {$kind eq "cell_fall" ? "rise" : "fall"}]
-    if {[catch {char::edge_shape $corner $edge} shape]} {
+    if {[catch {char::edge_shape $corner $edge $slew} shape]} {
         stop $shape
     }
     lassign $shape shares times

@@ -11,197 +11,30 @@ source [file join $root char lib.tcl]
 source [file join $root char pool.tcl]
 source [file join $root tests lib.tcl]
 source [file join $root tests path_lib.tcl]
+source [file join $root char paths.tcl]
 
-# The path runs from port in to port out. Every other input port is held
-# at VDD, in ngspice by the rail and in OpenSTA by case analysis.
-set path_input  in
-set path_output out
+# The path runs from port in to port out. The other input ports are held
+# as char/paths.tcl gives, in ngspice by a rail and in OpenSTA by case
+# analysis, and a wire file beside the netlist adds its nets' capacitance
+# to both.
+set path_input  $paths::input
+set path_output $paths::output
 set bound       5.0
 
-# The maximum step is this share of the quickest stage's estimated delay.
-# Against steps of 1/200 at tt and 1/40 at ss, no stage moved by 0.05 %.
-set step_share  0.1
+# The maximum step is this share of the quickest stage's estimated delay,
+# by corner. The estimate lies further below the real delays at ss, so ss
+# takes the larger share. Against 0.1, no stage delay of the judged paths
+# moved by more than 0.15 % at tt or 0.08 % at ss, and the runs take about
+# half the time.
+set step_share  {tt_025C_0v50 0.3 ss_n40C_0v50 0.6}
 
 proc usage {} {
     puts stderr "usage: tclsh tests/path_check.tcl simulate NETLIST.v CORNER OUTFOLDER \[EXTRACTED\]"
     puts stderr "       tclsh tests/path_check.tcl sta NETLIST.v LIBERTY CORNER OUTFILE"
     puts stderr "       tclsh tests/path_check.tcl compare RESULTS REPORT"
     puts stderr "       tclsh tests/path_check.tcl run NETLIST.v OUTFOLDER LIBERTY..."
+    puts stderr "       tclsh tests/path_check.tcl paths OUTFOLDER NETLIST.v... --liberty LIBERTY..."
     exit 2
-}
-
-# ------------------------------------------------------------------------
-# Structural Verilog
-# ------------------------------------------------------------------------
-
-# Module, ports {name direction}, wires, and instances {name cell pins},
-# with pins a dict pin -> net ("" when left open)
-proc read_verilog {path} {
-    if {![file readable $path]} {
-        char::fail "cannot read netlist $path"
-    }
-    set text [tests::read_text $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text " " text
-    set text [string trim $text]
-    if {![regexp {^module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)\mendmodule$} $text -> module header body]} {
-        char::fail "$path: cannot read the module and its port list"
-    }
-    set header_ports [lmap name [split $header ,] {string trim $name}]
-
-    set ports [dict create]
-    set wires {}
-    set instances {}
-    foreach statement [split $body ";"] {
-        set statement [string trim [regsub -all {\s+} $statement " "]]
-        if {$statement eq ""} {
-            continue
-        }
-        if {[regexp {^(input|output|wire) (.+)$} $statement -> kind names]} {
-            foreach name [split $names ,] {
-                set name [string trim $name]
-                if {![regexp {^[A-Za-z_]\w*$} $name]} {
-                    char::fail "$path: cannot read the name '$name' in '$statement'"
-                }
-                if {$name in $wires || [dict exists $ports $name]} {
-                    char::fail "$path: $name is declared twice"
-                }
-                if {$kind eq "wire"} {
-                    lappend wires $name
-                } else {
-                    dict set ports $name $kind
-                }
-            }
-        } elseif {[regexp {^([A-Za-z_]\w*) ([A-Za-z_]\w*) ?\((.*)\)$} $statement -> cell name list]} {
-            set pins [dict create]
-            foreach {whole pin net} [regexp -all -inline {\.\s*(\w+)\s*\(\s*(\w*)\s*\)} $list] {
-                if {[dict exists $pins $pin]} {
-                    char::fail "$path: $name connects $pin twice"
-                }
-                dict set pins $pin $net
-            }
-            set rest [regsub -all {\.\s*\w+\s*\(\s*\w*\s*\)} $list ""]
-            if {[string trim $rest " ,"] ne ""} {
-                char::fail "$path: $name has a connection that is not by name: '$list'"
-            }
-            lappend instances [list $name $cell $pins]
-        } else {
-            char::fail "$path: cannot read '$statement'"
-        }
-    }
-    if {[lsort $header_ports] ne [lsort [dict keys $ports]]} {
-        char::fail "$path: the port list {$header_ports} does not match the declared ports {[dict keys $ports]}"
-    }
-    return [dict create module $module ports $ports wires $wires instances $instances]
-}
-
-# Checks the design against the catalogue and traces the path back from
-# the output; returns the stages in order and the held ports
-proc trace_path {design} {
-    set ports [dict get $design ports]
-    foreach port [list $::path_input $::path_output] direction {input output} {
-        if {![dict exists $ports $port] || [dict get $ports $port] ne $direction} {
-            char::fail "the netlist has no $direction port $port"
-        }
-    }
-    set held {}
-    dict for {port direction} $ports {
-        if {$direction eq "input" && $port ne $::path_input} {
-            lappend held $port
-        } elseif {$direction eq "output" && $port ne $::path_output} {
-            char::fail "output port $port is not the path output $::path_output"
-        }
-    }
-    set nets [concat [dict keys $ports] [dict get $design wires]]
-
-    # Drivers and loads of every net
-    set drivers [dict create]
-    set loads [dict create]
-    foreach port [dict keys $ports] {
-        if {[dict get $ports $port] eq "input"} {
-            dict set drivers $port [list port $port]
-        }
-    }
-    foreach instance [dict get $design instances] {
-        lassign $instance name cell pins
-        set info [char::cell_info $cell]
-        set inputs [dict get $info inputs]
-        set outputs [dict keys [dict get $info outputs]]
-        if {[lsort [dict keys $pins]] ne [lsort [concat $inputs $outputs]]} {
-            char::fail "$name connects {[dict keys $pins]}, but $cell has {[concat $inputs $outputs]}"
-        }
-        dict for {pin net} $pins {
-            if {$net eq ""} {
-                if {$pin in $inputs} {
-                    char::fail "input $pin of $name is left open"
-                }
-                continue
-            }
-            if {$net ni $nets} {
-                char::fail "$name/$pin connects $net, which is not declared"
-            }
-            if {$pin in $inputs} {
-                dict lappend loads $net [list $name $pin]
-            } else {
-                if {[dict exists $drivers $net]} {
-                    char::fail "net $net has two drivers"
-                }
-                dict set drivers $net [list $name $pin]
-            }
-        }
-    }
-
-    # Back from the output to the input
-    set cells [dict create]
-    foreach instance [dict get $design instances] {
-        dict set cells [lindex $instance 0] [lrange $instance 1 2]
-    }
-    set stages {}
-    set net $::path_output
-    while {$net ne $::path_input} {
-        if {![dict exists $drivers $net]} {
-            char::fail "net $net on the path has no driver"
-        }
-        lassign [dict get $drivers $net] name output
-        if {$name eq "port"} {
-            char::fail "the path reaches input port $output, which is held"
-        }
-        if {[llength $stages] > [llength [dict get $design instances]]} {
-            char::fail "the path from $::path_output loops"
-        }
-        lassign [dict get $cells $name] cell pins
-        set info [char::cell_info $cell]
-        set path_pins {}
-        set state [dict create]
-        foreach pin [dict get $info inputs] {
-            set input [dict get $pins $pin]
-            if {$input in $held} {
-                dict set state $pin 1
-            } else {
-                lappend path_pins $pin
-            }
-        }
-        if {[llength $path_pins] != 1} {
-            char::fail "$name has [llength $path_pins] inputs off the held ports, not one"
-        }
-        set pin [lindex $path_pins 0]
-        set function [dict get $info outputs $output]
-        set low [char::evaluate $function [dict get $info inputs] [dict replace $state $pin 0]]
-        set high [char::evaluate $function [dict get $info inputs] [dict replace $state $pin 1]]
-        if {$low == $high} {
-            char::fail "$name/$output does not follow $pin with the held inputs at 1"
-        }
-        set fanout [expr {[dict exists $loads $net] ? [llength [dict get $loads $net]] : 0}]
-        set stage [dict create instance $name cell $cell pin $pin output $output net $net \
-            input [dict get $pins $pin] fanout $fanout sense [expr {$high ? "positive" : "negative"}] \
-            port [expr {$net eq $::path_output}]]
-        set stages [linsert $stages 0 $stage]
-        set net [dict get $pins $pin]
-    }
-    if {$stages eq ""} {
-        char::fail "no cell lies between $::path_input and $::path_output"
-    }
-    return [list $stages $held]
 }
 
 # ------------------------------------------------------------------------
@@ -222,21 +55,13 @@ proc cell_netlists {design extracted} {
     return $netlists
 }
 
-# Node of one net in the deck
-proc node {instance pin net held} {
-    if {$net eq ""} {
-        return open_${instance}_$pin
-    }
-    if {$net in $held} {
-        return vpwr
-    }
-    return $net
-}
-
-proc path_deck {design stages held netlists corner} {
+proc path_deck {design stages held wires netlists corner} {
     set vdd [dict get [char::corner_info $corner] vdd]
     set data [dict map {cell netlist} $netlists {dict get $netlist data}]
-    lassign [deck_timing $stages $data {} $corner $::step_share] start second stop step
+    if {![dict exists $::step_share $corner]} {
+        char::fail "tests/path_check.tcl gives no step share for $corner"
+    }
+    lassign [deck_timing $stages $data $wires $corner [dict get $::step_share $corner]] start second stop step
     set paths [dict map {cell netlist} $netlists {dict get $netlist path}]
     set lines [deck_header "[dict get $design module] at $corner" $corner path_check $paths]
     lappend lines [input_source $::path_input $::path_input $corner $start $second]
@@ -244,9 +69,16 @@ proc path_deck {design stages held netlists corner} {
     # Cells, rails tied as the tap cell ties them
     foreach instance [dict get $design instances] {
         lassign $instance name cell pins
-        set map [dict map {pin net} $pins {node $name $pin $net $held}]
+        set map [dict map {pin net} $pins {paths::node $name $pin $net $held}]
         set nodes [char::nodes [dict get $netlists $cell data] $cell $map]
         lappend lines "X$name [join $nodes] $cell"
+    }
+
+    # Wires
+    set index 0
+    dict for {net farads} $wires {
+        incr index
+        lappend lines [format "Cwire%d %s 0 %.6g" $index [paths::node wire - $net $held] $farads]
     }
 
     # Stage delays and output slews
@@ -255,7 +87,7 @@ proc path_deck {design stages held netlists corner} {
     foreach edge {rise fall} from [list $start $second] {
         set td [format %.6g $from]
         set in_edge $edge
-        foreach stage $stages out_edge [stage_edges $stages $edge] {
+        foreach stage $stages out_edge [paths::stage_edges $stages $edge] {
             set name [dict get $stage instance]
             lappend lines {*}[edge_measures $name/$out_edge ${name}_$out_edge \
                 v([dict get $stage input]) $in_edge v([dict get $stage net]) $out_edge $td $vdd]
@@ -264,17 +96,32 @@ proc path_deck {design stages held netlists corner} {
         }
     }
     lappend lines ".endc" ".end"
-    return [list [join $lines \n]\n $keys]
+    return [list [join $lines \n]\n $keys [expr {$stop / $step}]]
 }
 
-# Plans one corner's run in the pool; results.txt is written when it ends
+# One corner's run as a job {cost folder deck script} for the pool, whose
+# script writes results.txt. The cost is the deck's count of maximum steps
+# times its transistors, since the maximum step sets every time point.
 proc plan_simulation {netlist corner folder extracted} {
-    set design [read_verilog $netlist]
-    lassign [trace_path $design] stages held
+    set design [paths::read_verilog $netlist]
+    lassign [paths::trace $design] stages held
+    set wires [paths::read_caps $netlist $design]
     char::corner_info $corner
     set netlists [cell_netlists $design $extracted]
-    lassign [path_deck $design $stages $held $netlists $corner] deck keys
-    pool::add $folder $deck [list simulation_done $netlist $design $stages $corner $keys]
+    lassign [path_deck $design $stages $held $wires $netlists $corner] deck keys steps
+    set devices 0
+    foreach instance [dict get $design instances] {
+        incr devices [llength [dict get $netlists [lindex $instance 1] data devices]]
+    }
+    set cost [expr {$steps * $devices}]
+    return [list $cost $folder $deck [list simulation_done $netlist $design $stages $corner $keys]]
+}
+
+# Queues the jobs, the costliest first, so that no long run starts last
+proc queue_jobs {jobs} {
+    foreach job [lsort -real -decreasing -index 0 $jobs] {
+        pool::add {*}[lrange $job 1 end]
+    }
 }
 
 proc simulation_done {netlist design stages corner keys folder} {
@@ -286,7 +133,7 @@ proc simulation_done {netlist design stages corner keys folder} {
         [list corner $corner] \
         [list slew $slew]]
     foreach edge {rise fall} {
-        foreach stage $stages out_edge [stage_edges $stages $edge] {
+        foreach stage $stages out_edge [paths::stage_edges $stages $edge] {
             set name [dict get $stage instance]
             lassign [dict get $found $name/$out_edge] delay output_slew
             lappend lines [list stage $name [dict get $stage cell] [dict get $stage pin] \
@@ -301,17 +148,22 @@ proc simulation_done {netlist design stages corner keys folder} {
 # OpenSTA
 # ------------------------------------------------------------------------
 
-# OpenSTA on the path, the held ports at 1 by case analysis
+# OpenSTA on the path, the held ports by case analysis and each wire as
+# a load on its net
 proc run_sta {netlist liberty corner outfile} {
     liberty_check $liberty
-    set design [read_verilog $netlist]
-    lassign [trace_path $design] stages held
+    set design [paths::read_verilog $netlist]
+    lassign [paths::trace $design] stages held
+    set wires [paths::read_caps $netlist $design]
     set slew [middle [dict get [char::corner_info $corner] slews]]
     set input "\[get_ports $::path_input\]"
     set output "\[get_ports $::path_output\]"
     set setup [list "    set_input_transition $slew $input"]
-    foreach port $held {
-        lappend setup "    set_case_analysis 1 \[get_ports $port\]"
+    dict for {port level} $held {
+        lappend setup "    set_case_analysis $level \[get_ports $port\]"
+    }
+    dict for {net farads} $wires {
+        lappend setup [format "    set_load %.6g \[get_nets %s\]" [expr {$farads * 1e12}] $net]
     }
     set lines [sta_script path_check $liberty $netlist [dict get $design module] {} $setup $input $output]
     sta_run path_check $liberty $lines $outfile
@@ -425,6 +277,71 @@ proc compare {results_path report_path} {
 # Main
 # ------------------------------------------------------------------------
 
+# Paths {netlist folder} at the corners of the Liberty files: every ngspice
+# run in one pool, then OpenSTA and the comparison path by path. A path
+# that cannot be judged leaves the others judged. Returns 2 when a path
+# cannot be judged, else 1 when a stage edge is beyond the bound.
+proc run_paths {paths liberties} {
+    set corners [liberty_corners $liberties]
+    pool::workers_from_env
+    set jobs {}
+    set broken [dict create]
+    foreach pair $paths {
+        lassign $pair netlist folder
+        if {[catch {
+            set planned {}
+            foreach corner $corners {
+                lappend planned [plan_simulation $netlist $corner [file join $folder $corner] \
+                    [file join $::root build extracted]]
+            }
+            lappend jobs {*}$planned
+        } message options]} {
+            dict set broken $folder [char::reason $message $options]
+        }
+    }
+    queue_jobs $jobs
+    pool::wait
+
+    # Each path at each corner
+    set status 0
+    set beyond 0
+    foreach pair $paths {
+        lassign $pair netlist folder
+        if {[llength $paths] > 1} {
+            puts "path_check: path [file rootname [file tail $netlist]] of $netlist"
+        }
+        if {![dict exists $broken $folder] && [dict exists $::failures $folder]} {
+            dict set broken $folder [join [dict get $::failures $folder] "\npath_check: "]
+        }
+        if {[dict exists $broken $folder]} {
+            puts "path_check: [dict get $broken $folder]"
+            puts "path_check: $netlist cannot be judged"
+            set status 2
+            continue
+        }
+        foreach corner $corners liberty $liberties {
+            set report [file join $folder $corner sta.txt]
+            if {[catch {
+                run_sta $netlist $liberty $corner $report
+                compare [file join $folder $corner results.txt] $report
+            } misses options]} {
+                set misses [char::reason $misses $options]
+                puts "path_check: $corner cannot be judged: $misses"
+                set status 2
+            } else {
+                incr beyond $misses
+            }
+        }
+    }
+    if {[llength $paths] > 1} {
+        puts "path_check: [llength $paths] paths at [join $corners " and "], $beyond stage edges beyond $::bound %"
+    }
+    if {$beyond > 0 && $status == 0} {
+        set status 1
+    }
+    return $status
+}
+
 proc main {arguments} {
     set mode [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
@@ -439,7 +356,7 @@ proc main {arguments} {
             }
 
             # The pool empties the folder before the run
-            plan_simulation $netlist $corner $folder $extracted
+            queue_jobs [list [plan_simulation $netlist $corner $folder $extracted]]
             wait_simulations path_check
             puts "path_check: simulated $netlist at $corner into $folder/results.txt"
             return 0
@@ -463,32 +380,37 @@ proc main {arguments} {
             if {[llength $arguments] < 3} {
                 usage
             }
-            set arguments [lassign $arguments netlist folder]
-            set corners [liberty_corners $arguments]
-
-            # Both corners' ngspice runs at once
-            pool::workers_from_env
-            foreach corner $corners {
-                plan_simulation $netlist $corner [file join $folder $corner] \
-                    [file join $::root build extracted]
-            }
-            wait_simulations path_check
-
-            set status 0
-            foreach corner $corners liberty $arguments {
-                set report [file join $folder $corner sta.txt]
-                if {[catch {
-                    run_sta $netlist $liberty $corner $report
-                    compare [file join $folder $corner results.txt] $report
-                } misses options]} {
-                    set misses [char::reason $misses $options]
-                    puts "path_check: $corner cannot be judged: $misses"
-                    set status 2
-                } elseif {$misses > 0 && $status == 0} {
-                    set status 1
+            set liberties [lassign $arguments netlist folder]
+            return [run_paths [list [list $netlist $folder]] $liberties]
+        }
+        paths {
+            set netlists {}
+            set liberties {}
+            set words [lassign $arguments folder]
+            for {set k 0} {$k < [llength $words]} {incr k} {
+                set word [lindex $words $k]
+                if {$word eq "--liberty" && $k + 1 < [llength $words]} {
+                    lappend liberties [lindex $words [incr k]]
+                } elseif {[string match -* $word]} {
+                    usage
+                } else {
+                    lappend netlists $word
                 }
             }
-            return $status
+            if {$folder eq "" || $netlists eq "" || $liberties eq ""} {
+                usage
+            }
+            set paths {}
+            set names {}
+            foreach netlist $netlists {
+                set name [file rootname [file tail $netlist]]
+                if {$name in $names} {
+                    char::fail "two paths are named $name"
+                }
+                lappend names $name
+                lappend paths [list $netlist [file join $folder $name]]
+            }
+            return [run_paths $paths $liberties]
         }
         default {
             usage

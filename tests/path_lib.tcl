@@ -14,66 +14,21 @@ proc other_edge {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# Output edge of every stage for one input edge
-proc stage_edges {stages edge} {
-    set result {}
-    foreach stage $stages {
-        if {[dict get $stage sense] eq "negative"} {
-            set edge [other_edge $edge]
-        }
-        lappend result $edge
-    }
-    return $result
-}
-
-proc strongest_current {netlist corner} {
-    set currents [dict get [char::corner_info $corner] on_current]
-    set strongest 0
-    foreach device [dict get $netlist devices] {
-        lassign $device model width
-        if {![dict exists $currents $model]} {
-            char::fail "no on-current of $model at $corner in char/corners.tcl"
-        }
-        set strongest [expr {max($strongest, [dict get $currents $model] * $width)}]
-    }
-    return $strongest
-}
-
 # ------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------
 
-# Input edge times, stop and maximum step of a deck, in s. Each stage
-# settles in settle x C x VDD / weakest on-current, as in the
-# characteriser, and the window after each input edge holds every
-# stage's settling in turn. C is the net's capacitance in wires (none
-# where it is missing), the cell's own output node, and a quarter of the
-# corner's middle load (a fanout of four of eg_inv_1) for each gate on
-# the net. The step is share of the quickest stage's estimated delay.
+# Input edge times, stop and maximum step of a deck, in s. The window
+# after each input edge holds the input edge and every stage's settling
+# in turn (paths::settle_window), and the step is share of the quickest
+# stage's estimated delay.
 proc deck_timing {stages netlists wires corner share} {
     set info [char::corner_info $corner]
-    set vdd [dict get $info vdd]
-    set slew [expr {[middle [dict get $info slews]] * 1e-9}]
-    set gate [expr {[middle [dict get $info loads]] / 4.0 * 1e-12}]
-    set length [expr {max([char::edge_length $corner rise], [char::edge_length $corner fall]) * $slew}]
-    set window $length
-    set quickest ""
-    foreach stage $stages {
-        set netlist [dict get $netlists [dict get $stage cell]]
-        set caps [dict get $netlist caps]
-        set output [dict get $stage output]
-        set own [expr {[dict exists $caps $output] ? [dict get $caps $output] : 0.0}]
-        set net [dict get $stage net]
-        set wire [expr {[dict exists $wires $net] ? [dict get $wires $net] : 0.0}]
-        set load [expr {$wire + $own + max(1, [dict get $stage fanout]) * $gate}]
-        set window [expr {$window + $char::settle * $load * $vdd / [char::weakest_current $netlist $corner]}]
-
-        # Half the swing at the strongest device's current
-        set estimate [expr {$load * $vdd / 2.0 / [strongest_current $netlist $corner]}]
-        if {$quickest eq "" || $estimate < $quickest} {
-            set quickest $estimate
-        }
-    }
+    set row [middle [dict get $info slews]]
+    set slew [expr {$row * 1e-9}]
+    set length [expr {max([char::edge_length $corner rise $row], [char::edge_length $corner fall $row]) * $slew}]
+    lassign [paths::settle_window $stages $netlists $wires $corner] window quickest
+    set window [expr {$window + $length}]
     set rise $length
     set fall [expr {$rise + $window}]
     return [list $rise $fall [expr {$fall + $window}] [expr {$quickest * $share}]]

@@ -265,6 +265,26 @@ expect 1 "no path 'sum', the paths are carry and joined" "${check[@]}" trace sum
 expect 1 "usage"                     "${check[@]}" trace joined
 
 # ------------------------------------------------------------------------
+# Structural carry path
+# ------------------------------------------------------------------------
+
+# The carry path of the case parasitics as a netlist and wire file that
+# tests/path_check.tcl traces and times. A missing SPEF writes neither.
+expect 0 "wrote the carry path of $synthesis, 9 cells and 17 nets" \
+    "${check[@]}" extract carry $synthesis $case_spef $scratch/extract
+expect 0 "^// carry.v, written by tests/block_path.tcl extract carry from the block eg_arith8" \
+    head -n 1 $scratch/extract/carry.v
+expect 0 "^wire u_add_carry_4 4.08$" cat $scratch/extract/carry.caps
+expect 0 "OpenSTA report" tclsh tests/path_check.tcl sta $scratch/extract/carry.v $liberty $tt $scratch/extract/sta.txt
+expect 0 "u_add_bit_7_u_slice_u_maj3/X" cat $scratch/extract/sta.txt
+expect 1 "cannot read SPEF $scratch/none.spef" \
+    "${check[@]}" extract carry $synthesis $scratch/none.spef $scratch/extract_none
+expect 1 "No such file" ls $scratch/extract_none
+expect 1 "the joined path has joined stages" \
+    "${check[@]}" extract joined $synthesis $scratch/case.spef $scratch/extract_joined
+expect 1 "usage" "${check[@]}" extract carry $synthesis $case_spef
+
+# ------------------------------------------------------------------------
 # Joined stages
 # ------------------------------------------------------------------------
 

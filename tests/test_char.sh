@@ -110,12 +110,22 @@ expect 1 "not one per input vector"  tclsh char/liberty.tcl tt_025C_0v50 $lib $s
 sed '/^capacitance A /d' $good >$scratch/no_capacitance.tables
 expect 1 "no capacitance of A"       tclsh char/liberty.tcl tt_025C_0v50 $lib $scratch/no_capacitance.tables
 
-# The input edges of every table become the library's driver waveforms
+# The input edges of every table become the library's driver waveforms,
+# each row drawn from the edge of its own slew
 tclsh char/liberty.tcl tt_025C_0v50 $lib $good >/dev/null
 expect 0 'driver_waveform_name : "eg_edge_fall"'  cat $lib
 expect 0 'driver_waveform_fall : "eg_edge_fall"'  cat $lib
 expect 0 '"0, 14.64, 27.72, 57.408'  cat $lib
-sed 's/^cell eg_inv_1/cell eg_other_1/; s/^edge fall 0.0000 0.0610/edge fall 0.0000 0.0611/' $good >$scratch/other_edge.tables
+sed 's/^edge fall 60 0.0000 0.0610 /edge fall 60 0.0000 0.0700 /' $good >$scratch/row_60.tables
+expect 0 "^1$"                       grep -c "^edge fall 60 0.0000 0.0700 " $scratch/row_60.tables
+expect 0 "wrote $scratch/row_60.lib" tclsh char/liberty.tcl tt_025C_0v50 $scratch/row_60.lib $scratch/row_60.tables
+expect 0 '"0, 4.2, 6.93, 14.352'     cat $scratch/row_60.lib
+expect 0 '"0, 1.83, 3.465, 7.176'    cat $scratch/row_60.lib
+expect 1 ""                          grep '"0, 1.05, \|"0, 16.8, ' $scratch/row_60.lib
+
+# Cells whose edges differ in one row cannot share a library
+sed 's/^cell eg_inv_1/cell eg_other_1/; s/^edge fall 60 0.0000 0.0610 /edge fall 60 0.0000 0.0611 /' $good >$scratch/other_edge.tables
+expect 0 "^1$"                       grep -c "^edge fall 60 0.0000 0.0611 " $scratch/other_edge.tables
 expect 1 "eg_other_1 has another edge than eg_inv_1" \
     tclsh char/liberty.tcl tt_025C_0v50 $lib $good $scratch/other_edge.tables
 

@@ -55,6 +55,53 @@ proc read_text {path} {
 }
 
 # ------------------------------------------------------------------------
+# Edge shapes of the cases
+# ------------------------------------------------------------------------
+
+# Rows at every table slew of both corners, the falling row at the fourth
+# slew of another shape. The cases read this file rather than
+# char/edge_shapes.txt, whose rows make edges rewrites.
+set rise_times {0.0000 0.0519 0.0979 0.2003 0.3221 0.5076 0.6694 0.8184 0.9687 1.1285 1.3038
+                1.5076 1.6346 1.8085 1.9457 2.1703 2.2920 2.3724 2.5242 2.7487 3.6774}
+set fall_times {0.0000 0.0610 0.1155 0.2392 0.3900 0.6230 0.8139 0.9698 1.1162 1.2660 1.4294
+                1.6230 1.7405 1.8892 1.9891 2.1360 2.3049 2.3835 2.5076 2.6535 3.8172}
+set other_fall {0.0000 0.0553 0.1050 0.2188 0.3606 0.5847 0.7757 0.9337 1.0796 1.2296 1.3933
+                1.5847 1.7015 1.8496 1.9493 2.0946 2.3179 2.4286 2.5420 2.6662 3.8844}
+
+proc shape_text {} {
+    set lines [list "# cases.txt, edge rows of tests/test_char.tcl" [list shares {*}$char::edge_shares]]
+    foreach corner {tt_025C_0v50 ss_n40C_0v50} {
+        set slews [dict get [char::corner_info $corner] slews]
+        lappend lines [list chosen $corner rise [lindex $slews 2] mean 1.500 3]
+        foreach edge {rise fall} {
+            foreach slew $slews {
+                if {$edge eq "rise"} {
+                    set times $::rise_times
+                } elseif {$slew == [lindex $slews 3]} {
+                    set times $::other_fall
+                } else {
+                    set times $::fall_times
+                }
+                lappend lines [list shape $corner $edge $slew {*}$times]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+set shape_file [shape_text]
+set char::shapes [write cases.txt $shape_file]
+unset -nocomplain char::shape_cache
+
+# The row line of one slew, and the file with text in that row replaced
+proc row {corner edge slew} {
+    return [lindex [regexp -inline "shape $corner $edge $slew \[^\n\]*" $::shape_file] 0]
+}
+proc edit_row {corner edge slew from to} {
+    set line [row $corner $edge $slew]
+    return [string map [list $line [string map [list $from $to] $line]] $::shape_file]
+}
+
+# ------------------------------------------------------------------------
 # Functions, vectors and side states
 # ------------------------------------------------------------------------
 
@@ -133,7 +180,7 @@ check   weakest_ss         {format %.4g [char::weakest_current $netlist ss_n40C_
 check   weakest_ss_swapped {format %.4g [char::weakest_current $swapped ss_n40C_0v50]} 2.665e-10
 
 # 20 x (5.2 fF + 3 fF) x 0.5 V / 30.55 nA, plus the longer input edge of
-# tt: the falling one, 3.8172 slews of 60 ns
+# the cases' rows at 60 ns: the falling one, 3.8172 slews
 check   window_tt          {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 1]} 2.913e-06
 check   edge_tt            {format %.4g [lindex [char::timing 60 0.0052 $netlist Y tt_025C_0v50] 0]} 2.29e-07
 check   netlist_instance   {lrange [lindex [dict get $netlist instances] 1] 1 2} \
@@ -172,10 +219,20 @@ set good [read_text [file join $cases eg_inv_1.tables]]
 check   tables_good        {dict get [char::read_tables [file join $cases eg_inv_1.tables]] cell} eg_inv_1
 check   tables_leakage     {llength [dict get [char::read_tables [file join $cases eg_inv_1.tables]] leakage]} 2
 
-set path [write no_fall.tables [regsub {\nedge fall [^\n]*} $good ""]]
-refused tables_no_fall     {char::read_tables $path} "no 'fall' input edge"
-set path [write short_edge.tables [regsub {(\nedge rise [^\n]*) 3.6774} $good {\1}]]
-refused tables_short_edge  {char::read_tables $path} "has 20 times for 21 shares"
+check   tables_edge_rows   {dict keys [dict get [char::read_tables [file join $cases eg_inv_1.tables]] edge fall]} \
+    {15 30 60 120 240}
+
+set path [write no_fall.tables [regsub -all {\nedge fall [^\n]*} $good ""]]
+refused tables_no_fall     {char::read_tables $path} "no 'fall' input edge at 15 ns"
+set path [write fall_row_missing.tables [regsub {\nedge fall 120 [^\n]*} $good ""]]
+refused tables_row_missing {char::read_tables $path} "no 'fall' input edge at 120 ns"
+set rise_row [lindex [regexp -inline {\nedge rise 60 [^\n]*} $good] 0]
+set path [write rise_row_twice.tables [string map [list $rise_row $rise_row$rise_row] $good]]
+refused tables_row_twice   {char::read_tables $path} "a second rise input edge at 60 ns"
+set path [write row_off_index.tables [regsub {\nedge rise 240 } $good "\nedge rise 480 "]]
+refused tables_row_off     {char::read_tables $path} "no 'rise' input edge at 240 ns"
+set path [write short_edge.tables [regsub {(\nedge rise 30( \S+){20}) \S+} $good {\1}]]
+refused tables_short_edge  {char::read_tables $path} "the rise input edge at 30 ns has 20 times for 21 shares"
 set path [write no_shares.tables [regsub {\nshares [^\n]*} $good ""]]
 refused tables_no_shares   {char::read_tables $path} "no 'shares' line"
 set path [write unbalanced.tables [string map {"timing A Y negative_unate \{\}" "timing A Y negative_unate \{"} $good]]
@@ -184,8 +241,8 @@ set path [write unknown.tables "$good\nslope A 1\n"]
 refused tables_unknown     {char::read_tables $path} "unknown line"
 set path [write short.tables [regsub {index_1 15 30 60 120 240} $good {index_1 15 30 60 120}]]
 refused tables_short_index {char::read_tables $path} "'index_1' takes 5 values"
-set path [write letter.tables [regsub {table A Y negative_unate cell_rise 32.2852} $good {table A Y negative_unate cell_rise 32.2B52}]]
-refused tables_letter      {char::read_tables $path} "'32.2B52' is not a number"
+set path [write letter.tables [regsub {(table A Y negative_unate cell_rise )\S+} $good {\13B.5}]]
+refused tables_letter      {char::read_tables $path} "'3B.5' is not a number"
 set path [write no_area.tables [regsub {\narea [0-9.]+} $good ""]]
 refused tables_no_area     {char::read_tables $path} "no 'area' line"
 set path [write status.tables [regsub {0.0000 resolved} $good {0.0000 ranked}]]
@@ -219,20 +276,55 @@ proc bent {amount} {
 check   difference_one     {char::shape_difference $shares $base [bent 0.04]} {0.040000000000000036 0.8}
 check   difference_other   {char::shape_difference $shares [bent 0.04] $base} {0.040000000000000036 0.8}
 check   difference_ends    {lindex [char::shape_difference $shares $base {0 0.1 0.5 1.0 1.5 2.0 9.0}] 0} 0.0
-check   greatest_second    {lrange [char::greatest_difference $shares [dict create a $base b [bent 0.02] c [bent 0.05]]] 1 2} {a c}
-check   greatest_first     {lrange [char::greatest_difference $shares [dict create a [bent 0.05] b [bent 0.02] c $base]] 1 2} {a c}
-refused greatest_alone     {char::greatest_difference $shares [dict create a $base]} "fewer than two shapes"
 check   mean_two           {char::mean_shape $shares [dict create a $base b [bent 0.04]]} \
     {0.0000 0.1000 0.5000 1.0000 1.5200 2.0000 2.5000}
+refused mean_none          {char::mean_shape $shares {}} "no shape to take the mean of"
 
-# Tolerance 0.03: just within keeps one shape, just past keeps each
-check   shared_within      {lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0299]] 0.03] 0} 1
-check   shared_within_mean {dict get [lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0299]] 0.03] 2] a} \
-    {0.0000 0.1000 0.5000 1.0000 1.5150 2.0000 2.5000}
-check   shared_past        {lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0301]] 0.03] 0} 0
-check   shared_past_own    {dict get [lindex [char::choose_shapes $shares [dict create a $base b [bent 0.0301]] 0.03] 2] b} \
-    [bent 0.0301]
-check   shared_past_turned {lindex [char::choose_shapes $shares [dict create a [bent 0.0301] b $base] 0.03] 0} 0
+# Tails from 60 % to 99 %: base 1.5, long 2.0, short 1.2
+set long  {0 0.1 0.5 1.0 1.5 2.5 3.0}
+set short {0 0.1 0.5 1.0 1.4 1.8 2.5}
+check   tail_base          {char::tail $shares $base} 1.5
+check   tails_short_first  {char::tail_extremes $shares [dict create c $short a $base b $long]} {c b}
+check   tails_long_first   {char::tail_extremes $shares [dict create b $long a $base c $short]} {c b}
+check   tails_tie          {char::tail_extremes $shares [dict create a $base b $base]} {a a}
+refused tails_none         {char::tail_extremes $shares {}} "no shape to compare tails of"
+check   quartile_ordered   {char::tail_quantiles $shares [dict create c $short a $base b $long] {0 0.5 1}} {c a b}
+check   quartile_turned    {char::tail_quantiles $shares [dict create b $long a $base c $short] {0 0.5 1}} {c a b}
+check   quartile_rounded   {char::tail_quantiles $shares [dict create c $short a $base b $long] {0.24 0.26}} {c a}
+check   quartile_tie       {char::tail_quantiles $shares [dict create a $base b $base] {0 1}} {a b}
+check   quartile_once      {char::tail_quantiles $shares [dict create a $base b $long] {0.5 1}} {b}
+refused quartile_past      {char::tail_quantiles $shares [dict create a $base] {1.01}} "share '1.01' does not lie from 0 to 1"
+refused quartile_none      {char::tail_quantiles $shares {} {0.5}} "no shape to order by tail"
+
+# Rows of tt; the geometric midpoint of 30 and 60 ns is 42.43 ns
+set slews {15 30 60 120 240}
+check   nearest_below_mid  {char::nearest_row $slews 42.42} 30
+check   nearest_above_mid  {char::nearest_row $slews 42.43} 60
+check   nearest_mid_tie    {char::nearest_row $slews [expr {sqrt(30 * 60.0)}]} 30
+check   nearest_on_row     {char::nearest_row $slews 60} 60
+check   nearest_below      {char::nearest_row $slews 1.5} 15
+check   nearest_above      {char::nearest_row $slews 5000} 240
+check   nearest_unsorted   {char::nearest_row {240 60 15 120 30} 100.0} 120
+
+# Whole numbers, which Tcl divides as integers
+check   nearest_whole      {char::nearest_row {30 240} 120} 240
+refused nearest_letter     {char::nearest_row $slews 6O} "slew '6O' is not a positive number"
+refused nearest_zero       {char::nearest_row $slews 0} "slew '0' is not a positive number"
+
+# Least worst error, in %
+check   worst_second       {char::least_worst {a {1.0 -2.0} b {0.5 0.7}} 0} {b 0.7 0.6}
+check   worst_first        {char::least_worst {b {0.5 0.7} a {1.0 -2.0}} 0} {b 0.7 0.6}
+check   worst_tie_earlier  {char::least_worst {a {1.0 -2.0} b {2.0 1.0} c {2.0 1.0}} 0} {a 2.0 1.5}
+check   worst_negative     {char::least_worst {a {0.5 -3.0} b {2.5}} 0} {b 2.5 2.5}
+check   worst_negative_low {char::least_worst {a {-1.0} b {2.5}} 0} {a 1.0 1.0}
+check   margin_mean        {char::least_worst {a {2.0 -2.0} b {2.4 0.1}} 0.5} {b 2.4 1.25}
+check   margin_mean_turned {char::least_worst {b {2.4 0.1} a {2.0 -2.0}} 0.5} {b 2.4 1.25}
+check   margin_just_past   {char::least_worst {a {2.0 -2.0} b {2.5001 0.1}} 0.5} {a 2.0 2.0}
+check   margin_at          {char::least_worst {a {2.0 -2.0} b {2.5 0.1}} 0.5} {b 2.5 1.3}
+refused margin_negative    {char::least_worst {a {1.0}} -0.1} "margin '-0.1' is not a number of at least 0"
+refused worst_no_error     {char::least_worst {a {}} 0} "candidate a has no error"
+refused worst_none         {char::least_worst {} 0} "no candidate shape"
+refused worst_garbled      {char::least_worst {a {1.0} b {0.5 O.7}} 0} "error 'O.7' of candidate b is not a number"
 
 # Ladder of 1 to 4 fF whose delays rise, and a pin between rungs
 set farads {1e-15 2e-15 3e-15 4e-15}
@@ -248,27 +340,54 @@ refused matched_short      {char::matched_capacitance case $farads {10e-9 20e-9}
 refused matched_garbled    {char::matched_capacitance case $farads $seconds 3O-9} "'3O-9' is not a number"
 
 # Shape files
-set shape_file [read_text [file join $root char edge_shapes.txt]]
 check   shapes_committed   {llength [dict get [char::read_shapes [file join $root char edge_shapes.txt]] shares]} 21
-set path [write no_fall.txt [regsub {\nshape ss_n40C_0v50 fall [^\n]*} $shape_file ""]]
+check   shapes_rows        {dict keys [dict get [char::read_shapes $char::shapes] shape tt_025C_0v50 fall]} {15 30 60 120 240}
+check   shapes_row_120     {lindex [dict get [char::read_shapes $char::shapes] shape tt_025C_0v50 fall 120] 1} 0.0553
+check   shapes_chosen      {dict get [char::read_shapes $char::shapes] chosen ss_n40C_0v50 rise 6000} {mean 1.500 3}
+set path [write no_fall.txt [regsub -all {\nshape ss_n40C_0v50 fall [^\n]*} $shape_file ""]]
 refused shapes_no_fall     {char::read_shapes $path} "no fall shape of ss_n40C_0v50"
-set path [write twice.txt "$shape_file\n[lindex [regexp -inline {shape tt_025C_0v50 rise [^\n]*} $shape_file] 0]\n"]
-refused shapes_twice       {char::read_shapes $path} "a second rise shape of tt_025C_0v50"
-set path [write unknown.txt "$shape_file\nslope 1\n"]
+set path [write row_missing.txt [string map [list "[row ss_n40C_0v50 fall 3000]\n" ""] $shape_file]]
+refused shapes_row_missing {char::read_shapes $path} \
+    "the fall shape of ss_n40C_0v50 has rows at {1500 6000 12000 24000} ns, not at the table slews {1500 3000 6000 12000 24000}"
+set path [write row_moved.txt [edit_row tt_025C_0v50 rise 30 "rise 30 " "rise 45 "]]
+refused shapes_row_moved   {char::read_shapes $path} "the rise shape of tt_025C_0v50 has rows at {15 45 60 120 240} ns"
+set path [write row_extra.txt "$shape_file[string map {"rise 30 " "rise 45 "} [row tt_025C_0v50 rise 30]]\n"]
+refused shapes_row_extra   {char::read_shapes $path} "has rows at {15 30 45 60 120 240} ns"
+set path [write twice.txt "$shape_file[row tt_025C_0v50 rise 60]\n"]
+refused shapes_twice       {char::read_shapes $path} "a second rise shape of tt_025C_0v50 at 60 ns"
+set path [write chosen_short.txt "${shape_file}chosen tt_025C_0v50 fall 60 mean 1.500\n"]
+refused shapes_chosen_five {char::read_shapes $path} "'chosen' takes six values"
+set path [write chosen_long.txt "${shape_file}chosen tt_025C_0v50 fall 60 mean 1.500 3 4\n"]
+refused shapes_chosen_long {char::read_shapes $path} "'chosen' takes six values"
+set path [write chosen_letter.txt "${shape_file}chosen tt_025C_0v50 fall 60 mean 1.5OO 3\n"]
+refused shapes_chosen_word {char::read_shapes $path} "'1.5OO' is not a number"
+set path [write unknown.txt "${shape_file}slope 1\n"]
 refused shapes_unknown     {char::read_shapes $path} "unknown line"
-set path [write letter.txt [string map {"rise 0.0000 0.0519" "rise 0.0000 0.O519"} $shape_file]]
+set path [write tolerance.txt "tolerance 0.03\n$shape_file"]
+refused shapes_tolerance   {char::read_shapes $path} "unknown line 'tolerance 0.03'"
+set path [write letter.txt [edit_row tt_025C_0v50 rise 60 "0.0000 0.0519" "0.0000 0.O519"]]
 refused shapes_letter      {char::read_shapes $path} "'0.O519' is not a number"
-set path [write few.txt "tolerance 0.03\ndifference 0 a b 0.5\nshares 0 0.2 0.5 0.8 1\nshape c rise 0 0.5 1 1.5 2\nshape c fall 0 0.5 1 1.5 2\n"]
+set path [write few.txt "shares 0 0.2 0.5 0.8 1\nshape c rise 0 0 0.5 1 1.5 2\nshape c fall 0 0 0.5 1 1.5 2\n"]
 refused shapes_few         {char::read_shapes $path} "5 shares, fewer than 12"
-set path [write stretched.txt [string map {"0.5076 0.6694" "0.5076 0.6694" "1.5076 1.6346 1.8085" "1.5106 1.6346 1.8085"} $shape_file]]
-refused shapes_unit_past   {char::read_shapes $path} "takes 1.003 from 20 % to 80 %"
-set path [write unit_at.txt [string map {"1.5076 1.6346 1.8085" "1.5096 1.6346 1.8085"} $shape_file]]
+set path [write stretched.txt [edit_row tt_025C_0v50 rise 60 "1.5076 1.6346" "1.5106 1.6346"]]
+refused shapes_unit_past   {char::read_shapes $path} "the rise shape of tt_025C_0v50 at 60 ns takes 1.003 from 20 % to 80 %"
+set path [write unit_at.txt [edit_row tt_025C_0v50 rise 60 "1.5076 1.6346" "1.5096 1.6346"]]
 check   shapes_unit_at     {llength [dict get [char::read_shapes $path] shares]} 21
-set path [write back.txt [string map {"2.1703 2.2920" "2.1703 2.1600"} $shape_file]]
-refused shapes_back        {char::read_shapes $path} "do not rise at '2.1600'"
-set path [write no_tolerance.txt [regsub {\ntolerance [^\n]*} $shape_file ""]]
-refused shapes_no_tolerance {char::read_shapes $path} "no 'tolerance' line"
+set path [write back.txt [edit_row tt_025C_0v50 rise 120 "2.1703 2.2920" "2.1703 2.1600"]]
+refused shapes_back        {char::read_shapes $path} "the rise shape of tt_025C_0v50 at 120 ns do not rise at '2.1600'"
 refused shapes_missing     {char::read_shapes [file join $scratch none.txt]} "no edge shape file"
+
+# Rows by slew
+check   shape_row_60       {lindex [char::edge_shape tt_025C_0v50 fall 60] 1 1} 0.0610
+check   shape_row_120      {lindex [char::edge_shape tt_025C_0v50 fall 120.0] 1 1} 0.0553
+check   length_row_120     {char::edge_length tt_025C_0v50 fall 120} 3.8844
+refused shape_no_row       {char::edge_shape tt_025C_0v50 rise 45} "has no rise shape of tt_025C_0v50 at 45 ns"
+refused shape_letter_row   {char::edge_shape tt_025C_0v50 rise 6O} "has no rise shape of tt_025C_0v50 at 6O ns"
+check   parameters_count   {llength [char::edge_parameters tt_025C_0v50 fall 120]} 21
+check   parameters_value   {lindex [char::edge_parameters tt_025C_0v50 fall 120] 1} f1=0.0553
+check   parameters_rise    {lindex [char::edge_parameters tt_025C_0v50 rise 60] end} r20=3.6774
+check   terms_second       {lindex [char::edge_terms tt_025C_0v50 fall second slew] 2} {{second+f1*slew}}
+refused parameters_no_row  {char::edge_parameters tt_025C_0v50 rise 45} "at 45 ns"
 
 # PWL points of a falling edge start at VDD and end at 0 V
 set points [char::edge_points tt_025C_0v50 fall 1e-6 60e-9 0.5]
@@ -277,6 +396,13 @@ check   points_fall_last   {lindex $points end} 0
 check   points_fall_80     {lindex $points [expr {2 * [lsearch $char::edge_shares 0.8] + 1}]} 0.1
 check   points_rise_80     {lindex [char::edge_points tt_025C_0v50 rise 0 60e-9 0.5] [expr {2 * [lsearch $char::edge_shares 0.8] + 1}]} 0.4
 refused points_corner      {char::edge_points nokit_025C_0v50 rise 0 1 0.5} "has no rise shape of nokit_025C_0v50"
+
+# Each slew takes its own row: the falling rows at 60 and 120 ns differ
+set fall_120 [char::edge_points tt_025C_0v50 fall 1e-6 120e-9 0.5]
+check   points_row_60      {format %.4f [expr {([lindex $points 2] - 1e-6) / 60e-9}]} 0.0610
+check   points_row_120     {format %.4f [expr {([lindex $fall_120 2] - 1e-6) / 120e-9}]} 0.0553
+check   points_end_120     {format %.4g [lindex $fall_120 end-1]} 1.466e-06
+refused points_no_row      {char::edge_points tt_025C_0v50 fall 0 45e-9 0.5} "has no fall shape of tt_025C_0v50 at 45"
 
 puts "test_char_units: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -7,7 +7,8 @@ set -u
 cd "$(dirname "$0")/.."
 source tests/expect.sh
 cases=tests/cases/path
-netlist=$cases/mixed.v
+netlist=char/paths/mixed.v
+paths=(char/paths/mixed.v char/paths/cells.v char/paths/carry.v $cases/holdout.v $cases/fo4.v)
 check=(tclsh tests/path_check.tcl)
 edit=(tclsh tests/cases/hand_inv/edit_liberty.tcl)
 scratch=build/tests/path
@@ -15,30 +16,42 @@ pending=signoff/pending
 tt=tt_025C_0v50
 ss=ss_n40C_0v50
 library=eg_nearvt_carrycells
+liberties=(lib/${library}__$tt.lib lib/${library}__$ss.lib)
 start=$SECONDS
 rm -rf "$scratch"
 mkdir -p "$scratch"
 
-[[ -s build/extracted/eg_inv_1.spice && -s build/extracted/eg_nand3_1.spice ]] \
-    || { echo "test_path: no extracted netlists under build/extracted (make extract)"; exit 1; }
+cells=$(sed -n 's/^ *\(eg_[a-z0-9_]*\) .*/\1/p' "${paths[@]}" | sort -u)
+for cell in $cells; do
+    [[ -s build/extracted/$cell.spice ]] \
+        || { echo "test_path: no extracted netlist build/extracted/$cell.spice (make extract)"; exit 1; }
+done
 
 # ------------------------------------------------------------------------
 # Built Liberty at both corners
 # ------------------------------------------------------------------------
 
-# judge_path NAME: the path of cases NAME.v against lib/*.lib. A stage
-# beyond the bound needs a row miss:path_NAME/CORNER/INSTANCE/EDGE with a
-# reason, and a row whose stage now passes must go.
+# Every path at both corners, with all ngspice runs in one pool. Each
+# path's lines go to its own file.
+"${check[@]}" paths $scratch/paths "${paths[@]}" --liberty ${liberties[0]} --liberty ${liberties[1]} \
+    >$scratch/paths.txt 2>&1
+cat $scratch/paths.txt
+awk -v folder=$scratch '
+    /^path_check: path [^ ]+ of / { name = $3 }
+    /^path_check: [0-9]+ paths at / { name = "" }
+    name != "" { print >(folder "/" name ".txt") }' $scratch/paths.txt
+
+# judge_path NETLIST: the path NAME.v against lib/*.lib. A stage beyond
+# the bound needs a row miss:path_NAME/CORNER/INSTANCE/EDGE with a reason,
+# and a row whose stage now passes must go.
 judge_path() {
-    local name=$1 status key figures listed
+    local name key figures listed
     local needed=() stages=()
-    "${check[@]}" run $cases/$name.v $scratch/$name lib/${library}__$tt.lib lib/${library}__$ss.lib \
-        >$scratch/$name.txt 2>&1
-    status=$?
-    cat $scratch/$name.txt
-    if ((status == 2)); then
+    name=$(basename "$1" .v)
+    if [[ ! -s $scratch/$name.txt ]] || grep -q "cannot be judged" $scratch/$name.txt; then
         failed=$((failed + 1))
         echo "FAIL path_$name could not be judged against the built Liberty"
+        touch $scratch/$name.txt
     fi
 
     while read -r corner instance cell pin fanout edge measured timed error slews slew_sta verdict; do
@@ -71,13 +84,14 @@ judge_path() {
     done < <(grep "^miss:path_$name/" $pending)
 
     if ((${#needed[@]})); then
-        echo "FAIL stages beyond 5 % that $pending does not list; rows needed:"
+        echo "FAIL stages of path_$name beyond 5 % that $pending does not list; rows needed:"
         printf '    %s\n' "${needed[@]}"
     fi
 }
 
-judge_path mixed
-judge_path fo4
+for path in "${paths[@]}"; do
+    judge_path $path
+done
 
 # ------------------------------------------------------------------------
 # Faulty Liberty copies, timed against the same ngspice results
@@ -86,7 +100,7 @@ judge_path fo4
 # judge LIBERTY CORNER NAME: OpenSTA on LIBERTY, against the mixed path's run
 judge() {
     "${check[@]}" sta $netlist "$1" $2 $scratch/$3.txt \
-        && "${check[@]}" compare $scratch/mixed/$2/results.txt $scratch/$3.txt
+        && "${check[@]}" compare $scratch/paths/mixed/$2/results.txt $scratch/$3.txt
 }
 
 for corner in $tt $ss; do
@@ -106,15 +120,75 @@ for corner in $tt $ss; do
 done
 
 # ------------------------------------------------------------------------
+# Held ports and wire files
+# ------------------------------------------------------------------------
+
+# Port lo holds the side inputs of cells.v at 0, as does a port lo_*.
+# Renamed low, it is held at 1 as any other port, and stage8 then has an
+# output that no longer follows its path input.
+sed 's/\blo\b/low/g' char/paths/cells.v >$scratch/lo_high.v
+sed 's/\blo\b/lo_side/g' char/paths/cells.v >$scratch/lo_side.v
+expect 0 "OpenSTA report"           "${check[@]}" sta char/paths/cells.v ${liberties[0]} $tt $scratch/lo.txt
+expect 0 "set_case_analysis 0 .get_ports lo.$" cat $scratch/lo.tcl
+expect 0 "OpenSTA report"           "${check[@]}" sta $scratch/lo_side.v ${liberties[0]} $tt $scratch/lo_side.txt
+expect 1 "stage8/Y does not follow B1 with the held inputs" \
+    "${check[@]}" sta $scratch/lo_high.v ${liberties[0]} $tt $scratch/lo_high.txt
+
+# wire_case NAME LINE...: the mixed path as NAME.v, with the lines as its
+# wire file NAME.caps
+mkdir -p $scratch/wires
+wire_case() {
+    local name=$1
+    shift
+    cp $netlist $scratch/wires/$name.v
+    printf '%s\n' "$@" >$scratch/wires/$name.caps
+}
+
+# wire_fails NAME TEXT: both tools refuse NAME.v with TEXT
+wire_fails() {
+    expect 1 "$2" "${check[@]}" sta $scratch/wires/$1.v ${liberties[0]} $tt $scratch/wires/$1.txt
+    expect 1 "$2" "${check[@]}" simulate $scratch/wires/$1.v $tt $scratch/wires/$1
+}
+
+wire_case garbled  "# routed" "wire net1 2" "wire net2"
+wire_case unknown  "wire net9 2"
+wire_case twice    "wire net1 2" "wire net2 1" "wire net1 3"
+wire_case negative "wire net1 -1"
+wire_case loaded   "wire net5 5"
+wire_fails garbled  "garbled.caps:3: cannot read 'wire net2'"
+wire_fails unknown  "unknown.caps:1: net9 is not a net of path_mixed"
+wire_fails twice    "twice.caps:3: a second capacitance of net1"
+wire_fails negative "negative.caps:1: '-1' is not a capacitance"
+
+# A 5 fF wire on net5 slows stage5 by more than 10 % in both tools, and
+# they still agree. A path that cannot be traced, in the same run, leaves
+# the other judged and the run failed.
+"${check[@]}" paths $scratch/wires/run $scratch/wires/loaded.v $scratch/lo_high.v \
+    --liberty ${liberties[0]} >$scratch/wires/run.txt 2>&1
+expect 0 "^2$" echo $?
+expect 0 "^path_check: $scratch/lo_high.v cannot be judged" cat $scratch/wires/run.txt
+expect 0 "^Cwire1 net5 0 5e-15$"      cat $scratch/wires/run/loaded/$tt/deck.sp
+expect 0 "set_load 0.005 .get_nets net5.$" cat $scratch/wires/run/loaded/$tt/sta.tcl
+expect 0 "^2 stage5 edges slower by 10 % in both tools and within the bound$" awk -v corner=$tt '
+    $1 != corner || $2 != "stage5" { next }
+    FNR == NR { spice[$6] = $7; sta[$6] = $8; next }
+    $7 > 1.1 * spice[$6] && $8 > 1.1 * sta[$6] && $NF == "ok" { moved++ }
+    END { printf "%d stage5 edges slower by 10 %% in both tools and within the bound\n", moved }' \
+    $scratch/mixed.txt $scratch/wires/run.txt
+
+# ------------------------------------------------------------------------
 # Checks that cannot run or cannot judge
 # ------------------------------------------------------------------------
 
-results=$scratch/mixed/$tt/results.txt
-report=$scratch/mixed/$tt/sta.txt
+results=$scratch/paths/mixed/$tt/results.txt
+report=$scratch/paths/mixed/$tt/sta.txt
 mkdir -p $scratch/extracted_none
 
 expect 1 "cannot read Liberty file"  judge $scratch/missing.lib $tt missing
 expect 1 "cannot read Liberty file"  "${check[@]}" run $netlist $scratch/missing_run $scratch/missing.lib
+expect 1 "two paths are named mixed" "${check[@]}" paths $scratch/twins $netlist ./$netlist \
+    --liberty ${liberties[0]}
+expect 1 "usage"                     "${check[@]}" paths $scratch/no_liberty $netlist
 expect 1 "has no extracted netlist"  "${check[@]}" simulate $netlist $tt $scratch/no_netlist $scratch/extracted_none
 expect 1 "ngspice failed: Error: Could not find library file" \
     env PDK_ROOT=$scratch/nokit "${check[@]}" simulate $netlist $tt $scratch/no_models
@@ -134,7 +208,7 @@ expect 1 "is truncated"              "${check[@]}" compare $results $scratch/tru
 expect 1 "is not a number"           "${check[@]}" compare $results $scratch/letter.txt
 expect 1 "stage2: OpenSTA gives a fall on a rise of in, ngspice a rise" \
     "${check[@]}" compare $results $scratch/edges.txt
-expect 1 "not one of corner $tt"     "${check[@]}" compare $results $scratch/mixed/$ss/sta.txt
+expect 1 "not one of corner $tt"     "${check[@]}" compare $results $scratch/paths/mixed/$ss/sta.txt
 
 # ngspice delays equal to OpenSTA's but for stage1's fall, which puts
 # OpenSTA just inside and just past 5 % on either side

@@ -26,15 +26,15 @@ module eg_fa_1 (
     assign SUM = A ^ B ^ CIN;
 
     specify
-        (A => COUT) = (279.631, 343.029);
-        (B => COUT) = (271.374, 317.480);
-        (CIN => COUT) = (257.791, 312.192);
-        if (!B && !CIN || B && CIN) (A => SUM) = (299.285, 332.072);
-        if (!B && CIN || B && !CIN) (A => SUM) = (450.520, 403.528);
-        if (!A && !CIN || A && CIN) (B => SUM) = (284.389, 318.157);
-        if (!A && CIN || A && !CIN) (B => SUM) = (431.068, 400.208);
-        if (!A && !B || A && B) (CIN => SUM) = (273.552, 309.124);
-        if (!A && B || A && !B) (CIN => SUM) = (418.763, 383.734);
+        (A => COUT) = (273.640, 340.447);
+        (B => COUT) = (265.442, 315.559);
+        (CIN => COUT) = (252.814, 310.208);
+        if (!B && !CIN || B && CIN) (A => SUM) = (293.711, 329.781);
+        if (!B && CIN || B && !CIN) (A => SUM) = (447.922, 397.761);
+        if (!A && !CIN || A && CIN) (B => SUM) = (279.372, 316.080);
+        if (!A && CIN || A && !CIN) (B => SUM) = (428.305, 394.289);
+        if (!A && !B || A && B) (CIN => SUM) = (269.132, 307.543);
+        if (!A && B || A && !B) (CIN => SUM) = (416.771, 378.881);
     endspecify
 endmodule
 `endcelldefine

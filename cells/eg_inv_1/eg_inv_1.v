@@ -22,7 +22,7 @@ module eg_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (95.189, 99.078);
+        (A => Y) = (92.379, 93.586);
     endspecify
 endmodule
 `endcelldefine

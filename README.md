@@ -54,9 +54,9 @@ The conventions are given below, once.
 | Units | 1 ns, 1 pF, 1 V, 1 uA, leakage power 1 pW, energy 1 pJ |
 | Delay thresholds | 50 % of the supply on both edges |
 | Slew thresholds | 20 % and 80 %, with slew_derate_from_library 1 |
-| Input edge | the measured edge of char/edge_shapes.txt for the corner and direction, scaled so that its 20 to 80 % time is the slew, as a PWL source of 21 points (Section 4.1) |
+| Input edge | the row of char/edge_shapes.txt for the corner, direction and table slew, an edge of the library's own paths scaled so that its 20 to 80 % time is the slew, as a PWL source of 21 points (Section 4.1) |
 | Tables | 5 slews by 5 loads, whose middle point is a fanout of four of eg_inv_1 at that corner |
-| Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices, plus the longer input edge of the corner |
+| Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices, plus the longer input edge of the slew |
 | Side states | every state that sensitises an arc is simulated at the middle point, and the slowest one is swept, for each edge |
 | Pin capacitance | the capacitor that gives an eg_inv_1 driver the same delay as four copies of the pin, by edge (Section 4.2) |
 | Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the CV2 of each output load that rises (every output carries the table's load) |
@@ -66,34 +66,36 @@ Each leakage state is repeated at gmin = 1e-24 S and refused if it moves by more
 
 ### 4.1 Input edge
 
-Near threshold the last fifth of an edge is slow, because a gate 50 mV short of the rail conducts several times less. A straight ramp therefore gave delays 15 to 18 % short of ngspice on a chain of cells (doc/design_review.rst, CH-5). The edge bench char/edge.tcl runs a chain of five extracted eg_inv_1 at a fanout of four at each corner, from `make edges`. It reads the input of the third stage at 21 shares of the swing, from 0.1 % to 99.9 %, and writes char/edge_shapes.txt with each edge's times in units of its own 20 to 80 % time.
+Near threshold the last fifth of an edge is slow, because a gate 50 mV short of the rail conducts several times less, and how slow it is depends on the cell that made the edge and on its load. A straight ramp gave delays 15 to 18 % short of ngspice on a chain of cells (doc/design_review.rst, CH-5), and one shape per corner and direction, taken from a chain of eg_inv_1, put stages of other drivers up to 25 % off (CH-7). Each corner, direction and table slew therefore has its own row, chosen from the stage-input edges of the library's own paths near that slew.
 
-Two edges share one shape when, aligned at 50 %, their times differ by at most 0.03 units at every share from 1 % to 99 %. In char/edge_shapes.txt, written by `make edges` in .ci/run on 2026-12-20, the four edges differ by up to 0.187 units (the rising edge at tt against the falling edge at ss, at 95 % of the swing), so each corner and direction keeps its own shape. In a one-off run on 2026-12-20, an eg_inv_1 driving four of its kind at the middle slew changed its delay by 3.9 % when the tt rising shape, 0.12 units from the mean of the four, replaced that mean, which puts the tolerance near 1 % of delay. The table below gives the time of each shape of that file after its 50 % point, in slews.
+`make edges` (char/edge.tcl) simulates the paths char/paths/mixed.v, cells.v and carry.v (the routed adder's carry path of eg_arith8, with its routed wire capacitance in carry.caps) at each corner, driven by a ramp through two eg_inv_1 at a fanout of four. It reads every stage-input edge at 21 shares of the swing, from 0.1 % to 99.9 %, normalises it to its 20 to 80 % time and assigns it to the nearest table slew on a log scale. Each stage is then simulated again, driven by its own edge and by each candidate of its row (the row's edges at the quartiles of their order by tail, the mean of the row's edges, and the mean of its shortest- and longest-tailed edges), and each candidate's error on the edge is the difference of the two delays. Of the candidates whose worst error over the row lies within 0.5 points of the least worst, the row takes the one with the least mean error. A row with no edge near it takes the nearest row's shape. char/edge_shapes.txt records each row with its choice, its worst error and its count of edges.
 
-| Share | tt rise | tt fall | ss rise | ss fall | Straight ramp |
+doc/input_edge.rst gives the population, the choice, the spread that no row covers and the whole-path results. In the run of 2026-12-21 that wrote the committed char/edge_shapes.txt, 12 of the 20 rows have edges near them, and 8 of those hold their edges within 3.5 %. The falling rows at the middle slew leave up to 5.6 % (tt) and 5.9 % (ss), and the rising rows -8.4 to +10.8 % (tt) and -7.6 to +9.4 % (ss), because eg_nand3_1 at a fanout of two and eg_ha_1 at a fanout of three make edges of the same slew that reach 90 % of the swing 0.66 and 0.86 slews after 50 %. The table below gives the time of each middle-slew row after its 50 % point, in slews.
+
+| Share | tt rise, 60 ns | tt fall, 60 ns | ss rise, 6000 ns | ss fall, 6000 ns | Straight ramp |
 |---|---|---|---|---|---|
-| 80 % | 0.539 | 0.507 | 0.538 | 0.505 | 0.500 |
-| 90 % | 0.840 | 0.773 | 0.801 | 0.770 | 0.667 |
-| 95 % | 1.202 | 1.020 | 1.093 | 1.015 | 0.750 |
-| 99 % | 1.556 | 1.391 | 1.521 | 1.462 | 0.817 |
-| 99.9 % | 2.709 | 2.701 | 2.430 | 2.805 | 0.832 |
+| 80 % | 0.507 | 0.495 | 0.541 | 0.525 | 0.500 |
+| 90 % | 0.759 | 0.729 | 0.785 | 0.763 | 0.667 |
+| 95 % | 1.031 | 0.925 | 0.985 | 0.968 | 0.750 |
+| 99 % | 1.519 | 1.354 | 1.427 | 1.342 | 0.817 |
+| 99.9 % | 2.237 | 2.205 | 2.378 | 1.694 | 0.832 |
 
-Each Liberty file carries its corner's two shapes as normalized_driver_waveform groups eg_edge_rise and eg_edge_fall, and every input pin names them as driver_waveform_rise and driver_waveform_fall. `signoff` arcs drives its own simulations with these edges. signoff/eg_nearvt_carrycells.toml declares no `[models] waveform`, because that key would replace both edges of both corners with one shape.
+Each Liberty file carries its corner's rows as the normalized_driver_waveform groups eg_edge_rise and eg_edge_fall, one row per index_1 slew, and every input pin names them as driver_waveform_rise and driver_waveform_fall. `signoff` arcs drives its own simulations with the row of each slew, and a probe showed that it follows a pin that names other groups (doc/input_edge.rst, Section 4). No pin does, because none is always fed by one kind of driver. signoff/eg_nearvt_carrycells.toml declares no `[models] waveform`, because that key would replace every row of both edges and both corners with one shape.
 
-tests/edge_reading.tcl compares the characteriser's input with a direct reading of the chain's waveform, as the time from 80 % to 99 % over the 20 to 80 % time. In its run of 2026-12-20, for the tt rising edge both give 1.017 and for the falling edge 0.885, and a copy of the characteriser that draws the falling edge with the rising shape's times (tests/faults/fall_takes_rise_shape.patch) fails at a ratio of 1.149, outside the test's band of 5 %.
+tests/edge_reading.tcl compares, at the middle slew of each corner, the row that the Liberty file carries and the characteriser's input with a hand reading of the edges that chose the row, as the time from 80 % to 99 % and the time from 50 % to 90 %, each over the 20 to 80 % time. In its run of 2026-12-21 all four rows agree with the hand reading within 0.02 %, against a band of 0.5 %, and every neighbouring row and the other edge differ by 1.9 % or more in one figure at least (doc/input_edge.rst, Section 6).
 
 ### 4.2 Pin capacitance
 
-A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between thirteen reference capacitors from 0.4 to 8.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind or more (B1 of eg_a21oi_1, A and B of eg_maj3_1, and A and B of eg_fa_1, which drive four). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` in .ci/run on 2026-12-20, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
+A gate near threshold takes less charge before its driver's 50 % point than its average over the whole swing. Each input pin is therefore given the capacitance that makes an eg_inv_1, driven by the corner's edge at the middle slew, as slow into a capacitor as into four copies of the pin, each copy with its outputs at the middle load and its side inputs in the pin's first sensitising state. One run per corner holds every cell, so that the models load once. The capacitor is read between thirteen reference capacitors from 0.4 to 8.0 times the middle load, and a pin outside that ladder fails the cell. The rungs above 1.5 take the pins that drive two gates of each kind or more (B1 of eg_a21oi_1, A and B of eg_maj3_1, and A and B of eg_fa_1, which drive four). rise_capacitance is taken with the pin rising and fall_capacitance with it falling. The figures below come from `make char` on 2026-12-21 with the committed char/edge_shapes.txt, with the charge over the swing (the figure that `signoff` arcs re-simulates within a factor of 1.35) beside them.
 
 | Cell, pin | Corner | Rise (fF) | Fall (fF) | Charge over swing, rise (fF) |
 |---|---|---|---|---|
 | eg_inv_1, A | tt_025C_0v50 | 1.096 | 1.113 | 1.298 |
-| eg_inv_1, A | ss_n40C_0v50 | 1.016 | 1.045 | 1.215 |
+| eg_inv_1, A | ss_n40C_0v50 | 1.016 | 1.044 | 1.215 |
 | eg_nand3_1, A | tt_025C_0v50 | 1.133 | 1.162 | 1.381 |
 | eg_nand3_1, B | tt_025C_0v50 | 1.120 | 1.171 | 1.329 |
-| eg_nand3_1, C | tt_025C_0v50 | 1.093 | 1.143 | 1.284 |
-| eg_a21oi_1, B1 | tt_025C_0v50 | 2.220 | 2.279 | 2.696 |
+| eg_nand3_1, C | tt_025C_0v50 | 1.093 | 1.144 | 1.283 |
+| eg_a21oi_1, B1 | tt_025C_0v50 | 2.220 | 2.280 | 2.696 |
 | eg_maj3_1, B | tt_025C_0v50 | 2.622 | 2.673 | 3.292 |
 | eg_ha_1, A | tt_025C_0v50 | 2.742 | 2.719 | 2.962 |
 
@@ -101,37 +103,40 @@ With the charge over the swing as pin capacitance, the measured edge alone made 
 
 ### 4.3 Whole paths
 
-tests/path_check.tcl builds one netlist from structural Verilog for ngspice, on the extracted cells with ideal wires, and for OpenSTA with the Liberty of each corner. The path's input takes the corner's edge at the middle slew, its side inputs are held at VDD, and every stage's delay is compared by output edge. The specification bounds each stage to 5 %. tests/test_path.sh runs the two paths below, and a stage beyond the bound must stand in signoff/pending as a row miss:path_NAME/CORNER/INSTANCE/EDGE.
+tests/path_check.tcl builds one netlist from structural Verilog for ngspice, on the extracted cells, and for OpenSTA with the Liberty of each corner. Wires are ideal unless a wire file NAME.caps beside the netlist gives a net's capacitance, which becomes a capacitor in ngspice and a load on the net in OpenSTA. The path's input takes the middle-slew row of the corner, input ports named lo or lo_* are held at 0 and the other side inputs at VDD, and every stage's delay is compared by output edge. The library's bound is 5 % per stage and edge. tests/test_path.sh runs the five paths below at both corners, and a stage beyond the bound must stand in signoff/pending as a row miss:path_NAME/CORNER/INSTANCE/EDGE with both figures.
 
-| Path | Stages | Greatest error, tt | Greatest error, ss | Stage edges beyond 5 % |
-|---|---|---|---|---|
-| tests/cases/path/fo4.v | five eg_inv_1 at a fanout of four | -1.7 % | +1.9 % | none |
-| tests/cases/path/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | +22.7 % | +25.1 % | 4 at tt, 5 at ss |
+| Path | Stages | Beyond 5 %, tt | Beyond 5 %, ss | Range, tt | Range, ss |
+|---|---|---|---|---|---|
+| char/paths/mixed.v | eg_inv_1 and eg_nand3_1 through A, B and C at fanouts of one to four | 2 of 12 | 2 of 12 | -6.2 to +11.6 % | -6.3 to +11.2 % |
+| char/paths/cells.v | eg_a21oi_1, eg_maj3_1, eg_fa_1 and eg_ha_1 at fanouts of one to four | 3 of 16 | 4 of 16 | -7.2 to +5.7 % | -7.3 to +5.3 % |
+| char/paths/carry.v | the carry path of the routed eg_arith8 with its wires | 0 of 16 | 0 of 16 | -0.6 to +3.8 % | -0.7 to +3.7 % |
+| tests/cases/path/holdout.v | pins and drivers that the edge rows never saw, at fanouts of one to four | 1 of 16 | 3 of 16 | -3.9 to +5.0 % | -3.2 to +6.2 % |
+| tests/cases/path/fo4.v | five eg_inv_1 at a fanout of four | 5 of 10 | 5 of 10 | -5.6 to +0.4 % | -6.7 to +0.5 % |
 
-The figures come from tests/test_path.sh in .ci/run on 2026-12-20. The misses of the mixed path are all pessimistic. Three at each corner take their input from a lightly loaded driver (eg_inv_1 at a fanout of one, or eg_nand3_1 at two), whose edge reaches 90 % about 0.65 slews after 50 %, nearly as a straight ramp does, and not after the 0.77 to 0.84 slews of the fanout-of-four shape. One edge shape per direction cannot fit both. The others (stage3 falling at both corners, and stage4 falling at ss) take input slews 2 to 7 % long from the stage before, and the rest of their error is not isolated. Stage4 falling at tt reads +4.97 % (176.31 ns in ngspice, 185.07 ns in OpenSTA), just inside the bound. It stood at +5.0003 % until the capacitance ladder gained its upper rungs, and at +4.99997 % until the cells were redrawn for router access (doc/design_review.rst, DR-23). With the straight-ramp tables of commit 5958c9b and a ramp at the input, the same path had 5 stage edges beyond 5 % at tt and 6 at ss, all but one of them fast, down to -13.9 % and -17.4 %, and the fanout-of-four path was up to 15.5 % and 17.7 % fast.
+The figures come from tests/test_path.sh on 2026-12-21 with the committed Liberty. The first three paths give the edges that chose the rows, and the last two are judged on edges that did not. With the rows of one fanout-of-four chain of eg_inv_1 (commit ec1fa33), 39 of these 140 stage edges were beyond 5 %, up to +25.1 %, and now 25 are, up to +11.6 %. The fanout-of-four path then passed by construction and now misses by 5.2 to 6.7 %, because its edges have a longer tail than the rows at the middle slew. doc/input_edge.rst, Section 5, gives each path before and after, and the spread of each cell's stage errors, which is -7.3 to +11.6 % over all cells and corners.
 
 ### 4.4 Figures
 
-The figures below come from `make char` in .ci/run on 2026-12-20. The delay is at the middle of the table (slew 60 ns and load 4.4 fF at tt, 6 us and 4.1 fF at ss), which is a fanout of four of eg_inv_1.
+The figures below come from `make char` on 2026-12-21 with the committed char/edge_shapes.txt. The delay is at the middle of the table (slew 60 ns and load 4.4 fF at tt, 6 us and 4.1 fF at ss), which is a fanout of four of eg_inv_1.
 
 | Cell | Corner | Rise (ns) | Fall (ns) | Least leakage | Greatest leakage |
 |---|---|---|---|---|---|
-| eg_inv_1 | tt_025C_0v50 | 95.2 | 99.1 | !A, 0.114 pW | A, 3.64 pW |
-| eg_inv_1 | ss_n40C_0v50 | 9945 | 9928 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
-| eg_nand3_1 (C to Y) | tt_025C_0v50 | 109.2 | 197.5 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
-| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 11217 | 18261 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
-| eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 179.6 | 164.2 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
-| eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 18111 | 14736 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | A1 & !A2 & B1, 5.7e-4 pW |
-| eg_maj3_1 (B to X) | tt_025C_0v50 | 210.0 | 236.8 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
-| eg_maj3_1 (B to X) | ss_n40C_0v50 | 19913 | 23358 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
-| eg_ha_1 (A to SUM, B high) | tt_025C_0v50 | 295.0 | 289.9 | !A & !B, 7.61 pW | A & !B, 11.2 pW |
-| eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28520 | 27034 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
-| eg_fa_1 (A to SUM, negative) | tt_025C_0v50 | 450.5 | 403.5 | !A & !B & !CIN, 7.78 pW | !A & !B & CIN, 11.3 pW |
-| eg_fa_1 (A to SUM, negative) | ss_n40C_0v50 | 44811 | 38700 | !A & !B & !CIN, 6.5e-4 pW | !A & !B & CIN, 9.3e-4 pW |
+| eg_inv_1 | tt_025C_0v50 | 92.4 | 93.6 | !A, 0.114 pW | A, 3.64 pW |
+| eg_inv_1 | ss_n40C_0v50 | 9695 | 9396 | !A, 2.3e-5 pW (unresolved) | A, 2.8e-4 pW |
+| eg_nand3_1 (C to Y) | tt_025C_0v50 | 106.7 | 192.1 | !A & !B & !C, 0.029 pW | A & B & C, 10.9 pW |
+| eg_nand3_1 (C to Y) | ss_n40C_0v50 | 10918 | 17900 | !A & !B & !C, 1.8e-5 pW (unresolved) | A & B & C, 8.4e-4 pW |
+| eg_a21oi_1 (A1 to Y) | tt_025C_0v50 | 176.8 | 158.6 | !A1 & !A2 & !B1, 0.328 pW | !A1 & !A2 & B1, 7.28 pW |
+| eg_a21oi_1 (A1 to Y) | ss_n40C_0v50 | 17756 | 14382 | !A1 & !A2 & !B1, 9.5e-5 pW (unresolved) | A1 & !A2 & B1, 5.7e-4 pW |
+| eg_maj3_1 (B to X) | tt_025C_0v50 | 204.1 | 234.0 | A & B & C, 2.58 pW | !A & B & C, 7.42 pW |
+| eg_maj3_1 (B to X) | ss_n40C_0v50 | 19507 | 23087 | A & B & C, 2.2e-4 pW (unresolved) | !A & B & C, 6.1e-4 pW |
+| eg_ha_1 (A to SUM, B high) | tt_025C_0v50 | 292.2 | 284.3 | !A & !B, 7.61 pW | A & !B, 11.2 pW |
+| eg_ha_1 (A to SUM, B high) | ss_n40C_0v50 | 28148 | 26675 | !A & !B, 6.3e-4 pW | A & B, 9.2e-4 pW |
+| eg_fa_1 (A to SUM, negative) | tt_025C_0v50 | 447.9 | 397.8 | !A & !B & !CIN, 7.78 pW | !A & !B & CIN, 11.3 pW |
+| eg_fa_1 (A to SUM, negative) | ss_n40C_0v50 | 44553 | 38338 | !A & !B & !CIN, 6.5e-4 pW | !A & !B & CIN, 9.3e-4 pW |
 
-Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 228.0 ns rising and 175.3 ns falling at tt, and 21559 ns and 17373 ns at ss. The carry arc of eg_fa_1, CIN to COUT, takes 257.8 ns rising and 312.2 ns falling at tt, and 24186 ns and 31540 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
+Each row gives the cell's slowest arc. The carry arc of eg_ha_1 is faster than its sum arc: A to COUT takes 222.4 ns rising and 172.5 ns falling at tt, and 21194 ns and 17003 ns at ss. The carry arc of eg_fa_1, CIN to COUT, takes 252.8 ns rising and 310.2 ns falling at tt, and 23919 ns and 31419 ns at ss. Note that at ss_n40C_0v50 every state of eg_nand3_1 but A & B & C is below 0.5 fA, and so is the !A state of eg_inv_1. Four states of eg_a21oi_1 and one of eg_maj3_1 are below 0.5 fA there too.
 
-Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (137.8 ns) is 1.78 times its fall (77.2 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
+Two arcs differ by more than 1.5 times between rise and fall at tt. The fall of eg_nand3_1 is 1.8 times its rise, because its pull-down is a three-high stack. The rise of eg_a21oi_1 from B1 (136.5 ns) is 1.91 times its fall (71.6 ns), because B1 pulls down through its own two fingers alone but pulls up in series with a single A1 or A2 pFET.
 
 ## 5. Studies
 
@@ -147,7 +152,7 @@ doc/leakage.rst gives the leakage of every input vector of eg_ha_1 and eg_fa_1 a
 
 ## 6. Routed block
 
-eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path takes 2338.5 ns at tt_025C_0v50 and 272.3 us at ss_n40C_0v50 (`make block-timing` in .ci/run on 2026-12-20). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
+eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path takes 2301.2 ns at tt_025C_0v50 and 271.1 us at ss_n40C_0v50 (`make block-timing` on 2026-12-21). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
 
 ## 7. Use
 
@@ -158,13 +163,14 @@ The commands below run from the repository root.
 | `make` | draws every cell and writes build/mag, build/gds and build/lef, then extracts, characterises and writes Liberty and Verilog |
 | `make cells` | draws every cell only |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
-| `make edges` | runs the edge bench and writes build/char/edge_shapes.txt |
+| `make edges` | simulates the paths of char/paths, chooses the input edge rows and writes build/char/edge_shapes.txt and build/char/edge/population.txt |
+| `make carry-path` | writes build/paths/carry.v and carry.caps, the carry path of the routed eg_arith8, which char/paths keeps as the edge bench's input |
 | `make char` | characterises every cell at both corners into build/char |
 | `make liberty` | writes build/lib/eg_nearvt_carrycells__CORNER.lib from the tables |
 | `make verilog` | writes build/verilog/CELL.v from the tt Liberty file |
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `signoff sim signoff/eg_nearvt_carrycells.toml stack_nand3 --corner CORNER` | runs the stack bench at one corner and prints its figures |
-| `make views` | copies the rebuilt LEF, Liberty, Verilog and edge shapes over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog and edge rows over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
 | `make access` | runs OpenROAD's pin access on every built cell in both row orientations and prints the least access points of each pin, then checks that a wire can leave every pin |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
@@ -183,7 +189,7 @@ The folders are listed below. Nothing under build/ is committed.
 |---|---|
 | pcells/ | rule file, parameterised cells and the Magic build script |
 | cells/ | the cell catalogue library.tcl, and one folder per cell with its schematic, layout script, LEF and Verilog |
-| char/ | the edge bench and its shapes, the characterisation runner, the Liberty writer and the Verilog generator |
+| char/ | the edge bench, the paths it reads (char/paths) and the rows it chose, the characterisation runner, the Liberty writer and the Verilog generator |
 | lib/ | the Liberty file of each corner |
 | block/ | RTL of eg_arith8, its synthesis script and construction rules, the place-and-route, streaming and timing scripts, and the block's cell and equivalence checks |
 | signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
