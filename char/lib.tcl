@@ -432,27 +432,6 @@ proc char::normalise_edge {what times} {
     return [lmap time $times {format %.4f [expr {($time - $first) / $unit}]}]
 }
 
-# Greatest difference of two shapes aligned at 50 %, over the shares from
-# 1 % to 99 %: {difference share}
-proc char::shape_difference {shares one other} {
-    set middle_one [shape_time $shares $one 0.5]
-    set middle_other [shape_time $shares $other 0.5]
-    set greatest {}
-    foreach share $shares a $one b $other {
-        if {$share < 0.01 || $share > 0.99} {
-            continue
-        }
-        set difference [expr {abs(($a - $middle_one) - ($b - $middle_other))}]
-        if {$greatest eq "" || $difference > [lindex $greatest 0]} {
-            set greatest [list $difference $share]
-        }
-    }
-    if {$greatest eq ""} {
-        fail "no share from 1 % to 99 % to compare"
-    }
-    return $greatest
-}
-
 # Mean of the named shapes aligned at 50 %, counted again from share 0
 proc char::mean_shape {shares named} {
     set count [dict size $named]

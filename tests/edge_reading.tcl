@@ -289,14 +289,10 @@ proc edge_figure {key edge} {
 # Liberty rows
 # ------------------------------------------------------------------------
 
+# Numbers of a Liberty list; a word that is not one stops the check
 proc numbers {text context} {
-    set result {}
-    foreach word [split $text ,] {
-        set word [string trim $word]
-        if {![char::is_number $word]} {
-            stop "$context: '$word' is not a number"
-        }
-        lappend result $word
+    if {[catch {tests::numbers $text $context} result]} {
+        stop $result
     }
     return $result
 }

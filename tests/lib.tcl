@@ -28,6 +28,20 @@ proc tests::read_liberty {path} {
     return $library
 }
 
+# Numbers of a comma-separated Liberty list, or an error that names the
+# word that is not one
+proc tests::numbers {text context} {
+    set result {}
+    foreach word [split $text ,] {
+        set word [string trim $word]
+        if {![char::is_number $word]} {
+            error "$context: '$word' is not a number"
+        }
+        lappend result $word
+    }
+    return $result
+}
+
 # Runs deck in folder and returns {results origin}, where results maps each
 # key of the lines "word key value" to its value. A deck identical to the
 # last one in folder reuses its results, so that the cases of a test load

@@ -273,9 +273,6 @@ set base   {0 0.1 0.5 1.0 1.5 2.0 2.5}
 proc bent {amount} {
     return [lreplace $::base 4 4 [expr {1.5 + $amount}]]
 }
-check   difference_one     {char::shape_difference $shares $base [bent 0.04]} {0.040000000000000036 0.8}
-check   difference_other   {char::shape_difference $shares [bent 0.04] $base} {0.040000000000000036 0.8}
-check   difference_ends    {lindex [char::shape_difference $shares $base {0 0.1 0.5 1.0 1.5 2.0 9.0}] 0} 0.0
 check   mean_two           {char::mean_shape $shares [dict create a $base b [bent 0.04]]} \
     {0.0000 0.1000 0.5000 1.0000 1.5200 2.0000 2.5000}
 refused mean_none          {char::mean_shape $shares {}} "no shape to take the mean of"

@@ -114,6 +114,9 @@ expect 0 ""                          patch -p1 -d "$tree" -i "$PWD/tests/faults/
 expect 1 "FAIL fall deck"            "${read[@]}" --root $tree tt_025C_0v50 60 $lib_tt
 
 # Inputs that cannot be read
+awk '/driver_waveform_name : "eg_edge_rise"/ { found = 1 }
+     found && /index_1/ && !done { sub(/30,/, "3O,"); done = 1 } { print }' $lib_tt >$scratch/letter.lib
+expect 1 "eg_edge_rise index_1: '3O' is not a number" "${read[@]}" tt_025C_0v50 60 $scratch/letter.lib
 run=$(edge_copy no_waves)
 rm "$run"/*/*/waves.txt
 expect 1 "no waveform file"          "${read[@]}" --edges $run tt_025C_0v50 60 $lib_tt

@@ -39,6 +39,8 @@ expect 1 "FAIL leakage A "           "${check[@]}" $scratch/leakage_doubled.lib 
 # Checks that cannot run
 sed '/cell ("eg_inv_1")/a\        %% garbled %%' $liberty >$scratch/garbled.lib
 head -n 100 $liberty >$scratch/truncated.lib
+sed '0,/index_1 ("15, 30,/s//index_1 ("15, 3O,/' $liberty >$scratch/letter.lib
+expect 1 "eg_inv_1 cell_rise index_1: '3O' is not a number" "${check[@]}" $scratch/letter.lib $netlist
 expect 1 "cannot read Liberty file"  "${check[@]}" $scratch/missing.lib $netlist
 expect 1 "has no extracted netlist"  "${check[@]}" $liberty $scratch/missing.spice
 expect 1 "liberty: cannot read line" "${check[@]}" $scratch/garbled.lib $netlist
