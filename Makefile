@@ -9,6 +9,7 @@ MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON       ?= $(or $(PYTHON_EXE),python3)
 
 CELLS        := eg_inv_1 eg_nand3_1 eg_a21oi_1 eg_maj3_1 eg_ha_1 eg_fa_1
+KIT_CELLS    := $(CELLS:eg_%=sky130_fd_sc_hd__%)
 CORNERS      := tt_025C_0v50 ss_n40C_0v50
 LIBRARY      := eg_nearvt_carrycells
 PCELLS       := pcells/eg.tcl pcells/rules.tcl pcells/build_cell.tcl
@@ -23,7 +24,7 @@ BLOCK        := build/block/6_final.gds
 
 export PDK_ROOT
 
-.PHONY: all cells extract edges char liberty verilog sweep views block block-timing carry-path test unit pins access diagonal implants signoff clean
+.PHONY: all cells extract edges char liberty verilog compare datasheets sweep views block block-timing carry-path test unit pins access diagonal implants signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -32,6 +33,8 @@ all: cells
 	$(MAKE) char
 	$(MAKE) liberty
 	$(MAKE) verilog
+	$(MAKE) compare
+	$(MAKE) datasheets
 
 cells: $(GDS) $(LEF)
 
@@ -93,14 +96,30 @@ liberty:
 verilog:
 	tclsh char/verilog.tcl build/lib/$(LIBRARY)__tt_025C_0v50.lib build/verilog $(CELLS)
 
-# Copies the rebuilt LEF, Liberty, Verilog and edge shapes over the
-# committed files
+# Every cell against its nearest kit cell, both as signoff extracts them
+compare:
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	tclsh char/compare.tcl $(CORNERS:%=--corner %) $(CELLS)
+
+# Datasheet and delay chart of every cell, from the built Liberty, the kit
+# comparison and the committed whole-path spread
+datasheets:
+	rm -rf build/datasheets
+	tclsh char/datasheet.tcl --out build/datasheets $(LIBS:%=--lib %) \
+		--comparison build/compare/kit_comparison.txt --paths char/path_errors.txt $(CELLS)
+
+# Copies the rebuilt LEF, Liberty, Verilog, edge shapes, datasheets and
+# comparison tables over the committed files. The path spread comes from
+# make test.
 views: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	mkdir -p lib
+	mkdir -p lib doc/datasheets
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp build/char/edge_shapes.txt char/edge_shapes.txt
+	cp build/datasheets/*.rst build/datasheets/*.svg doc/datasheets/
+	cp build/compare/kit_comparison_tables.rst doc/kit_comparison_tables.rst
+	if [ -s build/tests/path/path_errors.txt ]; then cp build/tests/path/path_errors.txt char/path_errors.txt; fi
 
 # ------------------------------------------------------------------------
 # Routed block eg_arith8
@@ -161,6 +180,8 @@ unit: cells sweep $(BLOCK)
 	bash tests/test_char.sh
 	bash tests/test_edge.sh
 	bash tests/test_hand_inv.sh
+	bash tests/test_compare.sh
+	bash tests/test_datasheet.sh
 	bash tests/test_off_current.sh
 	bash tests/test_path.sh
 	bash tests/test_stack.sh

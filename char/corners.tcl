@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------
 
 # on_current is the drain current per um of width at |Vgs| = |Vds| = VDD,
-# which sets each transient's stop time. The middle index of each table is
+# which sets each transient's stop time. nfet_01v8 and pfet_01v8_hvt are
+# the kit's devices, which only the kit comparison simulates. The middle index of each table is
 # a fanout of four of eg_inv_1 at that corner: four times its input
 # capacitance, and the output slew it gives there.
 
@@ -18,6 +19,7 @@ dict set corners::corners tt_025C_0v50 {
     vdd        0.50
     on_current {
         nfet_01v8_lvt  139e-9
+        nfet_01v8      22.5e-9
         pfet_01v8      47e-9
         pfet_01v8_hvt  1.8e-9
     }
@@ -31,6 +33,7 @@ dict set corners::corners ss_n40C_0v50 {
     vdd        0.50
     on_current {
         nfet_01v8_lvt  2.9e-9
+        nfet_01v8      0.46e-9
         pfet_01v8      0.41e-9
         pfet_01v8_hvt  0.58e-12
     }

@@ -65,13 +65,13 @@ The first table gives the twelve findings of the plan review, as the review stat
      - medium
      - Stop times from 20 x C_load x VDD / I_on, and "not switching" only from a DC operating point.
      - Comparison test of kit inv_1 at ss, measured to completion in milliseconds.
-     - Open (row ``release2:kit_comparison``). The characteriser already takes its stop times from this rule, and tests/test_char.tcl checks one window against the formula.
+     - Covered. char/compare.tcl takes each chain's window from the rule, with the kit's weakest device (pfet_01v8_hvt). tests/test_compare.sh finds kit inv_1's two edges at ss in milliseconds (4.18 ms rising and 3.56 ms falling in ``make compare`` of the .ci/run of this landing), and hand_compare.tcl puts the rising edge at 1.16 times C x VDD/2 / I of its pull-up. A chain whose measure does not trigger is called not switching only where the cell's DC point in a final state misses the 10 % band, and a copy of eg_inv_1 held low by an always-on nFET is reported so.
    * - DR-9
      - The kit's SPICE leakage at ss is the model's junction default, which reverses the comparison.
      - medium
      - Leakage ratios from extracted netlists on both sides, with the SPICE figure printed with its reason.
      - Comparison test on kit inv_1 at ss expecting the two kit figures to differ by more than 100 times.
-     - Open (row ``release2:kit_comparison``).
+     - Covered. The ratios are taken between netlists of ``signoff extract`` on both sides, and the kit's SPICE netlist is simulated for leakage, printed with its reason. tests/test_compare.sh finds kit inv_1's SPICE figure at ss more than 100 times the extracted one in both input states. The extracted kit cells at ss lie below the 0.5 fA that the supply reading resolves, and some of their operating points do not converge at gmin = 1e-21 S, so no leakage ratio is given at ss (row ``miss:kit_comparison_ss``, and DR-20 in the leakage tables).
    * - DR-10
      - A biased VPB track would be shorted to VPWR through merged N-wells and the kit's tap.
      - medium

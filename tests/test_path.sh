@@ -93,6 +93,26 @@ for path in "${paths[@]}"; do
     judge_path $path
 done
 
+# Spread of each cell's stage errors over the five paths. The datasheets
+# print the committed copy char/path_errors.txt, which a rebuilt entry
+# compares with this one.
+spread() {
+    echo "# path_errors.txt, written by tests/test_path.sh through make test"
+    echo "# spread CORNER CELL LOW HIGH COUNT: OpenSTA against ngspice in %, per stage edge"
+    for path in "${paths[@]}"; do
+        grep -E "^($tt|$ss) " $scratch/$(basename $path .v).txt
+    done | awk '
+        { key = $1 " " $3; error = $9 + 0
+          if (!(key in count) || error < low[key]) low[key] = error
+          if (!(key in count) || error > high[key]) high[key] = error
+          count[key]++ }
+        END { for (key in count)
+                  printf "spread %s %+.1f %+.1f %d\n", key, low[key], high[key], count[key] }' \
+        | LC_ALL=C sort -k2,2r -k3,3
+}
+spread >$scratch/path_errors.txt
+expect 0 "^spread $tt eg_inv_1 " cat $scratch/path_errors.txt
+
 # ------------------------------------------------------------------------
 # Faulty Liberty copies, timed against the same ngspice results
 # ------------------------------------------------------------------------

@@ -150,6 +150,14 @@ The specification's stack factor, leakage_ratio_1off_2off, is the least pull-dow
 
 doc/leakage.rst gives the leakage of every input vector of eg_ha_1 and eg_fa_1 at both corners from the characteriser's tables, with its least and greatest vectors. tests/off_current.tcl compares one vector's Liberty leakage with the sum of the currents of the devices that the vector turns off, each simulated alone at the terminal voltages of the cell's operating point.
 
+### 5.1 Kit comparison
+
+`make compare` (char/compare.tcl) compares every cell with its nearest kit cell at both corners, on the netlists that `signoff extract` writes for both. Each cell drives a chain of its own kind at a fanout of four, from its last input to its first output (CIN to COUT of eg_fa_1), and the bench gives the delay of both edges, the energy per transition drawn by the driving cell, and the leakage of every input vector with its least, mean and greatest. The kit cell is also simulated from the kit's SPICE netlist, whose leakage is printed with its reason, because at ss_n40C_0v50 it is the model's junction default. Each chain's window follows the characteriser's rule with the weakest device of the cell, so the kit's millisecond edges at ss_n40C_0v50 are measured, and a chain is called not switching only where the cell's DC point misses the 10 % band. In the run of 2026-12-21 the library's cells are 16 to 31 times faster than the kit's at tt_025C_0v50 and 300 to 890 times at ss_n40C_0v50, and leak 13 to 920 times more at tt_025C_0v50. doc/kit_comparison.rst gives the method, the tables and the hand calculations, and tests/test_compare.sh and tests/hand_compare.tcl test the bench.
+
+### 5.2 Datasheets
+
+doc/datasheets/CELL.rst is the datasheet of each cell, written by `make datasheets` (char/datasheet.tcl) from the Liberty files, the kit comparison and the whole-path spread char/path_errors.txt, which tests/test_path.sh writes. It gives the function and truth table, pin capacitance, devices and area, the delay tables at the middle slew of both corners, the rise and fall ratio of each arc with its reason where it exceeds 1.5, the leakage of every input vector, the comparison with the nearest kit cell, the whole-path error and a chart of delay against load (CELL.svg). A `rebuilt` entry compares each committed datasheet and chart with the rebuilt one.
+
 ## 6. Routed block
 
 eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path takes 2301.2 ns at tt_025C_0v50 and 271.1 us at ss_n40C_0v50 (`make block-timing` on 2026-12-21). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
@@ -160,7 +168,7 @@ The commands below run from the repository root.
 
 | Command | Result |
 |---|---|
-| `make` | draws every cell and writes build/mag, build/gds and build/lef, then extracts, characterises and writes Liberty and Verilog |
+| `make` | draws every cell and writes build/mag, build/gds and build/lef, then extracts, characterises, writes Liberty and Verilog, compares with the kit and writes the datasheets |
 | `make cells` | draws every cell only |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make edges` | simulates the paths of char/paths, chooses the input edge rows and writes build/char/edge_shapes.txt and build/char/edge/population.txt |
@@ -168,9 +176,11 @@ The commands below run from the repository root.
 | `make char` | characterises every cell at both corners into build/char |
 | `make liberty` | writes build/lib/eg_nearvt_carrycells__CORNER.lib from the tables |
 | `make verilog` | writes build/verilog/CELL.v from the tt Liberty file |
+| `make compare` | extracts the nearest kit cells and compares every cell with them at both corners into build/compare |
+| `make datasheets` | writes build/datasheets/CELL.rst and CELL.svg from the built Liberty and the comparison |
 | `make sweep` | draws the PCell sweep and writes each instance's GDS and schematic under build/sweep |
 | `signoff sim signoff/eg_nearvt_carrycells.toml stack_nand3 --corner CORNER` | runs the stack bench at one corner and prints its figures |
-| `make views` | copies the rebuilt LEF, Liberty, Verilog and edge rows over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v and char/edge_shapes.txt |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog, edge rows, datasheets, comparison tables and path spread over the committed cells/CELL/CELL.lef, lib/*.lib, cells/CELL/CELL.v, char/edge_shapes.txt, doc/datasheets, doc/kit_comparison_tables.rst and char/path_errors.txt |
 | `make access` | runs OpenROAD's pin access on every built cell in both row orientations and prints the least access points of each pin, then checks that a wire can leave every pin |
 | `make implants` | checks the threshold implants and areaid.standardc of every built cell |
 | `make diagonal` | places the cells diagonally beside kit cells and runs the kit's deck and the implant check on the arrays |
@@ -189,10 +199,10 @@ The folders are listed below. Nothing under build/ is committed.
 |---|---|
 | pcells/ | rule file, parameterised cells and the Magic build script |
 | cells/ | the cell catalogue library.tcl, and one folder per cell with its schematic, layout script, LEF and Verilog |
-| char/ | the edge bench, the paths it reads (char/paths) and the rows it chose, the characterisation runner, the Liberty writer and the Verilog generator |
+| char/ | the edge bench, the paths it reads (char/paths) and the rows it chose, the characterisation runner, the Liberty writer, the Verilog generator, the kit comparison bench and the datasheet generator |
 | lib/ | the Liberty file of each corner |
 | block/ | RTL of eg_arith8, its synthesis script and construction rules, the place-and-route, streaming and timing scripts, and the block's cell and equivalence checks |
 | signoff/ | sign-off configurations of the library and the PCell sweep, locked limits and the pending list |
 | benches/ | ngspice benches of the leakage studies and their post scripts |
-| doc/ | design review table and study reports |
+| doc/ | datasheets (doc/datasheets), the kit comparison, the design review table and study reports |
 | tests/ | the project's own tests and checks, the PCell sweep, their cases and planted faults |
