@@ -79,15 +79,15 @@ check "a ratio to an unresolved figure" {
 } unresolved
 check "an operating point that did not converge" {
     lindex [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
-        [compare::log_lines [file join $::cases leakage.log]] leakage.log] 0
+        [compare::log_lines [file join $::cases leakage.out]] leakage.out] 0
 } {{{A 0} 0.0 unconverged} {{A 1} 1.05e-16 unresolved}}
 check "a resolved state that moves with gmin" {
     lrange [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
-        [compare::log_lines [file join $::cases leakage_moved.log]] leakage_moved.log] 2 2
+        [compare::log_lines [file join $::cases leakage_moved.out]] leakage_moved.out] 2 2
 } {{{eg_inv_1 kit at ss_n40C_0v50 in state A: leakage moved 4.76 % between gmin 1e-21 and 1e-24, more than 2 %}}}
 check "a negative reading above the resolution" {
     lrange [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
-        [compare::log_lines [file join $::cases leakage_negative.log]] leakage_negative.log] 0 0
+        [compare::log_lines [file join $::cases leakage_negative.out]] leakage_negative.out] 0 0
 } {{{{A 0} -1.05e-12 refused} {{A 1} 1.05e-12 refused}}}
 check "a ratio to a cell that never switched" {
     compare::ratio 5.0 not_switching
@@ -128,23 +128,23 @@ check "a LEF without the macro" {
 # ------------------------------------------------------------------------
 
 check "a failed measure leaves its key empty" {
-    lassign [compare::log_lines [file join $::cases measure_failed.log]] log_values log_failed
+    lassign [compare::log_lines [file join $::cases measure_failed.out]] log_values log_failed
     list [dict get $log_values delay 0.2] $log_failed
 } {{} d2_0}
 check "a measure that ngspice names in an error line" {
-    lindex [compare::log_lines [file join $::cases out_of_interval.log]] 1
+    lindex [compare::log_lines [file join $::cases out_of_interval.out]] 1
 } d2_0
 check "a garbled value" {
-    compare::log_lines [file join $::cases garbled.log]
+    compare::log_lines [file join $::cases garbled.out]
 } {error: *: 'delay 0.1 1.2e-7x' holds '1.2e-7x', which is not a number}
 check "a key twice" {
-    compare::log_lines [file join $::cases twice.log]
+    compare::log_lines [file join $::cases twice.out]
 } {error: *: delay 0.1 appears twice}
 check "an ngspice error" {
-    compare::log_lines [file join $::cases error.log]
+    compare::log_lines [file join $::cases error.out]
 } {error: *: ngspice reported: Error: *}
 check "a missing log" {
-    compare::log_lines [file join $::cases missing.log]
+    compare::log_lines [file join $::cases missing.out]
 } {error: no ngspice log *}
 
 # A measure that did not trigger, with the cell's DC points in and out of
@@ -155,16 +155,16 @@ proc chain {log levels} {
         [compare::log_lines [file join $::cases $log]] $::arc 1e-6 $levels
 }
 check "short window" {
-    chain measure_failed.log {0 {Y 0.4988} 1 {Y 0.0012}}
+    chain measure_failed.out {0 {Y 0.4988} 1 {Y 0.0012}}
 } {error: eg_inv_1 own at tt_025C_0v50: A to Y negative_unate fall: a measure did not trigger, while the DC points of the final states reach 0.4988 V and 0.0012 V, so the window of 1e-06 s is too short}
 check "not switching" {
-    lindex [chain stuck.log {0 {Y 0.4988} 1 {Y 0.31}}] 1 4
+    lindex [chain stuck.out {0 {Y 0.4988} 1 {Y 0.31}}] 1 4
 } not_switching
 check "not switching, the driver stuck" {
-    lindex [chain stuck_driver.log {0 {Y 0.05} 1 {Y 0.0012}}] 1 4
+    lindex [chain stuck_driver.out {0 {Y 0.05} 1 {Y 0.0012}}] 1 4
 } not_switching
 check "a delay with no failed measure" {
-    chain unexplained.log {0 {Y 0.4988} 1 {Y 0.0012}}
+    chain unexplained.out {0 {Y 0.4988} 1 {Y 0.0012}}
 } {error: *: delay 0.2 has no value and no failed measure}
 check "a run that stopped before its transient" {
     compare::chain_figures eg_inv_1 own tt_025C_0v50 {{} {}} $::arc 1e-6 {}
