@@ -6,6 +6,11 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] pool.tcl]
 
+# ngspice writes its warnings unbuffered and its echo lines in blocks, so
+# each run is line-buffered to keep an operating point's warnings before
+# its reading in the log
+set pool::launcher "stdbuf -oL -eL"
+
 namespace eval compare {
     variable kit_spice  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     variable kit_lef    $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef

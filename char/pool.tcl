@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------
 
 namespace eval pool {
-    variable queue   {}
-    variable running 0
-    variable workers 1
-    variable jobs    [dict create]
-    variable done    0
+    variable queue    {}
+    variable running  0
+    variable workers  1
+    variable jobs     [dict create]
+    variable done     0
+    variable launcher {}
 }
 
 # Failure messages by unit, the folder above each job's own
@@ -55,10 +56,11 @@ proc pool::start {} {
     variable queue
     variable running
     variable workers
+    variable launcher
     while {$running < $workers && [llength $queue]} {
         set queue [lassign $queue job]
         lassign $job folder script
-        set command {cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1}
+        set command "cd \"\$1\" && exec $launcher ngspice -b deck.sp >ngspice.log 2>&1"
         set channel [open |[list sh -c $command sh $folder] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list pool::finish $channel $folder $script]

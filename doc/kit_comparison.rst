@@ -26,7 +26,7 @@ The energy per transition is the charge that the measured stage draws from its o
 
 At tt_025C_0v50 every cell of the library is 16 to 31 times faster than its kit cell at a fanout of four, and draws 0.59 to 1.4 times its energy per transition. It leaks 13 to 920 times more, because its pull-downs are nfet_01v8_lvt and its pull-ups pfet_01v8, where the kit uses nfet_01v8 and pfet_01v8_hvt. The least ratio, 13.5, is that of eg_nand3_1's least states, its three-high off stack with every input low (58.3 fA) against the kit's three pfet_01v8_hvt off with every input high (4.31 fA). At ss_n40C_0v50 the library is 300 to 890 times faster. Its delays lie at 1.1 to 3.3 thousandths of the kit's there, because the kit's pfet_01v8_hvt conducts 0.55 pA per um against 0.41 nA per um of pfet_01v8.
 
-At ss_n40C_0v50 no leakage ratio is given. Every state of the extracted kit cells is unresolved, unconverged or refused, and the library's cells other than eg_fa_1 have states below 0.5 fA. The energy of the kit's eg_maj3_1, eg_ha_1 and eg_fa_1 chains is unresolved for the same reason. These stand as the row ``miss:kit_comparison_ss`` of signoff/pending until the leakage tables read such states by the device currents of DR-20. The kit's SPICE netlist leaks about 10 fA per input state of kit inv_1 at ss_n40C_0v50, which is its junction default.
+At ss_n40C_0v50 no leakage ratio is given. Every state of the extracted kit cells is unresolved or unconverged (all eight of kit maj3_1 and fa_1, all four of ha_1, two of nand3_1), and the library's cells other than eg_fa_1 have states below 0.5 fA. The energy of the kit's eg_maj3_1, eg_ha_1 and eg_fa_1 chains is unresolved for the same reason. These stand as the row ``miss:kit_comparison_ss`` of signoff/pending until the leakage tables read such states by the device currents of DR-20. The kit's SPICE netlist leaks about 10 fA per input state of kit inv_1 at ss_n40C_0v50, which is its junction default.
 
 4. Checks of the bench
 ----------------------
