@@ -34,23 +34,6 @@ proc usage {} {
 # Numbers and picks
 # ------------------------------------------------------------------------
 
-# A SPICE number with its scale suffix; the kit's netlist gives widths
-# as 650000u, which the models' scale of 1u turns into um
-proc compare::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-        char::fail "'$text' is not a SPICE number"
-    }
-    if {![char::is_number $number]} {
-        char::fail "'$text' is not a SPICE number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {$number * $scale}]
-}
-
 # The least and greatest of {name value} pairs; ties keep the first
 proc compare::extremes {what pairs} {
     if {[llength $pairs] == 0} {
@@ -118,53 +101,20 @@ proc compare::side_netlist {cell side} {
     char::fail "side '$side' is none of own, kit and kit_spice"
 }
 
-# Ports, instances and net capacitance as char::read_netlist gives them,
-# with each instance's width and length in um
-proc compare::read_netlist {path subcircuit} {
-    if {![file readable $path]} {
-        char::fail "no netlist $path for $subcircuit (run signoff extract)"
-    }
-    set netlist [char::read_netlist $path $subcircuit]
-    set devices {}
-    foreach instance [dict get $netlist instances] {
-        lassign $instance name terminals model parameters
-        foreach key {w l} {
-            if {![dict exists $parameters $key]} {
-                char::fail "$path: $name of $subcircuit has no $key"
-            }
-        }
-        lappend devices [dict create name $name terminals $terminals \
-            model [string map {sky130_fd_pr__ ""} $model] \
-            width [spice_number [dict get $parameters w]] \
-            length [spice_number [dict get $parameters l]]]
-    }
-    dict set netlist devices $devices
-    return $netlist
-}
-
-proc compare::weakest_current {netlist corner} {
-    set currents [dict get [char::corner_info $corner] on_current]
-    set weakest ""
-    foreach device [dict get $netlist devices] {
-        set model [dict get $device model]
-        if {![dict exists $currents $model]} {
-            char::fail "no on-current of $model at $corner in char/corners.tcl"
-        }
-        set current [expr {[dict get $currents $model] * [dict get $device width]}]
-        if {$weakest eq "" || $current < $weakest} {
-            set weakest $current
-        }
-    }
-    return $weakest
-}
-
 # Gate area times Cox plus the wiring of the pin's net, in F
 proc compare::pin_capacitance {netlist pin} {
     variable cox
     set total 0.0
-    foreach device [dict get $netlist devices] {
-        if {[lindex [dict get $device terminals] 1] eq $pin} {
-            set total [expr {$total + [dict get $device width] * [dict get $device length] * $cox}]
+    foreach instance [dict get $netlist instances] {
+        lassign $instance name terminals model parameters
+        if {[lindex $terminals 1] eq $pin} {
+            foreach key {w l} {
+                if {![dict exists $parameters $key]} {
+                    char::fail "$name on pin $pin has no $key"
+                }
+            }
+            set total [expr {$total + [char::spice_number [dict get $parameters w]]
+                             * [char::spice_number [dict get $parameters l]] * $cox}]
         }
     }
     if {$total == 0} {
@@ -177,33 +127,13 @@ proc compare::pin_capacitance {netlist pin} {
     return $total
 }
 
-# Width and height in um of a macro's SIZE in a LEF file
-proc compare::lef_size {path macro} {
-    if {![file readable $path]} {
-        char::fail "no LEF file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set pattern "MACRO [string map {. \\.} $macro]\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
-    if {![regexp $pattern $text -> width height]} {
-        char::fail "$path gives no SIZE of $macro"
-    }
-    foreach value [list $width $height] {
-        if {![char::is_number $value]} {
-            char::fail "$path: SIZE '$width BY $height' of $macro is not a pair of numbers"
-        }
-    }
-    return [list $width $height]
-}
-
 proc compare::area {cell side} {
     variable kit_lef
     variable site
     if {$side eq "own"} {
-        lassign [lef_size [file join $char::root cells $cell $cell.lef] $cell] width height
+        lassign [char::lef_size [file join $char::root cells $cell $cell.lef] $cell] width height
     } else {
-        lassign [lef_size $kit_lef [kit_cell $cell]] width height
+        lassign [char::lef_size $kit_lef [kit_cell $cell]] width height
     }
     return [list [format %.6g [expr {$width * $height}]] [expr {round($width / $site)}]]
 }
@@ -262,7 +192,7 @@ proc compare::timing {cell netlist corner arcs} {
     set info [char::corner_info $corner]
     set vdd [dict get $info vdd]
     set slew [lindex [dict get $info slews] 2]
-    set current [weakest_current $netlist $corner]
+    set current [char::weakest_current $netlist $corner]
     set longest 0.0
     foreach arc $arcs {
         lassign $arc pin output
@@ -348,7 +278,7 @@ proc compare::chain_deck {cell side corner arcs} {
     variable fanout
     variable band
     lassign [side_netlist $cell $side] path subcircuit
-    set netlist [read_netlist $path $subcircuit]
+    set netlist [char::read_netlist $path $subcircuit]
     set ports [dict get $netlist ports]
     set info [char::cell_info $cell]
     set corner_info [char::corner_info $corner]
@@ -441,7 +371,7 @@ proc compare::leakage_deck {cells side corner out} {
         } else {
             lassign [side_netlist $cell $side] path subcircuit
         }
-        set netlist [read_netlist $path $subcircuit]
+        set netlist [char::read_netlist $path $subcircuit]
         lappend includes $path
         set map [dict create VPWR ${cell}_supply VPB ${cell}_supply VGND 0 VNB 0]
         foreach pin [dict get $info inputs] {
@@ -776,7 +706,7 @@ proc compare::plan {out corner cells} {
             foreach arc [arcs $cell] {
                 foreach side {own kit} {
                     lassign [side_netlist $cell $side] path subcircuit
-                    set cost [llength [dict get [read_netlist $path $subcircuit] devices]]
+                    set cost [llength [dict get [char::read_netlist $path $subcircuit] devices]]
                     set built [chain_deck $cell $side $corner [list $arc]]
                     lappend jobs [list $cost [file join $unit ${side}_chain$index] [dict get $built deck] \
                         [list compare::chain_done $corner $cell $side $index [list $arc] [dict get $built window]]]

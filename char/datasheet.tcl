@@ -384,33 +384,13 @@ proc datasheet::read_schematic {path cell catalogue} {
 # Width, height, sites and area of the LEF macro
 proc datasheet::read_abstract {path cell} {
     variable site
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "cannot read LEF $path"
+    lassign [char::lef_size $path $cell] width height number
+    set sites [expr {$width / $site}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        fail "$path:$number: width $width um is not a whole number of $site um sites"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "MACRO"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            lassign $words -> width by height semicolon
-            if {$by ne "BY" || ![char::is_number $width] || ![char::is_number $height]} {
-                fail "$path:$number: cannot read '$line'"
-            }
-            set sites [expr {$width / $site}]
-            if {abs($sites - round($sites)) > 1e-6} {
-                fail "$path:$number: width $width um is not a whole number of $site um sites"
-            }
-            return [dict create width $width height $height sites [expr {round($sites)}] \
-                area [expr {$width * $height}]]
-        }
-    }
-    fail "$path holds no SIZE of macro $cell"
+    return [dict create width $width height $height sites [expr {round($sites)}] \
+        area [expr {$width * $height}]]
 }
 
 # ------------------------------------------------------------------------

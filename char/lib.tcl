@@ -199,6 +199,21 @@ proc char::slowest {delays} {
 # Extracted netlist
 # ------------------------------------------------------------------------
 
+# A SPICE number with its scale suffix. The kit's own netlist gives
+# widths as 650000u, which the models' scale of 1u turns into um.
+proc char::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]
+            || ![is_number $number]} {
+        fail "'$text' is not a SPICE number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
 # Ports, transistors {model width}, each transistor as {name terminals
 # model parameters}, and the capacitance on each net
 proc char::read_netlist {path cell} {
@@ -224,10 +239,10 @@ proc char::read_netlist {path cell} {
             set inside 0
         } elseif {$inside && [string match x* $head]} {
             set model [lindex $words 5]
-            if {![regexp {(?:^|\s)w=([0-9.eE+-]+)} $line -> width]} {
+            if {![regexp {(?:^|\s)w=(\S+)} $line -> width]} {
                 fail "$path: device without a width: $line"
             }
-            lappend devices [list [string map {sky130_fd_pr__ ""} $model] $width]
+            lappend devices [list [string map {sky130_fd_pr__ ""} $model] [spice_number $width]]
             set parameters [dict create]
             foreach word [lrange $words 6 end] {
                 if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
@@ -271,6 +286,33 @@ proc char::weakest_current {netlist corner} {
         }
     }
     return $weakest
+}
+
+# Width and height in um of one macro's SIZE in a LEF file, and the line
+# that gives it
+proc char::lef_size {path macro} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read LEF $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "MACRO"} {
+            set inside [expr {[lindex $words 1] eq $macro}]
+        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
+            lassign $words -> width by height
+            if {$by ne "BY" || ![is_number $width] || ![is_number $height]} {
+                fail "$path:$number: cannot read '$line'"
+            }
+            return [list $width $height $number]
+        }
+    }
+    fail "$path holds no SIZE of macro $macro"
 }
 
 # ------------------------------------------------------------------------

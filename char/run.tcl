@@ -226,10 +226,7 @@ proc pending_done {unit} {
 # ------------------------------------------------------------------------
 
 proc cell_area {cell} {
-    set lef [file join $char::root cells $cell $cell.lef]
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read_file $lef] -> width height]} {
-        char::fail "$lef gives no SIZE"
-    }
+    lassign [char::lef_size [file join $char::root cells $cell $cell.lef] $cell] width height
     return [format %.6g [expr {$width * $height}]]
 }
 

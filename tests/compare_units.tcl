@@ -89,6 +89,14 @@ check "a negative reading above the resolution" {
     lrange [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
         [compare::log_lines [file join $::cases leakage_negative.out]] leakage_negative.out] 0 0
 } {{{{A 0} -1.05e-12 refused} {{A 1} 1.05e-12 refused}}}
+check "just below and just above the resolution" {
+    lmap entry [lindex [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
+        [compare::log_lines [file join $::cases leakage_limits.out]] leakage_limits.out] 0] {lindex $entry 2}
+} {unresolved resolved}
+check "a negative reading just inside and just past the resolution" {
+    lmap entry [lindex [compare::leakage_figures eg_inv_1 kit ss_n40C_0v50 \
+        [compare::log_lines [file join $::cases leakage_negative_limits.out]] leakage_negative_limits.out] 0] {lindex $entry 2}
+} {unresolved refused}
 check "a ratio to a cell that never switched" {
     compare::ratio 5.0 not_switching
 } not_switching
@@ -100,12 +108,12 @@ check "a ratio to zero" {
 # Numbers of the kit's netlist
 # ------------------------------------------------------------------------
 
-check "a width in the kit's units"   { compare::spice_number 650000u } 0.65
-check "a width with an exponent"      { compare::spice_number 1e+06u } 1.0
-check "a plain width"                 { compare::spice_number 0.42 } 0.42
-check "a scale of meg"                { compare::spice_number 2meg } 2000000.0
-check "a width that is no number"     { compare::spice_number 0.4.2u } {error: '0.4.2u' is not a SPICE number}
-check "a suffix that is no scale"     { compare::spice_number 42x } {error: '42x' is not a SPICE number}
+check "a width in the kit's units"   { char::spice_number 650000u } 0.65
+check "a width with an exponent"      { char::spice_number 1e+06u } 1.0
+check "a plain width"                 { char::spice_number 0.42 } 0.42
+check "a scale of meg"                { char::spice_number 2meg } 2000000.0
+check "a width that is no number"     { char::spice_number 0.4.2u } {error: '0.4.2u' is not a SPICE number}
+check "a suffix that is no scale"     { char::spice_number 42x } {error: '42x' is not a SPICE number}
 
 # ------------------------------------------------------------------------
 # Catalogue and files
@@ -113,15 +121,23 @@ check "a suffix that is no scale"     { compare::spice_number 42x } {error: '42x
 
 check "the nearest kit cell"          { compare::kit_cell eg_fa_1 } sky130_fd_sc_hd__fa_1
 check "a cell that is not catalogued" { compare::kit_cell eg_nand2_1 } {error: eg_nand2_1 is not in cells/library.tcl}
-check "a missing netlist" {
-    compare::read_netlist [file join $::cases missing.spice] eg_inv_1
-} {error: no netlist * for eg_inv_1 (run signoff extract)}
+check "a netlist of the kit's own widths" {
+    lmap device [dict get [char::read_netlist [compare::kit_spice_copy eg_inv_1 \
+        [file join $::root build tests compare_units]] sky130_fd_sc_hd__inv_1_spice] devices] {lindex $device 1}
+} {0.65 1.0}
+check "a pin's capacitance in the kit's own widths" {
+    format %.4g [compare::pin_capacitance [char::read_netlist [compare::kit_spice_copy eg_inv_1 \
+        [file join $::root build tests compare_units]] sky130_fd_sc_hd__inv_1_spice] A]
+} 2.059e-15
 check "a kit area" {
     compare::area eg_inv_1 kit
 } {3.7536 3}
 check "a LEF without the macro" {
-    compare::lef_size [file join $::root cells eg_inv_1 eg_inv_1.lef] eg_fa_1
-} {error: * gives no SIZE of eg_fa_1}
+    char::lef_size [file join $::root cells eg_inv_1 eg_inv_1.lef] eg_fa_1
+} {error: * holds no SIZE of macro eg_fa_1}
+check "a kit macro whose name begins another's" {
+    lrange [char::lef_size $compare::kit_lef sky130_fd_sc_hd__inv_1] 0 1
+} {1.380 2.720}
 
 # ------------------------------------------------------------------------
 # Logs
@@ -163,6 +179,23 @@ check "not switching" {
 check "not switching, the driver stuck" {
     lindex [chain stuck_driver.out {0 {Y 0.05} 1 {Y 0.0012}}] 1 4
 } not_switching
+check "the stage's DC point just inside the band" {
+    chain measure_failed.out {0 {Y 0.4988} 1 {Y 0.0499}}
+} {error: *: a measure did not trigger, while the DC points of the final states reach 0.4988 V and 0.0499 V, *}
+check "the stage's DC point just past the band" {
+    lindex [chain measure_failed.out {0 {Y 0.4988} 1 {Y 0.0501}}] 1 4
+} not_switching
+check "the driver's DC point just inside the band" {
+    chain measure_failed.out {0 {Y 0.4501} 1 {Y 0.0012}}
+} {error: *: a measure did not trigger, *}
+check "the driver's DC point just past the band" {
+    lindex [chain measure_failed.out {0 {Y 0.4499} 1 {Y 0.0012}}] 1 4
+} not_switching
+check "a chain's operating point checked against its logic levels" {
+    set deck [dict get [compare::chain_deck eg_inv_1 own tt_025C_0v50 [compare::arcs eg_inv_1]] deck]
+    list [regexp {if abs\(v\(c0_n1\) - 0.5\) > 0.05} $deck] [regexp {if abs\(v\(c0_n2\) - 0\.0\) > 0.05} $deck] \
+        [regexp {tran \S+ \S+ 0 \S+ uic} $deck]
+} {1 1 1}
 check "a delay with no failed measure" {
     chain unexplained.out {0 {Y 0.4988} 1 {Y 0.0012}}
 } {error: *: delay 0.2 has no value and no failed measure}

@@ -93,8 +93,7 @@ proc device_current {name corner device gate drain} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
-    set model sky130_fd_pr__[dict get $device model]
-    set parameters [lindex [lsearch -inline -index 0 [dict get $::kit_netlist instances] [dict get $device name]] 3]
+    lassign $device name terminals model parameters
     set sizes ""
     foreach key {w l ad as pd ps} {
         if {[dict exists $parameters $key]} {
@@ -145,16 +144,16 @@ foreach check [lrange $argv 1 end] {
     }
 }
 
-if {[catch {compare::read_netlist [file join $root build extracted $kit_cell.spice] $kit_cell} kit_netlist]} {
+if {[catch {char::read_netlist [file join $root build extracted $kit_cell.spice] $kit_cell} kit_netlist]} {
     stop $kit_netlist
 }
 set pull_up {}
 set pull_down {}
-foreach device [dict get $kit_netlist devices] {
-    if {[string match pfet* [dict get $device model]]} {
-        lappend pull_up $device
+foreach instance [dict get $kit_netlist instances] {
+    if {[string match *pfet* [lindex $instance 2]]} {
+        lappend pull_up $instance
     } else {
-        lappend pull_down $device
+        lappend pull_down $instance
     }
 }
 if {[llength $pull_up] != 1 || [llength $pull_down] != 1} {

@@ -134,7 +134,7 @@ expect 1 "holds 0 lines"                        tclsh tests/hand_compare.tcl $sc
 
 tree=$(copy no_netlist)
 rm $tree/build/extracted/sky130_fd_sc_hd__inv_1.spice
-expect 1 "no netlist .*sky130_fd_sc_hd__inv_1.spice" tclsh $tree/char/compare.tcl --corner $tt eg_inv_1
+expect 1 "has no extracted netlist .*sky130_fd_sc_hd__inv_1.spice" tclsh $tree/char/compare.tcl --corner $tt eg_inv_1
 expect 0 ""                          test ! -e $tree/build/compare/kit_comparison.txt
 
 # A window far shorter than the chain leaves the delay measures untriggered
