@@ -64,11 +64,10 @@ read_verilog $netlist
 link_design eg_arith8
 read_spef $spef
 
-# Every port is timed against one virtual clock, so each path's arrival
-# is its delay from port to port
-create_clock -name virtual -period 1e9
-set_input_delay  0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
+# No clock is defined, so every path is unconstrained and OpenSTA ranks
+# paths by arrival. A virtual clock of a long period ranked them by a
+# slack near the period, which OpenSTA compares to a millionth of its
+# size, and put a shorter path first at tt.
 set_input_transition $slew [all_inputs]
 set_load $load [all_outputs]
 
@@ -85,7 +84,7 @@ foreach {block ports} {
     adder       {add_*}
     encoder     {enc_*}
 } {
-    set ends [find_timing_paths -from [get_ports $ports] -to [get_ports $ports] \
+    set ends [find_timing_paths -unconstrained -from [get_ports $ports] -to [get_ports $ports] \
         -path_delay max -group_path_count 1 -endpoint_path_count 1]
     if {[llength $ends] != 1} {
         stop "$block has [llength $ends] worst paths instead of one"
@@ -148,6 +147,6 @@ if {[llength $missing]} {
 say "$corner: every driver of a signal net has parasitics"
 
 foreach ports {inc_* add_* enc_*} {
-    report_checks -from [get_ports $ports] -to [get_ports $ports] -path_delay max \
+    report_checks -unconstrained -from [get_ports $ports] -to [get_ports $ports] -path_delay max \
         -fields {slew cap input_pins} -digits 2 >> $report
 }

@@ -108,7 +108,7 @@ The floorplan and routing figures below come from the same run.
 4. Timing
 ---------
 
-``make block-timing`` runs OpenSTA (block/sta.tcl) on the routed netlist with the parasitics that OpenROAD's extract_parasitics gave with the platform's rules. Every input has the middle slew of the corner's tables and every output the middle load (60 ns and 4.4 fF at tt, 6 us and 4.1 fF at ss). The run fails if any driver of a signal net has no parasitics. The clock rate below is the reciprocal of the delay, with the sub-block between ideal registers. The figures come from ``make block-timing`` on 2026-12-21 with the Liberty of the per-slew edge rows (doc/input_edge.rst).
+``make block-timing`` runs OpenSTA (block/sta.tcl) on the routed netlist with the parasitics that OpenROAD's extract_parasitics gave with the platform's rules. Every input has the middle slew of the corner's tables and every output the middle load (60 ns and 4.4 fF at tt, 6 us and 4.1 fF at ss). No clock is defined, so every path is unconstrained and OpenSTA ranks the paths by arrival. The run fails if any driver of a signal net has no parasitics. tests/test_block_timing.sh checks at both corners that each worst path ends at the latest arrival that report_checks gives at the outputs of its sub-block. The clock rate below is the reciprocal of the delay, with the sub-block between ideal registers. The figures come from ``make block-timing`` on 2026-12-21 with the Liberty of the per-slew edge rows (doc/input_edge.rst).
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,10 @@ The floorplan and routing figures below come from the same run.
      - Clock rate
    * - incrementer
      - tt_025C_0v50
-     - inc_a[1] to inc_co
+     - inc_a[1] to inc_y[7]
      - 7
-     - 1376.8 ns
-     - 726 kHz
+     - 1427.8 ns
+     - 700 kHz
    * - incrementer
      - ss_n40C_0v50
      - inc_a[1] to inc_y[7]
@@ -134,10 +134,10 @@ The floorplan and routing figures below come from the same run.
      - 7.5 kHz
    * - adder
      - tt_025C_0v50
-     - add_a[0] to add_co
+     - add_a[0] to add_s[7]
      - 8
-     - 2301.2 ns
-     - 435 kHz
+     - 2757.9 ns
+     - 363 kHz
    * - adder
      - ss_n40C_0v50
      - add_a[0] to add_s[7]

@@ -327,7 +327,7 @@ Keeping other nets' met1 out of a pin's keep-out is necessary but not enough. Op
 9. Findings of the routed block
 -------------------------------
 
-The first placement and routing of eg_arith8 met the two cases below. The table follows DR-24 as in Section 1, with DR-22 of the design review, which the block's synthesis answers.
+The placement, routing and timing of eg_arith8 met the cases below. The table follows DR-24 as in Section 1, with DR-22 of the design review, which the block's synthesis answers.
 
 .. list-table::
    :header-rows: 1
@@ -351,6 +351,12 @@ The first placement and routing of eg_arith8 met the two cases below. The table 
      - eg::access_keepout reserves the larger of the mcon pad and the via1 pad, so its box around a head-row track reaches 0.27 um each side instead of 0.255 um. The CN bar of eg_ha_1 and the B bar of eg_maj3_1 start at its top, 1.46 um, and the B bar stops 0.14 um below the VPWR riser of eg_maj3_1. The devices and sites are unchanged.
      - tests/pin_escape.py, run by ``make access``, fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell. tests/test_pin_escape.sh holds the two layouts of commit a629b90 and a CN bar 5 nm short. tests/test_block_flow.sh routes the block with the old eg_ha_1, its routing cut to one pass in a copy, and fails on the violations.
      - Covered for every drawn cell. Detailed routing of eg_arith8 leaves no violation after its iteration 3 (the fourth pass).
+   * - BT-1
+     - At tt, block/sta.tcl gave 2301.2 ns (adder) and 1376.8 ns (incrementer), not the latest arrivals 2757.9 and 1427.8 ns.
+     - high
+     - No clock is defined, so OpenSTA ranks paths by arrival.
+     - tests/test_block_timing.sh against report_checks at each output.
+     - Covered.
 
 10. Findings of the per-slew edge repair
 ----------------------------------------

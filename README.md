@@ -160,7 +160,7 @@ doc/datasheets/CELL.rst is the datasheet of each cell, written by `make datashee
 
 ## 6. Routed block
 
-eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path takes 2301.2 ns at tt_025C_0v50 and 271.1 us at ss_n40C_0v50 (`make block-timing` on 2026-12-21). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
+eg_arith8 (block/) proves the library in a block: an 8-bit incrementer, an 8-bit ripple-carry adder and an 8-input priority encoder, synthesised by Yosys onto the library's cells, placed and routed by OpenROAD on the sky130hd platform with the kit's tap and fill cells, streamed to GDS by KLayout and timed by OpenSTA at both corners. Each bit slice takes its cells by construction, and the encoder's two-input gates are eg_nand3_1 and eg_a21oi_1 with two inputs joined, because abc cannot map onto the release 2 cells (doc/design_review.rst, DR-22). The block places 41 cells in a core of 1285 um2 at 36.8 % utilisation, and its adder's worst path, add_a[0] to add_s[7], takes 2757.9 ns (363 kHz) at tt_025C_0v50 and 271.1 us (3.7 kHz) at ss_n40C_0v50 (`make block-timing` on 2026-12-21). doc/block.rst gives the construction, the cells of each sub-block, the floorplan, the worst path of each sub-block at both corners and the comparison of two paths with ngspice.
 
 ## 7. Use
 
