@@ -9,6 +9,8 @@
 
 set rounding 0.05
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tests lib.tcl]
+
 proc fail {message} {
     puts "block_worst: $message"
     exit 1
@@ -18,10 +20,7 @@ proc read_lines {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [split [string trimright $text \n] \n]
+    return [split [string trimright [tests::read_text $path] \n] \n]
 }
 
 proc positive {value where} {

@@ -93,6 +93,16 @@ sed 's/2757.9 ns/2758.0 ns/' $cases/timing.txt >$scratch/long.txt
 expect 1 "takes 2757.8 ns, but add_s.7. arrives at 2757.9 ns" worst $scratch/short.txt $cases/arrivals.txt
 expect 1 "takes 2758.0 ns, but add_s.7. arrives at 2757.9 ns" worst $scratch/long.txt $cases/arrivals.txt
 
+# Either side of the rounding band of 0.05 ns
+for delay in 2757.86 2757.94; do
+    sed "s/2757.9 ns/$delay ns/" $cases/timing.txt >$scratch/inside.txt
+    expect 0 "ends at add_s.7. at $delay ns" worst $scratch/inside.txt $cases/arrivals.txt
+done
+sed 's/2757.9 ns/2757.84 ns/' $cases/timing.txt >$scratch/short_band.txt
+sed 's/2757.9 ns/2757.96 ns/' $cases/timing.txt >$scratch/long_band.txt
+expect 1 "takes 2757.84 ns, but add_s.7. arrives at 2757.9 ns" worst $scratch/short_band.txt $cases/arrivals.txt
+expect 1 "takes 2757.96 ns, but add_s.7. arrives at 2757.9 ns" worst $scratch/long_band.txt $cases/arrivals.txt
+
 # Reports that are missing, cut short, garbled or of other settings
 expect 1 "cannot read"                     worst $scratch/missing.txt $cases/arrivals.txt
 expect 1 "cannot read"                     worst $cases/timing.txt $scratch/missing.txt
