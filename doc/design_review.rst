@@ -352,9 +352,9 @@ The placement, routing and timing of eg_arith8 met the cases below. The table fo
      - tests/pin_escape.py, run by ``make access``, fails on a signal pin from whose mcon pad no met1 reaches a via1 pad or a side of the cell. tests/test_pin_escape.sh holds the two layouts of commit a629b90 and a CN bar 5 nm short. tests/test_block_flow.sh routes the block with the old eg_ha_1, its routing cut to one pass in a copy, and fails on the violations.
      - Covered for every drawn cell. Detailed routing of eg_arith8 leaves no violation after its iteration 3 (the fourth pass).
    * - BT-1
-     - At tt, block/sta.tcl gave 2301.2 ns (adder) and 1376.8 ns (incrementer), not the latest arrivals 2757.9 and 1427.8 ns.
+     - At tt, ``make block-timing`` of 6d5a07c gave 2301.2 ns (adder) and 1376.8 ns (incrementer), not the latest arrivals 2757.9 and 1427.8 ns.
      - high
-     - No clock is defined, so OpenSTA ranks paths by arrival.
+     - OpenSTA ranks unconstrained paths by arrival.
      - tests/test_block_timing.sh against report_checks at each output.
      - Covered.
 
