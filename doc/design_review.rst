@@ -59,7 +59,7 @@ The first table gives the twelve findings of the plan review, as the review stat
      - high
      - gmin as DR-6, rows at -40 C, 25 C and 100 C, a 50 mV floor, and a non-converging point as an error.
      - The search's own tests and the vmin rows.
-     - Open (rows ``spec:vmin_CELL``).
+     - Open (rows ``spec:vmin_CELL``). eg_nand3_1, eg_a21oi_1 and eg_fa_1 miss the 300 mV goal at ss and 100 C (row ``miss:vmin_goal_100C``); the supply search is not written yet.
    * - DR-8
      - The kit comparison called kit inv_1 dead at ss, where it crossed 50 % after 2.9 ms.
      - medium

@@ -47,6 +47,8 @@ The PCell sweep proves them outside any cell. It draws test structures, listed i
 
 Liberty comes from the project's own ngspice runs on the netlist that `signoff extract` writes (build/extracted/CELL.spice). The runner char/run.tcl reads the cell catalogue cells/library.tcl (pins, Liberty function and nearest kit cell of each cell) and the corners of char/corners.tcl. It writes one deck per table and runs the decks in a pool of CHAR_JOBS workers (default: the number of cores), each ngspice run single-threaded in its own folder under build/char/CORNER/CELL/. Every measured value is kept there in CELL.tables, and the runner's report goes to build/char/report.txt. The Liberty writer char/liberty.tcl reads only those tables, so `make liberty` takes seconds and never simulates. char/verilog.tcl writes each cell's Verilog from the function and the middle delays of the tt Liberty file.
 
+The cells are specified at the tt and ss process corners only. At the kit's fs corner, 0.5 V and 100 C, eg_nand3_1 fails its truth table, and at the kit's sf corner and -40 C the cells are slower than the ss_n40C_0v50 Liberty file gives.
+
 The conventions are given below, once.
 
 | Item | Value |
@@ -59,7 +61,7 @@ The conventions are given below, once.
 | Stop time | each edge is given 20 x (load + output net) x VDD / I_on, with the weakest on-current of the cell's devices, plus the longer input edge of the slew |
 | Side states | every state that sensitises an arc is simulated at the middle point, and the slowest one is swept, for each edge |
 | Pin capacitance | the capacitor that gives an eg_inv_1 driver the same delay as four copies of the pin, by edge (Section 4.2) |
-| Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the CV2 of each output load that rises (every output carries the table's load) |
+| Energy | charge from VPWR times VDD, less the final state's leakage over the window, less the CV2 of each output load that rises (every output carries the table's load). An input event that switches both outputs of eg_ha_1 or eg_fa_1 is given whole in each output's internal_power group, so a tool that sums over the outputs counts it twice. |
 | Leakage | an operating point of every input vector at gmin = 1e-21 S and abstol = 1e-24 A, read at VPWR with VPB on VPWR and VNB on VGND |
 
 Each leakage state is repeated at gmin = 1e-24 S and refused if it moves by more than 2 %. A state that draws less than 0.5 fA is written to Liberty but named as unresolved in the report, because the supply reading resolves about 0.1 fA. A run that fails, or a measure that does not trigger, fails the cell and leaves no table file. The transients use Gear integration, because trapezoidal steps ring on the settled nodes of a long window and bend the charge integrals.
